@@ -1,0 +1,78 @@
+* ixsafe__dlhr_1: positive-level latch, hardened against a single-node upset in hold.
+* Written by hand; never derived from the layout. Design: the thesis "Design and Analysis of Near
+* Threshold CMOS Storage Elements Considering Variations and Soft Errors", section 5.2.1, with the
+* four-node restorer of the architecture (design review R1).
+*
+* Q follows D while GATE is high; Q holds while GATE is low.
+*
+* Node-value table (hold, GATE low):
+*   stored   D-side drivers     restorer nodes          C-element   output
+*   Q        dn    dp           x1   x2   x3   x4       c           Q
+*   0        1     0            1    0    1    0        1           0
+*   1        0     1            0    1    0    1        0           1
+* x1 and x3 hold !Q, x2 and x4 hold Q; c = !Q; gn = !GATE, gp = GATE (buffered clocks).
+*
+* Restorer gates, each as (pull-up gate, pull-down gate), always two nodes of the other value:
+*   x1 by (x4, x2)   x2 by (x1, x3)   x3 by (x2, x4)   x4 by (x3, x1)
+* A strike on one node turns on at most one wrong device in each of two neighbours, and each of
+* them keeps its other device in the right state, so the struck node is pulled back.
+*
+* Write (GATE high): transmission gates take dn into x1, x3 and c, and dp into x2 and x4. dn and dp
+* come from separate buffers of D (dn = !D; dp = !t, t = !D), so neither write driver loads the
+* other. The clocked C-element (x2, x4 -> c) is off while GATE is high and drives c while GATE is
+* low; the output inverter makes Q = !c.
+*
+* Devices: 36. Pull-downs nfet_01v8 (0.36 um fingers extract as special_nfet_01v8 under
+* areaid.standardc and are named so here), pull-ups pfet_01v8_hvt, L = 0.15 um.
+
+.SUBCKT ixsafe__dlhr_1 D GATE VGND VNB VPB VPWR Q
+*.PININFO D:I GATE:I VGND:I VNB:I VPB:I VPWR:I Q:O
+
+* clock buffer: gn = !GATE, gp = GATE
+MGN0 gn GATE VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+MGN1 gn GATE VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
+MGP0 gp gn VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+MGP1 gp gn VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
+
+* write drivers: dn = !D; t = !D; dp = !t
+MDN0 dn D VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+MDN1 dn D VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
+MT0 t D VGND VNB sky130_fd_pr__special_nfet_01v8 w=0.36 l=0.15
+MT1 t D VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+MDP0 dp t VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+MDP1 dp t VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
+
+* write transmission gates, open while GATE is high
+MW10 x1 gp dn VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+MW11 x1 gn dn VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+MW30 x3 gp dn VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+MW31 x3 gn dn VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+MW20 x2 gp dp VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+MW21 x2 gn dp VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+MW40 x4 gp dp VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+MW41 x4 gn dp VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+MWC0 c gp dn VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+MWC1 c gn dn VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+
+* interlocked restorer: node by (pull-up gate, pull-down gate)
+MR11 x1 x4 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+MR10 x1 x2 VGND VNB sky130_fd_pr__special_nfet_01v8 w=0.36 l=0.15
+MR21 x2 x1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+MR20 x2 x3 VGND VNB sky130_fd_pr__special_nfet_01v8 w=0.36 l=0.15
+MR31 x3 x2 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+MR30 x3 x4 VGND VNB sky130_fd_pr__special_nfet_01v8 w=0.36 l=0.15
+MR41 x4 x3 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+MR40 x4 x1 VGND VNB sky130_fd_pr__special_nfet_01v8 w=0.36 l=0.15
+
+* clocked C-element, on while GATE is low: c = !x2 when x2 = x4
+MCP0 cp1 gp VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+MCP1 cp2 x2 cp1 VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+MCP2 c x4 cp2 VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+MCN2 c x4 cn2 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+MCN1 cn2 x2 cn1 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+MCN0 cn1 gn VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+
+* output stage, drive 1 like sky130_fd_sc_hd__dlxtp_1
+MQ0 Q c VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+MQ1 Q c VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15
+.ENDS
