@@ -1,0 +1,37 @@
+# ixsafeclock
+
+An add-on standard-cell library for SKY130 whose cells drop into sky130_fd_sc_hd rows (site
+unithd, the kit's rails and wells). Now: the upset-hardened latch `ixsafe__dlhr_1`. Planned: a
+glitch-free clock mux, a clock divider, delay cells and more.
+
+## On a fresh machine
+
+    make         # builds every view from source into build/, then runs signoff run signoff/ixsafe.toml
+    make test    # the project's own tests (pytest on tests/)
+
+`make views` builds and copies the built views to their committed folders (lef/ now);
+`make signoff` builds and runs the sign-off; `make clean` removes build/. `.ci/run` is CI:
+it installs what it uses, runs `make test` then `make`, and prints signoff/pending.
+
+The project needs `signoff`, a tool installed on the machine and not part of this project
+(`signoff help`). Only its last line `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
+everything failing stands on signoff/pending.
+
+Also needed, from the machine: Magic, the sky130A kit in `$PDK_ROOT` and Python 3.11 or newer;
+`.ci/run` installs pytest and GNU time.
+
+## Folders
+
+| folder | holds |
+|---|---|
+| cells/ | each cell's source: cells/FUNC/CELL.mag (layout), .cdl (schematic), .v (model) |
+| magic/ | Magic scripts; views.tcl writes build/gds and build/lef from the layouts |
+| char/ | characterisation to Liberty |
+| benches/ | the project's own ngspice benches |
+| block/ | a block that uses the cells in kit rows |
+| lef/ | committed LEF, copied from build/lef by `make views` |
+| lib/ | committed Liberty, one file a corner |
+| signoff/ | sign-off configuration, the locked limits, and pending |
+| docs/ | design notes |
+| tests/ | own tests: tests/cases written here, tests/fixtures taken from elsewhere, tests/faults planted faults |
+| build/ | everything built (not committed) |
