@@ -51,6 +51,11 @@ proc checked {what script} {
     rename ::views_puts ::puts
     if {$rc} { error "$what: $msg" }
     set said [lsearch -all -inline -not $::views_stderr {}]
+    # Magic 8.3.629 prints this for every MASKHINTS_* property it reads, the kit's own
+    # sky130_fd_sc_hd__tapvpwrvgnd_1.mag included, and keeps all four values: the GDS it then
+    # writes carries the implant and npc boxes of the hints (checked on ixsafe__dlhr_1's GDS).
+    set said [lsearch -all -inline -not -exact $said \
+        {Mask-hint property number of values is not divisible by four.  Truncated.}]
     if {[llength $said]} { error "$what: Magic said: [join $said { / }]" }
 }
 

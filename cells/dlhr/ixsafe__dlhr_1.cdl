@@ -37,7 +37,7 @@ MGP1 gp gn VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
 * write drivers: dn = !D; t = !D; dp = !t
 MDN0 dn D VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 MDN1 dn D VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
-MT0 t D VGND VNB sky130_fd_pr__special_nfet_01v8 w=0.36 l=0.15
+MT0 t D VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 MT1 t D VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 MDP0 dp t VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 MDP1 dp t VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
@@ -64,12 +64,13 @@ MR30 x3 x4 VGND VNB sky130_fd_pr__special_nfet_01v8 w=0.36 l=0.15
 MR41 x4 x3 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 MR40 x4 x1 VGND VNB sky130_fd_pr__special_nfet_01v8 w=0.36 l=0.15
 
-* clocked C-element, on while GATE is low: c = !x2 when x2 = x4
+* clocked C-element, on while GATE is low: c = !x2 when x2 = x4. The stacks run from the rail
+* through the clock device, then x4, then x2, to c (the order of the layout).
 MCP0 cp1 gp VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
-MCP1 cp2 x2 cp1 VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
-MCP2 c x4 cp2 VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
-MCN2 c x4 cn2 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-MCN1 cn2 x2 cn1 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+MCP1 cp2 x4 cp1 VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+MCP2 c x2 cp2 VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+MCN2 c x2 cn2 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+MCN1 cn2 x4 cn1 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 MCN0 cn1 gn VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 
 * output stage, drive 1 like sky130_fd_sc_hd__dlxtp_1
