@@ -123,3 +123,19 @@ def test_garbled_mag_fails(tmp_path, garble):
     assert run.returncode != 0
     assert "views.tcl: ERROR: ixsafe__garbled_1" in run.stderr + run.stdout
     assert not (tmp_path / "build/lef/ixsafe__garbled_1.lef").exists()
+
+
+def test_mask_hints_are_read_and_written(tmp_path):
+    """Magic prints a warning for every MASKHINTS_* property it loads (the kit's tap cell too);
+    views.tcl lets that one line pass, and the GDS carries the hinted implant box."""
+    hint = "string MASKHINTS_NSDM 0 -38 276 203\n<< end >>"
+    scratch(tmp_path, "sky130_fd_sc_hd__inv_1", "ixsafe__scratchinv_1",
+            lambda text: text.replace("<< end >>", hint))
+    run = run_views(tmp_path, "ixsafe__scratchinv_1")
+    assert run.returncode == 0, run.stdout + run.stderr
+    assert "Mask-hint property" in run.stdout + run.stderr
+    import klayout.db as db
+    layout = db.Layout()
+    layout.read(str(tmp_path / "build/gds/ixsafe__scratchinv_1.gds"))
+    nsdm = db.Region(layout.top_cell().begin_shapes_rec(layout.layer(93, 44))).merged()
+    assert nsdm.bbox() == db.Box(0, -190, 1380, 1015), nsdm.bbox()

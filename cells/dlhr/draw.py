@@ -5,7 +5,8 @@ Every device, contact, strap and poly pad below is placed by coordinate (nm, the
 at the bottom-left of its boundary). The metal between terminals is found by a small maze search
 over fixed tracks (met1 and met2 at five heights), which checks each new shape against the
 spacing rules; the search only picks among these tracks, so the drawing stays what is listed here.
-Run: $PYTHON_EXE cells/dlhr/draw.py   (needs the klayout module for the boolean steps).
+Run: $PYTHON_EXE cells/dlhr/draw.py [OUT.mag] [-v]   (needs the klayout module for the boolean
+steps); with no OUT it rewrites cells/dlhr/ixsafe__dlhr_1.mag.
 The .mag it writes is committed; it says in its properties that this script wrote it.
 """
 import heapq
@@ -501,7 +502,8 @@ def main():
         polycon(gx(name), ROW_B)
     chosen = draw_metal()
     draw_labels()
-    out = Path(__file__).with_name(CELL + ".mag")
+    args = [a for a in sys.argv[1:] if a != "-v"]
+    out = Path(args[0]) if args else Path(__file__).with_name(CELL + ".mag")
     write_mag(out)
     for net, ts in chosen.items():
         print(net, ts)
