@@ -17,8 +17,14 @@ The project needs `signoff`, a tool installed on the machine and not part of thi
 (`signoff help`). Only its last line `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
 everything failing stands on signoff/pending.
 
-Also needed, from the machine: Magic, the sky130A kit in `$PDK_ROOT` and Python 3.11 or newer;
-`.ci/run` installs pytest and GNU time.
+Also needed, from the machine: Magic, Netgen, ngspice, the sky130A kit in `$PDK_ROOT`, Python 3.11
+or newer, and `$PYTHON_EXE` with the klayout module; `.ci/run` installs pytest, klayout, GNU time,
+Icarus Verilog and Yosys, and checks for the rest by name.
+
+Layouts: cells/dlhr/ixsafe__dlhr_1.mag is written by its placement script cells/dlhr/draw.py
+(`$PYTHON_EXE cells/dlhr/draw.py`), which places every device, contact and pad by coordinate and
+searches the metal between them on fixed tracks; the test suite checks that the committed .mag is
+the script's output.
 
 ## Folders
 
