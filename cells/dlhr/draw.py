@@ -17,7 +17,7 @@ import klayout.db as db
 
 CELL = "ixsafe__dlhr_1"
 SITE = 460
-W = 27 * SITE  # cell width
+W = 26 * SITE  # cell width
 H = 2720
 
 # ---- vertical template (nm) -------------------------------------------------------------------
@@ -73,22 +73,23 @@ C1 = chain(280, [("sd", "Q", "strap"), 340, ("g", "invQ", 650, 1000, "c"), 240, 
 C2 = chain(2000, [("sd", "gp", "strap"), 240, ("g", "invG2", 420, 640, "gn"), 240, ("sd", "VR", "rail"),
                   240, ("g", "Cclk", 420, 420, ("gn", "gp")), 240, ("sd", "cn1", "open"),
                   240, ("g", "Cx4", 420, 420, "x4"), 240, ("sd", "cn2", "open"),
-                  240, ("g", "Cx2", 420, 420, "x2"), 340, ("sd", "c", "strap"),
+                  240, ("g", "Cx2", 420, 420, "x2"), 290, ("sd", "c", "strap"),
                   340, ("g", "TGc", 420, 420, ("gp", "gn")), 340, ("sd", "dn", "strap"),
                   240, ("g", "TG1", 420, 420, ("gp", "gn")), 240, ("sd", "x1", "strap"),
                   340, ("g", "R1", 360, 420, ("x2", "x4")), 340, ("sd", "VR", "rail"),
-                  240, ("g", "R3", 360, 420, ("x4", "x2")), 340, ("sd", "x3", "strap"),
+                  240, ("g", "R3", 360, 420, ("x4", "x2")), 290, ("sd", "x3", "strap"),
                   340, ("g", "TG3", 420, 420, ("gp", "gn")), 340, ("sd", "dn", "strap"),
                   240, ("g", "invD", 420, 640, "D"), 240, ("sd", "VR", "rail")])
-C3 = chain(8160, [("sd", "t", "strap"), 240, ("g", "invT", 420, 420, "D"), 240, ("sd", "VR", "rail"),
-                  240, ("g", "invP", 420, 640, "t"), 340, ("sd", "dp", "strap"),
+C3 = chain(C2[-1][1] + 145 + 270 + 145, [("sd", "t", "strap"), 240, ("g", "invT", 420, 420, "D"), 240, ("sd", "VR", "rail"),
+                  240, ("g", "invP", 420, 640, "t"), 290, ("sd", "dp", "strap"),
                   340, ("g", "TG4", 420, 420, ("gp", "gn")), 340, ("sd", "x4", "strap"),
                   340, ("g", "R4", 360, 420, ("x1", "x3")), 340, ("sd", "VR", "rail"),
-                  240, ("g", "R2", 360, 420, ("x3", "x1")), 340, ("sd", "x2", "strap"),
+                  240, ("g", "R2", 360, 420, ("x3", "x1")), 290, ("sd", "x2", "strap"),
                   340, ("g", "TG2", 420, 420, ("gp", "gn")), 340, ("sd", "dp", "strap")])
 CHAINS = [C1, C2, C3]
 
-XD = 7820  # the D pin pad, in the break between the second and third chains
+XD = C2[-1][1] + 220  # the D pin pad, in the break between the second and third chains
+OFF = 50   # a pad moved off its gate, away from a strap 0.29 um from the gate
 
 
 
@@ -146,15 +147,15 @@ def draw_poly():
     # shared-gate pads
     polycon(gx("invQ"), 1160)
     polycon(gx("invG"), 1165)                   # GATE pin, clear of invQ's wide diffusion
-    polycon(gx("invP"), ROW_B)                  # t, from the t strap by li
+    polycon(gx("invP") - OFF, ROW_B)            # t, from the t strap by li
     # gn: pad beside the gn strap, bar at row A to invG2 and to Cclk's n-gate
     polycon(1580, ROW_A)
     box("poly", 1580, ROW_A - 75, gx("Cclk") + 75, ROW_A + 75)
     box("poly", gx("Cclk") - 75, bot, gx("Cclk") + 75, ROW_A + 75)
     # gp: Cclk's p-gate pad, joined to the gp strap by li at row C
     box("poly", gx("Cclk") - 75, ROW_CK, gx("Cclk") + 75, top)
-    polycon(gx("Cclk"), ROW_CK)
-    box("locali", 2000 - 85, ROW_CK - 85, gx("Cclk") + 165, ROW_CK + 85)
+    polycon(gx("Cclk") - OFF, ROW_CK)
+    box("locali", 2000 - 85, ROW_CK - 85, gx("Cclk") - OFF + 165, ROW_CK + 85)
     # D: bar from invD to invT at row B with the pin pad in the break
     box("poly", gx("invD"), ROW_B - 75, gx("invT"), ROW_B + 75)
     polycon(XD, ROW_B)
@@ -177,19 +178,19 @@ def draw_poly():
     # a's n-gate and b's p-gate are joined by li through the VR column (lilink).
     for a, b in (("R1", "R3"), ("R4", "R2")):
         xa, xb = gx(a), gx(b)
-        zy = (1225, 1375)
+        zy = (1220, 1370)
         box("poly", xa - 75, zy[0], xa + 75, top)           # a's p-gate, down to the link
         box("poly", xa - 75, zy[0], xb + 75, zy[1])         # the link
         box("poly", xb - 75, bot, xb + 75, zy[1])           # b's n-gate, up from the link
         box("poly", xa - 75, bot, xa + 75, ROW_AR)          # a's n-gate, up to its pad
         polycon(xa, ROW_AR, ext="x", li="y")
         box("poly", xb - 75, ROW_C, xb + 75, top)           # b's p-gate, down to its pad
-        polycon(xb, ROW_C, ext="x", li="y")
+        polycon(xb - OFF, ROW_C, ext="y", li="y")
         polycon(xa, ROW_C, ext="x", li="y")                  # the landing of the poly link
         xv = next(it[1] for ch in CHAINS for it in ch if it[0] == "sd" and xa < it[1] < xb)
         box("locali", xa - 85, ROW_AR - 85, xv + 85, ROW_AR + 85)
         box("locali", xv - 85, ROW_AR - 85, xv + 85, ROW_C + 85)
-        box("locali", xv - 85, ROW_C - 165, xb + 85, ROW_C + 165)
+        box("locali", xv - 85, ROW_C - 165, xb - OFF + 85, ROW_C + 165)
 
 
 def draw_template():
@@ -344,7 +345,8 @@ def vr_between(a, b):
 
 
 def draw_metal():
-    xs = [it[1] for ch in CHAINS for it in ch] + [1650, 1750, 7990]
+    xs = [it[1] for ch in CHAINS for it in ch] + [gx(n) - OFF for n in ("Cx4", "Cx2", "invP", "R3", "R2")]
+    xs += [(a[-1][1] + b[0][1]) // 2 // 5 * 5 for a, b in zip(CHAINS, CHAINS[1:])]
     xs = sorted(set(xs))
     xs = sorted(set(xs + [(a + b) // 2 // 5 * 5 for a, b in zip(xs, xs[1:])]))
     r = Router(xs)
@@ -367,10 +369,10 @@ def draw_metal():
     vro, vre = vr_between("R1", "R3"), vr_between("R4", "R2")
     nets = [
         ("x3", [strap(sd(C2, "x3")), [(gx("R4"), 4)]]),
-        ("x1", [strap(sd(C2, "x1")), [(gx("R4"), 2), (gx("R2"), 4)] + column(vre)]),
+        ("x1", [strap(sd(C2, "x1")), [(gx("R4"), 2), (gx("R2") - OFF, 4)] + column(vre)]),
         ("dn", [strap(sd(C2, "dn", 0)), strap(sd(C2, "dn", 1))]),
-        ("x4", [column(gx("Cx4")), [(gx("R1"), 4)], strap(sd(C3, "x4"))]),
-        ("x2", [column(gx("Cx2")), [(gx("R1"), 2), (gx("R3"), 4)] + column(vro), strap(sd(C3, "x2"))]),
+        ("x4", [column(gx("Cx4") - OFF), [(gx("R1"), 4)], strap(sd(C3, "x4"))]),
+        ("x2", [column(gx("Cx2") - OFF), [(gx("R1"), 2), (gx("R3") - OFF, 4)] + column(vro), strap(sd(C3, "x2"))]),
         ("dp", [strap(sd(C3, "dp", 0)), strap(sd(C3, "dp", 1))]),
         ("c", [strap(sd(C2, "c")), [(gx("invQ"), 3)]]),
     ]
@@ -400,9 +402,9 @@ def draw_metal():
     for layer, bx in r2.drawn:
         box(layer, *bx)
     # li of the shared-gate pads reaches the level chosen for it
-    for name, lo, hi in (("Cx4", ROW_B - 165, ROW_B + 165), ("Cx2", ROW_B - 165, ROW_B + 165),
-                         ("invQ", 1160 - 165, 1160 + 165)):
-        x = gx(name)
+    for name, lo, hi, dx in (("Cx4", ROW_B - 165, ROW_B + 165, OFF), ("Cx2", ROW_B - 165, ROW_B + 165, OFF),
+                             ("invQ", 1160 - 165, 1160 + 165, 0)):
+        x = gx(name) - dx
         for cx, lv in [t for ts in chosen.values() for t in ts]:
             if cx == x:
                 box("locali", x - 85, min(lo, LV[lv] - 85), x + 85, max(hi, LV[lv] + 85))
@@ -499,7 +501,7 @@ def main():
     draw_devices()
     draw_poly()
     for name in ("Cx4", "Cx2"):
-        polycon(gx(name), ROW_B)
+        polycon(gx(name) - OFF, ROW_B)
     chosen = draw_metal()
     draw_labels()
     args = [a for a in sys.argv[1:] if a != "-v"]
