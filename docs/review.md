@@ -30,7 +30,7 @@ From the issue "Cases from a second review of the plan".
 
 | case | in short | status |
 |------|----------|--------|
-| 1 | A strike on one of dlhr_1's in-cell clock nodes (gn or gp) opens every write gate at once and, with D opposite, writes the latch; the binding margin rows take storage nodes only, so such a cell still passes all of them. Suggested: count the clock nodes, with D opposite, in the least critical charge, and split or harden the clock inverters. | Run on the schematic with benches/dlhr_hold.sp, `signoff sim signoff/ixsafe.toml dlhr_hold --schematic --corner tt_025C_1v80` and `--corner ss_100C_1v60` (2026-12-19): the least charge that flips the latch is 16.0 fC (tt) and 12.6 fC (ss) on gn, 25.8 fC (tt) and 18.1 fC (ss) on gp, while every storage node (x1..x4, c, Q) recovered from 200 fC at both corners. On the extracted layout (runs as in R1, 2026-12-19) the wiring adds charge to the clock nodes: gn 31.7 / 30.8 fC (tt, stored 0 / 1), 26.6 / 25.8 fC (ss), 35.7 / 35.7 fC (ff); gp 87.1 / 52.6 fC (tt), 95.2 / 54.2 fC (ss), 75.1 / 59.2 fC (ff). Open: the design and the margin rows are unchanged; the qcrit study takes the clock nodes into dlhr_1's least charge (pending list). |
+| 1 | A strike on one of dlhr_1's in-cell clock nodes (gn or gp) opens every write gate at once and, with D opposite, writes the latch; the binding margin rows take storage nodes only, so such a cell still passes all of them. Suggested: count the clock nodes, with D opposite, in the least critical charge, and split or harden the clock inverters. | Run on the schematic with benches/dlhr_hold.sp, `signoff sim signoff/ixsafe.toml dlhr_hold --schematic --corner tt_025C_1v80` and `--corner ss_100C_1v60` (2026-12-19): the least charge that flips the latch is 16.0 fC (tt) and 12.6 fC (ss) on gn, 25.8 fC (tt) and 18.1 fC (ss) on gp, while every storage node (x1..x4, c, Q) recovered from 200 fC at both corners. On the extracted layout (runs as in R1, 2026-12-19) the wiring adds charge to the clock nodes: gn 31.7 / 30.8 fC (tt, stored 0 / 1), 26.6 / 25.8 fC (ss), 35.7 / 34.7 fC (ff); gp 84.5 / 52.6 fC (tt), 92.4 / 52.6 fC (ss), 75.1 / 59.2 fC (ff). Open: the design and the margin rows are unchanged; the qcrit study takes the clock nodes into dlhr_1's least charge (pending list). |
 | 2 | In clkmux2gf_1, S reversed in the middle of a switch can enable both clocks and put a runt on X. Rule for the cell: S passes through an internal latch that is frozen while both enables are off, and the glitch bench reverses S at each step of a switch. | open (clkmux2gf_1 not built) |
 | 3 | clkmux2gf_1's power-up state (A0 selected) exists only through signoff's `start` in simulation; silicon can power up with neither enable set and no clock at X. Rule for the cell: an asynchronous active-low reset that clears side 1 and selects A0, simulated from every stored combination of enables and synchronisers with A1 stopped. | open (clkmux2gf_1 not built) |
 | 4 | The other side's disable can reach a side's enable latch without passing its synchroniser, and a sweep of S alone does not find that case. Rule for the cell: the other side's enable is gated with S ahead of the synchroniser, so both are sampled; the bench also bisects the A0-to-A1 phase to the decision point. | open (clkmux2gf_1 not built) |

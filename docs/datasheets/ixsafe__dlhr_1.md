@@ -2,7 +2,7 @@
 
 A positive-level latch whose stored value survives a single-node upset while it holds. It drops
 into sky130_fd_sc_hd rows. Sources: cells/dlhr/ixsafe__dlhr_1.cdl (schematic), ixsafe__dlhr_1.v
-(Verilog model), ixsafe__dlhr_1.mag (layout, 27 sites: 12.42 by 2.72 um, 33.78 um2, written by
+(Verilog model), ixsafe__dlhr_1.mag (layout, 26 sites: 11.96 by 2.72 um, 32.53 um2, written by
 cells/dlhr/draw.py).
 
 ## Function and pins
@@ -68,10 +68,10 @@ On the extracted layout, the same bench run with `signoff sim signoff/ixsafe.tom
 | figure | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |--------|--------------|--------------|--------------|
 | write 0 and 1 in one 1 ns GATE pulse, hold with D opposite | yes | yes | yes |
-| GATE-to-Q delay, Q rising / falling (50% to 50%) | 393 / 553 ps | 655 / 860 ps | 271 / 389 ps |
+| GATE-to-Q delay, Q rising / falling (50% to 50%) | 391 / 550 ps | 651 / 861 ps | 269 / 387 ps |
 | 200 fC on each of x1..x4, c, Q, both stored values | all recovered | all recovered | all recovered |
-| least charge that flips the latch, struck on gn (stored 0 / 1) | 31.7 / 30.8 fC | 26.6 / 25.8 fC | 35.7 / 35.7 fC |
-| least charge that flips the latch, struck on gp (stored 0 / 1) | 87.1 / 52.6 fC | 95.2 / 54.2 fC | 75.1 / 59.2 fC |
+| least charge that flips the latch, struck on gn (stored 0 / 1) | 31.7 / 30.8 fC | 26.6 / 25.8 fC | 35.7 / 34.7 fC |
+| least charge that flips the latch, struck on gp (stored 0 / 1) | 84.5 / 52.6 fC | 92.4 / 52.6 fC | 75.1 / 59.2 fC |
 
 The extracted GATE-to-Q delay is about twice the schematic's: gn and gp run the width of the cell
 on met1 and load nine gates each. It has not been compared with sky130_fd_sc_hd__dlxtp_1 on the
@@ -82,7 +82,8 @@ same bench yet.
 - Liberty: delay and slew tables against input slew and load, setup, hold, GATE pulse width, pin
   capacitance, leakage, energy; the ff_n40C_1v95 corner.
 - Layout: signoff passes drc, abutment, lvs, pex, lef and original (`signoff run
-  signoff/ixsafe.toml`, 2026-12-19); the area is one site over the 26-site goal.
+  signoff/ixsafe.toml`, 2026-12-19); 26 sites, the goal's site count, though its bound of 32.53 um2 is
+  0.0012 um2 under 26 sites' area (pending list).
 - Critical charge against sky130_fd_sc_hd__dlxtp_1 (the margin rows), at 0.5 V, and with four
   inv_1 on Q or on the storage node that drives the output stage.
 - The Verilog model's specify block, which char/ is to generate from the tt Liberty.
