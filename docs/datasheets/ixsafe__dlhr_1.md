@@ -77,6 +77,17 @@ The extracted GATE-to-Q delay is about twice the schematic's: gn and gp run the 
 on met1 and load nine gates each. It has not been compared with sky130_fd_sc_hd__dlxtp_1 on the
 same bench yet.
 
+## Known limit: the write path
+
+A probe of the extracted netlist (plain ngspice, tt_025C_1v80, Q unloaded, 2026-12-19, not a
+committed bench) shows where GATE-to-Q goes: gn falls 59 ps after GATE, gp rises 137 ps after
+gn, and then the write waits for the restorer ring: dn, which feeds x1, x3 and c, sags to 0.38 V
+while x1 and x3 fight their restorers, and c follows only when the ring has flipped (Q falls 540 ps
+after GATE). In the same probe, a third inverter from D feeding c's write gate alone (two more
+devices) brought both GATE-to-Q edges to 317 ps; a 1.0 um pull-up in dn's inverter alone gave
+470 ps. Neither is in the cell: the extra driver needs D, or t, wired to c's write gate across the
+cell.
+
 ## Not measured yet
 
 - Liberty: delay and slew tables against input slew and load, setup, hold, GATE pulse width, pin
