@@ -1,12 +1,14 @@
 # Makefile for ixsafeclock. Build products go under build/ only.
 #   make / make all  build every view from source into build/, then signoff run signoff/ixsafe.toml
-#   make build       only the views in build/ (build/gds, build/lef)
-#   make views       build, then copy the built views to their committed folders (lef/)
+#   make build       only the views in build/ (build/gds, build/lef, build/verilog)
+#   make views       build, then copy the built views to their committed folders (lef/, cells/FUNC/CELL.v)
+#   make lib         build/lib/ixsafe__CORNER.lib: Liberty at each corner, by char/ (char/char.tcl)
+#   make verilog     build/verilog/CELL.v: each model with its specify block filled from the tt Liberty
 #   make test        the project's own tests (pytest on tests/)
 #   make signoff     build, then signoff run signoff/ixsafe.toml
 #   make clean       remove build/
-# Nothing but `make views` writes into lef/ or lib/: signoff's rebuilt check compares the committed
-# copies with build/.
+# Nothing but `make views` writes into lef/, lib/ or the models cells/FUNC/CELL.v: signoff's rebuilt
+# check compares the committed copies with build/.
 
 SHELL := bash
 .SHELLFLAGS := -eu -o pipefail -c
@@ -23,11 +25,17 @@ MAGIC := magic -dnull -noconsole -rcfile $(RCFILE)
 
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef)
+# The tt Liberty, from which char/specify.tcl fills the models' specify blocks.
+LIB_TT := build/lib/ixsafe__tt_025C_1v80.lib
+VERILOG := $(CELLS:%=build/verilog/%.v)
+# Liberty, one file a corner of the locked limits file (char/char.tcl reads the same corners).
+CORNERS := $(shell $(PYTHON) -c 'import tomllib; print(" ".join(c["name"] for c in tomllib.load(open("signoff/ixsafe.limits.toml", "rb"))["corner"]))')
+LIBS := $(CORNERS:%=build/lib/ixsafe__%.lib)
 
-.PHONY: all build views test signoff clean
+.PHONY: all build lib verilog views test signoff clean
 all: signoff
 
-build: $(GDS) $(LEF)
+build: $(GDS) $(LEF) $(LIBS) $(VERILOG)
 	@test -n "$(CELLS)" || { echo "no cells read from $(CONFIG)" >&2; exit 1; }
 
 # GDS and LEF of one cell, from its layout cells/FUNC/CELL.mag; a missing layout stops make.
@@ -39,10 +47,32 @@ build/gds/%.gds build/lef/%.lef: $$(or $$(wildcard cells/*/$$*.mag),no-layout/$$
 no-layout/%:
 	@echo "no layout cells/*/$*.mag for cell $*" >&2; exit 1
 
+lib: $(LIBS)
+
+# Liberty of every corner in one run of char/, which extracts each layout (signoff extract) and
+# runs all corners' ngspice sessions in one worker pool (IXSAFE_CHAR_JOBS workers, else nproc).
+$(LIBS) &: $(wildcard cells/*/*.mag) $(filter-out char/specify.tcl,$(wildcard char/*.tcl)) \
+	  signoff/ixsafe.limits.toml $(CONFIG)
+	@test -n "$(CORNERS)" || { echo "no corners read from signoff/ixsafe.limits.toml" >&2; exit 1; }
+	tclsh char/char.tcl
+
+verilog: $(VERILOG)
+
+# Model of one cell: cells/FUNC/CELL.v with the lines between its specify markers made from
+# the tt Liberty (made by the lib target); a missing model stops make.
+$(VERILOG): $(LIB_TT) char/specify.tcl
+build/verilog/%.v: $$(or $$(wildcard cells/*/$$*.v),no-model/$$*)
+	tclsh char/specify.tcl $(LIB_TT) $*
+
+no-model/%:
+	@echo "no model cells/*/$*.v for cell $*" >&2; exit 1
+
 views: build
 	mkdir -p lef
 	cp $(LEF) lef/
-# Later: cp build/lib/*.lib lib/ (Liberty) and build/verilog/CELL.v to cells/FUNC/ (models), here.
+	for cell in $(CELLS); do cp -p build/verilog/$$cell.v cells/*/$$cell.v; done
+	mkdir -p lib
+	cp build/lib/*.lib lib/
 
 test:
 	PYTHONDONTWRITEBYTECODE=1 $(PYTHON) -m pytest -p no:cacheprovider -q \

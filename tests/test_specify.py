@@ -1,0 +1,313 @@
+"""Tests of char/specify.tcl on the made-up Liberty tests/cases/specify/specify_case.lib.
+
+Each test copies the model cells/dlhr/ixsafe__dlhr_1.v, renamed ixsafe__tlat_1 (the made-up
+latch of that Liberty), and tests/cases/specify/ixsafe__tinv_1.v into TMP/cells/scratch/, runs
+the script with TMP as its working folder and reads TMP/build/verilog/. Nothing is written
+elsewhere. The expected values are read from the Liberty's text here, by a reader of this file's
+own. tclsh, iverilog, vvp or yosys missing makes the tests fail, not skip.
+"""
+
+import json
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+SCRIPT = ROOT / "char" / "specify.tcl"
+CASES = ROOT / "tests" / "cases" / "specify"
+LIB = CASES / "specify_case.lib"
+MODEL = ROOT / "cells" / "dlhr" / "ixsafe__dlhr_1.v"
+BENCH = ROOT / "tests" / "cases" / "ixsafe__dlhr_1_tb.v"
+BEGIN = "// ---- BEGIN specify (generated) ----"
+END = "// ---- END specify (generated) ----"
+LATCH, INV = "ixsafe__tlat_1", "ixsafe__tinv_1"
+NUMBER = r"-?\d+\.\d+(?:e-?\d+)?"
+
+# The block of the latch: each line with {} for its values, and where each value comes from:
+# (pin, related_pin, timing_type, table, entry as (index_1 position, index_2 position)).
+LATCH_BLOCK = [
+    ("( D => Q ) = ( {} , {} ) ;  // delays are tris , tfall",
+     [("Q", "D", "combinational", "cell_rise", (0, 1)), ("Q", "D", "combinational", "cell_fall", (0, 1))]),
+    ("( posedge GATE => ( Q +: D ) ) = ( {} , {} ) ;  // delays are tris , tfall",
+     [("Q", "GATE", "rising_edge", "cell_rise", (0, 1)), ("Q", "GATE", "rising_edge", "cell_fall", (0, 1))]),
+    ("$width ( posedge GATE &&& awake , {} , 0 , notifier ) ;",
+     [("GATE", "GATE", "min_pulse_width", "rise_constraint", (0,))]),
+    ("$setuphold ( negedge GATE , posedge D , {} , {} , notifier , awake , awake ) ;",
+     [("D", "GATE", "setup_falling", "rise_constraint", (0, 0)), ("D", "GATE", "hold_falling", "rise_constraint", (0, 0))]),
+    ("$setuphold ( negedge GATE , negedge D , {} , {} , notifier , awake , awake ) ;",
+     [("D", "GATE", "setup_falling", "fall_constraint", (0, 0)), ("D", "GATE", "hold_falling", "fall_constraint", (0, 0))]),
+]
+# The inverter's template puts the load first: the second load is index_1, the smallest slew index_2.
+INV_BLOCK = [
+    ("( A => Y ) = ( {} , {} ) ;  // delays are tris , tfall",
+     [("Y", "A", "combinational", "cell_rise", (1, 0)), ("Y", "A", "combinational", "cell_fall", (1, 0))]),
+]
+
+
+def tool(name):
+    path = shutil.which(name)
+    assert path, f"{name} is not on PATH: the tests of char/specify.tcl need it"
+    return path
+
+
+# ---- The Liberty, read here without the script
+
+def group(text, head):
+    """The body of the first group whose header matches the regex head."""
+    found = re.search(head + r"\s*\{", text)
+    assert found, f"no group {head}"
+    depth, i = 1, found.end()
+    while depth:
+        depth += {"{": 1, "}": -1}.get(text[i], 0)
+        i += 1
+    return text[found.end():i - 1]
+
+
+def numbers(text):
+    return [float(w) for w in re.split(r"[\s,\\]+", text.replace('"', " ")) if w]
+
+
+def table(cell, pin, related, timing_type, name, lib_text=None):
+    """(values as rows, index_1, index_2) of one table of the Liberty."""
+    body = group(group(lib_text or LIB.read_text(), rf'cell \("{cell}"\)'), rf'pin \("{pin}"\)')
+    timings = []
+    for start in re.finditer(r"timing \(\)", body):
+        timings.append(group(body[start.start():], r"timing \(\)"))
+    [timing] = [t for t in timings if f'related_pin : "{related}"' in t and f'timing_type : "{timing_type}"' in t]
+    tab = group(timing, rf'{name} \("[^"]*"\)')
+    rows = [numbers(row) for row in re.findall(r'"([^"]*)"', re.search(r"values\((.*?)\);", tab, re.S).group(1))]
+    return rows
+
+
+def entry(rows, at):
+    return rows[at[0]][at[1]] if len(at) == 2 else rows[0][at[0]]
+
+
+# ---- Running the script
+
+def scratch(tmp_path, edit=lambda text: text):
+    """TMP/cells/scratch/: the dlhr model renamed to the made-up latch (passed through edit), and the inverter."""
+    folder = tmp_path / "cells" / "scratch"
+    folder.mkdir(parents=True, exist_ok=True)
+    text = MODEL.read_text().replace("ixsafe__dlhr_1", LATCH).replace("IXSAFE__DLHR_1", "IXSAFE__TLAT_1")
+    (folder / f"{LATCH}.v").write_text(edit(text))
+    shutil.copy(CASES / f"{INV}.v", folder / f"{INV}.v")
+    return folder
+
+
+def run(tmp_path, lib, *cells):
+    return subprocess.run([tool("tclsh"), str(SCRIPT), str(lib), *cells], cwd=tmp_path,
+                          capture_output=True, text=True, timeout=60)
+
+
+def built(tmp_path, cell):
+    return (tmp_path / "build" / "verilog" / f"{cell}.v").read_text()
+
+
+def split(text):
+    """(lines up to and with BEGIN, lines between the markers, lines from END on)."""
+    lines = text.split("\n")
+    b = [i for i, line in enumerate(lines) if line.strip() == BEGIN]
+    e = [i for i, line in enumerate(lines) if line.strip() == END]
+    assert len(b) == 1 and len(e) == 1 and b[0] < e[0], (b, e)
+    return lines[:b[0] + 1], lines[b[0] + 1:e[0]], lines[e[0]:]
+
+
+def specify_lines(text):
+    region = [line.strip() for line in split(text)[1]]
+    return region[region.index("specify") + 1:region.index("endspecify")]
+
+
+@pytest.fixture
+def filled(tmp_path):
+    scratch(tmp_path)
+    result = run(tmp_path, LIB, LATCH, INV)
+    assert result.returncode == 0, result.stdout + result.stderr
+    return tmp_path
+
+
+# ---- The block
+
+@pytest.mark.parametrize("cell, block", [(LATCH, LATCH_BLOCK), (INV, INV_BLOCK)], ids=["latch", "inverter"])
+def test_block_has_the_expected_lines_and_table_entries(filled, cell, block):
+    lines = specify_lines(built(filled, cell))
+    assert [re.sub(NUMBER, "{}", line) for line in lines] == [form for form, _ in block], lines
+    for line, (form, sources) in zip(lines, block):
+        values = [float(v) for v in re.findall(NUMBER, line)]
+        assert values == [entry(table(cell, *source[:4]), source[4]) for source in sources], line
+
+
+def test_latch_values_by_hand(filled):
+    """The numbers of the made-up Liberty, written out: smallest slew, second load for delays."""
+    assert specify_lines(built(filled, LATCH)) == [
+        "( D => Q ) = ( 0.3125 , 0.2588 ) ;  // delays are tris , tfall",
+        "( posedge GATE => ( Q +: D ) ) = ( 0.3516 , 0.2975 ) ;  // delays are tris , tfall",
+        "$width ( posedge GATE &&& awake , 0.2216 , 0 , notifier ) ;",
+        "$setuphold ( negedge GATE , posedge D , 0.1421 , -0.1207 , notifier , awake , awake ) ;",
+        "$setuphold ( negedge GATE , negedge D , 0.0911 , -0.0634 , notifier , awake , awake ) ;",
+    ]
+
+
+@pytest.mark.parametrize("cell, block", [(LATCH, LATCH_BLOCK), (INV, INV_BLOCK)], ids=["latch", "inverter"])
+def test_each_value_lies_within_its_table(filled, cell, block):
+    for line, (_, sources) in zip(specify_lines(built(filled, cell)), block):
+        for value, source in zip(re.findall(NUMBER, line), sources):
+            values = [v for row in table(cell, *source[:4]) for v in row]
+            assert min(values) <= float(value) <= max(values), (line, source)
+
+
+def test_region_comment_names_generator_and_liberty(filled):
+    region = "\n".join(split(built(filled, LATCH))[1])
+    assert "Generated by char/specify.tcl" in region
+    assert str(LIB) in region and f"cell {LATCH}" in region
+    assert "smallest input slew and the second-smallest load" in region
+    assert re.search(r"^\s*wire awake\s*;$", region, re.M) and re.search(r"^\s*reg  notifier\s*;$", region, re.M)
+    inverter = "\n".join(split(built(filled, INV))[1])
+    assert "notifier" not in inverter and "awake" not in inverter  # no checks, nothing to declare
+
+
+def test_outside_the_region_is_unchanged(filled):
+    for cell in (LATCH, INV):
+        source = (filled / "cells" / "scratch" / f"{cell}.v").read_text()
+        before, _, after = split(source)
+        out_before, _, out_after = split(built(filled, cell))
+        assert (out_before, out_after) == (before, after)
+
+
+def test_same_output_twice_and_on_its_own_output(filled):
+    first = {cell: built(filled, cell) for cell in (LATCH, INV)}
+    again = run(filled, LIB, LATCH, INV)
+    assert again.returncode == 0, again.stderr
+    assert {cell: built(filled, cell) for cell in (LATCH, INV)} == first
+    # make views copies the built model over its source; the next run gives the same file.
+    for cell in (LATCH, INV):
+        (filled / "cells" / "scratch" / f"{cell}.v").write_text(first[cell])
+    third = run(filled, LIB, LATCH, INV)
+    assert third.returncode == 0, third.stderr
+    assert {cell: built(filled, cell) for cell in (LATCH, INV)} == first
+
+
+def test_cells_from_the_configuration(tmp_path):
+    scratch(tmp_path)
+    (tmp_path / "signoff").mkdir()
+    (tmp_path / "signoff" / "ixsafe.toml").write_text(
+        f'name = "ixsafe"\n\n[library]\ncells = ["{LATCH}",\n         "{INV}"]\nverilog = "cells/*/{{cell}}.v"\n')
+    result = run(tmp_path, LIB)
+    assert result.returncode == 0, result.stderr
+    assert {p.name for p in (tmp_path / "build" / "verilog").iterdir()} == {f"{LATCH}.v", f"{INV}.v"}
+
+
+def test_time_unit_is_converted(tmp_path):
+    """A Liberty in ps gives the same delays in the model's ns."""
+    scratch(tmp_path)
+    text = LIB.read_text().replace('time_unit : "1ns"', 'time_unit : "1ps"')
+    lib = tmp_path / "ps.lib"
+    lib.write_text(text)
+    result = run(tmp_path, lib, INV)
+    assert result.returncode == 0, result.stderr
+    values = [float(v) for v in re.findall(NUMBER, specify_lines(built(tmp_path, INV))[0])]
+    assert values == pytest.approx([0.0561e-3, 0.0389e-3], rel=1e-12)
+
+
+# ---- Failures: non-zero exit, a message naming the file and the cell, no model written
+
+def garble(old, new):
+    def edit(text):
+        assert text.count(old) >= 1, f"the case Liberty lost {old!r}: update this test"
+        return text.replace(old, new, 1)
+    return edit
+
+
+FAILURES = {
+    "cell_not_in_liberty": dict(cell="ixsafe__tlat_2", message="no cell ixsafe__tlat_2 in the Liberty"),
+    "garbled_number": dict(lib=garble("0.3125000000", "0.31x5000000"),
+                           message="cell_rise (del_1_3_4): cannot read values: '0.31x5000000' is not a number"),
+    "short_row": dict(lib=garble('"0.3011000000, 0.3125000000, 0.3502000000, 0.5230000000"',
+                                 '"0.3011000000, 0.3125000000, 0.3502000000"'),
+                      message="cannot read values: 11 numbers for a 3 by 4 table"),
+    "unclosed_values": dict(lib=garble('values("0.2216000000, 0.8400000000, 2.5100000000");',
+                                       'values("0.2216000000, 0.8400000000, 2.5100000000";'),
+                            message="cannot parse the Liberty in library (ixsafe_specify_case) / cell (ixsafe__tlat_1)"),
+    "unknown_timing_type": dict(lib=garble('timing_type : "hold_falling"', 'timing_type : "recovery_falling"'),
+                                message="timing_type recovery_falling is not one that char/specify.tcl writes"),
+    "missing_end_marker": dict(model=garble(END, "// ---- specify ends ----"),
+                               message=f"expected one line '{BEGIN}' and, after it, one line '{END}'; found 1 and 0"),
+    "second_begin_marker": dict(model=garble(END, BEGIN + "\n    " + END), message="found 2 and 1"),
+    "missing_liberty": dict(lib="missing", message="no such Liberty file"),
+    "missing_model": dict(cell="ixsafe__nomodel_1", extra_cell_in_lib=True,
+                          message="cells/*/ixsafe__nomodel_1.v: expected one model for cell ixsafe__nomodel_1"),
+}
+
+
+@pytest.mark.parametrize("case", FAILURES, ids=list(FAILURES))
+def test_fails_loudly(tmp_path, case):
+    spec = FAILURES[case]
+    cell = spec.get("cell", LATCH)
+    folder = scratch(tmp_path, spec.get("model", lambda text: text))
+    if cell == "ixsafe__tlat_2":
+        shutil.copy(folder / f"{LATCH}.v", folder / f"{cell}.v")
+    text = LIB.read_text()
+    if spec.get("extra_cell_in_lib"):
+        body = group(text, rf'cell \("{INV}"\)')
+        text = text.rstrip().removesuffix("}") + f'    cell ("{cell}") {{{body}}}\n}}\n'
+    lib = tmp_path / "case.lib"
+    if spec.get("lib") == "missing":
+        lib = tmp_path / "nowhere.lib"
+    else:
+        lib.write_text(spec.get("lib", lambda t: t)(text))
+    stale = tmp_path / "build" / "verilog" / f"{cell}.v"
+    stale.parent.mkdir(parents=True)
+    stale.write_text("stale\n")
+    result = run(tmp_path, lib, cell)
+    assert result.returncode != 0, result.stdout + result.stderr
+    assert result.stderr.startswith("specify.tcl: ERROR: "), result.stderr
+    assert spec["message"] in result.stderr, result.stderr
+    named = {"missing_end_marker": f"cells/scratch/{LATCH}.v", "second_begin_marker": f"cells/scratch/{LATCH}.v",
+             "missing_model": f"cells/*/{cell}.v"}.get(case, str(lib))
+    assert named in result.stderr and cell in result.stderr, result.stderr
+    assert not stale.exists(), "a failed cell left a model in build/verilog"
+
+
+# ---- The filled model in Icarus and Yosys
+
+@pytest.mark.parametrize("defines", [[], ["-DUSE_POWER_PINS"]], ids=["no_power_pins", "USE_POWER_PINS"])
+def test_filled_model_compiles_and_passes_the_bench(filled, defines):
+    model = filled / "build" / "verilog" / f"{LATCH}.v"
+    plain = subprocess.run([tool("iverilog"), "-g2012", "-Wall", *defines, "-o", str(filled / "plain.vvp"), str(model)],
+                           capture_output=True, text=True, timeout=60)
+    assert plain.returncode == 0 and not (plain.stdout + plain.stderr).strip(), plain.stdout + plain.stderr
+    # With the specify block elaborated (-gspecify), the dlhr bench still passes on the renamed model.
+    bench = filled / "tb.v"
+    bench.write_text(BENCH.read_text().replace("ixsafe__dlhr_1", LATCH))
+    build = subprocess.run([tool("iverilog"), "-g2012", "-gspecify", *defines, "-o", str(filled / "tb.vvp"),
+                            str(bench), str(model)], capture_output=True, text=True, timeout=60)
+    said = [line for line in (build.stdout + build.stderr).splitlines()
+            if line.strip() and "warning: Timing checks are not supported." not in line]
+    assert build.returncode == 0 and not said, build.stdout + build.stderr
+    sim = subprocess.run([tool("vvp"), "-n", str(filled / "tb.vvp")], cwd=filled,
+                         capture_output=True, text=True, timeout=60)
+    checks = 28 if defines else 21
+    assert sim.returncode == 0 and re.search(rf"^PASS {checks} checks$", sim.stdout, re.M), sim.stdout + sim.stderr
+
+
+@pytest.mark.parametrize("defines", ["", "-DUSE_POWER_PINS"], ids=["no_power_pins", "USE_POWER_PINS"])
+def test_yosys_reads_the_filled_model_as_one_latch(filled, defines):
+    """Yosys's read_verilog (no -specify) skips the block: the model is still one latch."""
+    model = filled / "build" / "verilog" / f"{LATCH}.v"
+    netlist = filled / "model.json"
+    result = subprocess.run([tool("yosys"), "-q", "-p", f"read_verilog {defines} {model}; proc; opt; write_json {netlist}"],
+                            cwd=filled, capture_output=True, text=True, timeout=60)
+    assert result.returncode == 0, result.stdout + result.stderr
+    cells = json.loads(netlist.read_text())["modules"][LATCH]["cells"].values()
+    assert [cell["type"] for cell in cells] == ["$dlatch"], cells
+
+
+def test_project_models_have_the_markers():
+    """Every model in cells/ has the pair of markers the script fills."""
+    models = sorted(ROOT.glob("cells/*/*.v"))
+    assert models
+    for model in models:
+        split(model.read_text())

@@ -9,7 +9,9 @@ glitch-free clock mux, a clock divider, delay cells and more.
     make         # builds every view from source into build/, then runs signoff run signoff/ixsafe.toml
     make test    # the project's own tests (pytest on tests/)
 
-`make views` builds and copies the built views to their committed folders (lef/ now);
+`make views` builds and copies the built views to their committed folders (lef/, lib/, and the
+Verilog models' specify blocks into cells/FUNC/CELL.v); `make lib` characterises the cells into
+build/lib (char/, docs/char.md) and `make verilog` fills the specify blocks from the tt Liberty;
 `make signoff` builds and runs the sign-off; `make clean` removes build/. `.ci/run` is CI:
 it installs what it uses, runs `make test` then `make`, and prints signoff/pending.
 
@@ -32,7 +34,7 @@ the script's output.
 |---|---|
 | cells/ | each cell's source: cells/FUNC/CELL.mag (layout), .cdl (schematic), .v (model) |
 | magic/ | Magic scripts; views.tcl writes build/gds and build/lef from the layouts |
-| char/ | characterisation to Liberty |
+| char/ | characterisation to Liberty (Tcl driving ngspice) and the Verilog specify filler |
 | benches/ | the project's own ngspice benches |
 | block/ | a block that uses the cells in kit rows |
 | lef/ | committed LEF, copied from build/lef by `make views` |

@@ -10,7 +10,7 @@ run logs there.
 | id | finding, in short | shown by | status |
 |----|-------------------|----------|--------|
 | R1 | dlhr_1's three-node restorer cannot hold; fix: four interlocked restorer nodes, two of each value, the clocked C-element fed from two of equal value | cells/dlhr/ixsafe__dlhr_1.cdl opens with the node-value table for both stored values; benches/dlhr_hold.sp run with `signoff sim signoff/ixsafe.toml dlhr_hold --schematic --corner tt_025C_1v80` and `--corner ss_100C_1v60` (2026-12-19): write of 0 and 1 in one 1 ns GATE pulse, hold with D opposite, and recovery from 200 fC on x1..x4, c and Q at both stored values, at tt and ss | shown on the schematic; on the extracted layout too: the same bench run with `signoff sim signoff/ixsafe.toml dlhr_hold --corner tt_025C_1v80` (and ss_100C_1v60, ff_n40C_1v95) on the netlists that signoff extracts from cells/dlhr/ixsafe__dlhr_1.mag (2026-12-19): both writes, both holds, no flip from 200 fC on any of x1..x4, c, Q at all three corners |
-| R2 | the build overwrote the committed views, so [[rebuilt]] compared a build with itself | Makefile: `make build` writes build/gds and build/lef only, `make views` copies build/lef to lef/; signoff/ixsafe.toml: a [[rebuilt]] pair, lef/*.lef against build/lef/*.lef | in place for LEF: `signoff run signoff/ixsafe.toml` (2026-12-19) passes rebuilt on lef/ixsafe__dlhr_1.lef against build/lef; Liberty and Verilog pairs open (no char/ yet) |
+| R2 | the build overwrote the committed views, so [[rebuilt]] compared a build with itself | Makefile: `make build` writes build/gds and build/lef only, `make views` copies build/lef to lef/; signoff/ixsafe.toml: a [[rebuilt]] pair, lef/*.lef against build/lef/*.lef | in place for LEF: `signoff run signoff/ixsafe.toml` (2026-12-19) passes rebuilt on lef/ixsafe__dlhr_1.lef against build/lef; and, since the characterisation issue, the Liberty (lib/*.lib against build/lib) and Verilog (cells/*/*.v against build/verilog) pairs: `signoff run signoff/ixsafe.toml` on 2026-12-19 passes 5 of 5 |
 | R3 | clkmux2gf_1 has no power-up state that the logic check can judge | none | open (clkmux2gf_1 not started) |
 | R4 | four inv_1 on Q do not load the struck node, as Q is buffered | none | open (benches/qcrit not written) |
 | R5 | unlabelled restorer nodes make a layout-fault run void | cells/dlhr/ixsafe__dlhr_1.mag labels x1, x2, x3, x4, c, gn, gp, dn and dp on li1 in the top cell (labels, not ports); tests/test_dlhr_layout.py checks the struck ones; the extracted-layout runs of R1 probe them by these names | labels in place; the fault run with `signoff run --only spec` is open (the planted restorer fault comes with the qcrit bench) |
@@ -19,7 +19,7 @@ run logs there.
 | R8 | the glitch sweep misses the synchroniser's decision point | none | open (clkmux2gf_1 and benches/clkmux_glitch not started) |
 | R9 | the literal pulse rule cannot hold, and 1% fails at ss by design | none: the rows clkmux_runt, clkmux_dcd (binding) and clkmux_pulse_over_half (stretch) stand in signoff/ixsafe.limits.toml, but no bench makes their figures | open |
 | R10 | critical charge broke the sign-off budget | none for benches/qcrit (not written); the 0.5 V timing is not done | open |
-| R11 | characterisation was 3 to 7 times over budget | none (char/ is empty) | open |
+| R11 | characterisation was 3 to 7 times over budget | char/: one ngspice session a cell, corner and kind of entry, looping over the table points through a pipe; 8-step bisections bracketed from the measured delay; one worker pool by count shared by the corners; CPU minutes printed per stage. `make lib` on 2026-12-19 (8 cores): 13.2 CPU minutes for the three corners (docs/char.md) | in place |
 | R12 | no plan for a 2-core machine | .ci/run: the apt step and each stage under their own `timeout` (apt 5, install 3, tools 1, tests 10, views 5, sign-off 35 minutes: 59 in all), an overrun fails, and each stage prints its wall and CPU minutes | in place; no measured CPU minutes per stage are recorded yet |
 | R13 | clkmux2gf_1 does not fit one three-hour issue | none | open (clkmux2gf_1 not started) |
 | R14 | the cut-feedback fault left a floating gate | none (tests/faults/ holds no patch yet) | open |

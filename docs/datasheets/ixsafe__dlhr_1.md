@@ -88,13 +88,34 @@ devices) brought both GATE-to-Q edges to 317 ps; a 1.0 um pull-up in dn's invert
 470 ps. Neither is in the cell: the extra driver needs D, or t, wired to c's write gate across the
 cell.
 
+## Liberty (lib/ixsafe__CORNER.lib)
+
+Written by char/ (`make lib`, 2026-12-19) from signoff's extraction of the layout; signoff's
+logic, liberty and arcs checks pass at all three corners (`signoff run signoff/ixsafe.toml`,
+2026-12-19). Figures at tt_025C_1v80, the smallest input slew (10 ps) and the second load point
+(1.3 fF), beside sky130_fd_sc_hd__dlxtp_1 from the kit's sky130_fd_sc_hd__tt_025C_1v80.lib at the
+same point:
+
+| figure | ixsafe__dlhr_1 | sky130_fd_sc_hd__dlxtp_1 |
+|--------|----------------|--------------------------|
+| D to Q, rise / fall | 245 / 494 ps | 297 / 201 ps |
+| GATE to Q, rise / fall | 398 / 553 ps | 280 / 246 ps |
+| minimum GATE high pulse | 361 ps | 177 ps |
+| D capacitance / GATE capacitance | 3.44 / 1.82 fF | 1.77 / 1.75 fF |
+| cell leakage (mean of states) | 32.7 pW | 7.9 pW |
+
+The hardened cell pays for its four restorer nodes in the write path (section above), in D's
+load (two buffers of D) and in leakage. Area: 26 sites against dlxtp_1's 12; the triple-redundant
+latch a block team builds today takes 44 (three dlxtp_1 and a maj3_1).
+
+## Layout
+
+26 sites (11.96 by 2.72 um). signoff passes drc, abutment, lvs, pex, lef and original
+(`signoff run signoff/ixsafe.toml`, 2026-12-19). The area goal's bound, 32.53 um2, lies
+0.0012 um2 under 26 sites' area (pending list).
+
 ## Not measured yet
 
-- Liberty: delay and slew tables against input slew and load, setup, hold, GATE pulse width, pin
-  capacitance, leakage, energy; the ff_n40C_1v95 corner.
-- Layout: signoff passes drc, abutment, lvs, pex, lef and original (`signoff run
-  signoff/ixsafe.toml`, 2026-12-19); 26 sites, the goal's site count, though its bound of 32.53 um2 is
-  0.0012 um2 under 26 sites' area (pending list).
 - Critical charge against sky130_fd_sc_hd__dlxtp_1 (the margin rows), at 0.5 V, and with four
   inv_1 on Q or on the storage node that drives the output stage.
-- The Verilog model's specify block, which char/ is to generate from the tt Liberty.
+- Delay and energy against the kit's triple-redundant latch on one bench (pending list, case 5).
