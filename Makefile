@@ -78,7 +78,32 @@ test:
 	PYTHONDONTWRITEBYTECODE=1 $(PYTHON) -m pytest -p no:cacheprovider -q \
 	  --ignore=tests/fixtures --ignore=tests/faults tests
 
-signoff: build
+# The routed block (block/): OpenROAD-flow-scripts on sky130hd with the views just built; it is
+# made afresh whenever a view or a block source changes, since signoff's routed check wants the
+# cells as now drawn. Flow files under build/block/flow, the final database and GDS beside it.
+BLOCK_FLOW := build/block/flow
+BLOCK_RESULTS := $(BLOCK_FLOW)/results/sky130hd/ixsafe_block/base
+block: build/block/6_final.odb build/block/6_final.gds
+
+build/block/6_final.odb build/block/6_final.gds &: block/ixsafe_block.v block/ixsafe_block.sdc block/config.mk $(GDS) $(LEF) $(LIBS)
+	@test -n "$(FLOW_HOME)" || { echo "FLOW_HOME is not set (OpenROAD-flow-scripts)" >&2; exit 1; }
+	rm -rf $(BLOCK_FLOW) build/block/6_final.odb build/block/6_final.gds
+	mkdir -p $(BLOCK_FLOW)
+	$(MAKE) --no-print-directory -C $(BLOCK_FLOW) -f $(FLOW_HOME)/Makefile \
+	  DESIGN_CONFIG=$(CURDIR)/block/config.mk IXSAFE_ROOT=$(CURDIR) WORK_HOME=$(CURDIR)/$(BLOCK_FLOW) \
+	  NUM_CORES=$$(nproc) > build/block/flow.log 2>&1 || { tail -n 40 build/block/flow.log; exit 1; }
+	cp $(BLOCK_RESULTS)/6_final.odb build/block/6_final.odb
+	cp $(BLOCK_RESULTS)/6_final.gds build/block/6_final.gds
+
+# OpenSTA on the routed block at tt and ss, with the kit's and the library's Liberty (a report for
+# docs/reports/block.md; signoff's routed check does the block's DRC and LVS).
+block-sta: build/block/6_final.odb
+	for corner in tt_025C_1v80 ss_100C_1v60; do \
+	  CORNER=$$corner sta -exit block/sta.tcl > build/block/sta_$$corner.rpt 2>&1 || exit 1; \
+	  grep -q "^== worst slack" build/block/sta_$$corner.rpt || { echo "sta stopped early: build/block/sta_$$corner.rpt"; exit 1; }; \
+	done
+
+signoff: build block
 	signoff run $(CONFIG)
 
 clean:
