@@ -1,0 +1,497 @@
+# benches/qcrit_procs.tcl: the procedures of the critical-charge bench (benches/qcrit.tcl).
+# The first part has no ngspice in it (strike shape, timeline, search, flip judgement, picks and
+# margins); the second builds the decks and runs one strike through an ngspice session of
+# char/session.tcl. tests/test_qcrit*.py run both with tclsh, the second on small level-1 circuits.
+#
+# Units: charge in fC, time in s, voltage in V, unless a name says otherwise.
+
+source [file join [file dirname [file normalize [info script]]] .. char session.tcl]
+
+namespace eval qc {
+    # The search: a run at 0 and at HI fC, then STEPS bisection steps in log space over [LO, HI].
+    variable LO 0.1
+    variable HI 200.0
+    variable STEPS 8
+    # Strike: I(t) = Q/(TF-TR)*(exp(-t/TF)-exp(-t/TR)), as a PWL of the unit shape (SHAPE_END long).
+    variable TR 5e-12
+    variable TF 50e-12
+    variable SHAPE_END 1e-9
+    # A storage node is flipped when it ends more than BAND of the supply from its rail; Q when
+    # it ends past the middle of the supply from its stored value.
+    variable BAND 0.1
+    # Each pulse must deliver its charge within CHARGE_REL of it, and CHARGE_ABS fC.
+    variable CHARGE_REL 0.01
+    variable CHARGE_ABS 1e-3
+    # Timeline, in gate delays (kit inv_1 driving four inv_1 inputs, slower edge) of the supply
+    # struck at: the judgement JUDGE gate delays after the strike, each probe moving less than
+    # SETTLE of the supply over the last quarter of that; a run that has not settled is run
+    # again with a window LONGER times as long, once.
+    variable JUDGE 200
+    variable SETTLE 0.02
+    variable LONGER 4
+    # The step bound of a run, as shares of one gate delay of the supply struck at: a run that
+    # fails, stops early, misses its charge or finds the stored state wrong before the strike is
+    # run again with the next. At the corner's own supply one gate delay gave the same critical
+    # charges as a tenth of one (all of them, at tt_025C_1v80 and ff_n40C_1v95); at 0.5 V it did
+    # not (dlxtp_1's a_713_21 with four loads, tt: 9.4 fC at a tenth, none within 200 fC at one),
+    # so runs there start at a tenth. The pulse itself is stepped on each corner of its PWL.
+    variable STEPS_TRIED {1.0 0.1 0.01}
+    variable STEPS_TRIED_LOW {0.1 0.01}
+    # Integration: trapezoidal steps rang across the 0.5 V supply ramp at ff_n40C_1v95 (x1 of
+    # dlhr_1, holding 0, swung to 0.75 V and the state was lost) even at 1/100 of a gate delay;
+    # Gear's did not.
+    variable METHOD ".option method=gear"
+}
+
+# ---- no ngspice --------------------------------------------------------------------------------
+
+# The unit strike shape, {t y ...} from t = 0: 0.5 ps steps to 30 ps, 2.5 ps to 150 ps, 10 ps to
+# 600 ps, 50 ps to 1 ns, where it is set to 0. Times in s.
+proc qc::shape {} {
+    variable TR
+    variable TF
+    variable SHAPE_END
+    set times {0.0}
+    set t 0.0
+    foreach {step until} {0.5e-12 30e-12 2.5e-12 150e-12 10e-12 600e-12 50e-12 1e-9} {
+        set n [expr {round(($until - $t) / $step)}]
+        for {set k 1} {$k <= $n} {incr k} {
+            lappend times [expr {$t + $k * $step}]
+        }
+        set t $until
+    }
+    if {abs([lindex $times end] - $SHAPE_END) > 1e-18} {
+        error "qcrit: the strike shape ends at [lindex $times end] s, not $SHAPE_END s"
+    }
+    set points {}
+    foreach t $times {
+        lappend points $t [expr {exp(-$t / $TF) - exp(-$t / $TR)}]
+    }
+    lset points end 0.0
+    return $points
+}
+
+# The area of a PWL {t y ...} (trapezoids: what ngspice integrates when it steps on each corner).
+proc qc::area {points} {
+    set sum 0.0
+    foreach {t0 y0} [lrange $points 0 end-2] {t1 y1} [lrange $points 2 end] {
+        if {$t1 eq ""} break
+        set sum [expr {$sum + ($t1 - $t0) * ($y0 + $y1) / 2.0}]
+    }
+    return $sum
+}
+
+# Charges of the search, in the order the runs are made, given the flip results so far: used by
+# qc::search, and by the tests.
+proc qc::search {test} {
+    variable LO
+    variable HI
+    variable STEPS
+    set runs 0
+    if {[{*}$test 0.0]} {
+        error "qcrit: the latch flips with no strike (0 fC)"
+    }
+    incr runs
+    if {![{*}$test $HI]} {
+        return [dict create fc $HI held_fc $HI at_least 1 runs [incr runs] steps 0]
+    }
+    incr runs
+    set lo $LO
+    set hi $HI
+    for {set step 0} {$step < $STEPS} {incr step} {
+        set mid [expr {sqrt($lo * $hi)}]
+        incr runs
+        if {[{*}$test $mid]} {
+            set hi $mid
+        } else {
+            set lo $mid
+        }
+    }
+    # fc: the least charge seen to flip; held_fc: the most seen to hold (LO if none was).
+    return [dict create fc $hi held_fc $lo at_least 0 runs $runs steps $STEPS]
+}
+
+# Times of one run, from the gate delays tg_vdd at the corner's supply vdd and tg at the supply
+# struck at, vs. The cell is written at vdd (GATE high for at least 2 ns), D turns to the other
+# value, the supply ramps to vs over 10 gate delays when vs < vdd, the state is checked over 10
+# gate delays before the strike, and judged JUDGE (times scale) gate delays after it.
+proc qc::timeline {vdd vs tg_vdd tg {scale 1}} {
+    variable JUDGE
+    foreach value [list $vdd $vs $tg_vdd $tg $scale] {
+        if {![string is double -strict $value] || $value <= 0} {
+            error "qcrit: a timeline needs positive supplies and gate delays, not '$value'"
+        }
+    }
+    set edge 1e-10
+    set g1 1e-9
+    set g2 [expr {$g1 + max(2e-9, 20 * $tg_vdd)}]
+    set d [expr {$g2 + max(1e-9, 10 * $tg_vdd)}]
+    if {$vs < $vdd} {
+        set r0 [expr {$d + max(1e-9, 10 * $tg_vdd)}]
+        set r1 [expr {$r0 + 10 * $tg}]
+    } else {
+        set r0 $d
+        set r1 $d
+    }
+    set strike [expr {$r1 + 20 * $tg}]
+    set end [expr {$strike + $JUDGE * $scale * $tg}]
+    return [dict create vdd $vdd vs $vs tg_vdd $tg_vdd tg $tg edge $edge gate_up $g1 gate_down $g2 d_turns $d \
+        ramp_from $r0 ramp_to $r1 pre_from [expr {$strike - 10 * $tg}] strike $strike \
+        settle_from [expr {$end - $JUDGE * $scale * $tg / 4.0}] end $end]
+}
+
+# PWL vectors (ngspice alter form, no brackets) of the supply, GATE and D shares for stored value s.
+proc qc::sources {tl s} {
+    dict with tl {}
+    set n [expr {1 - $s}]
+    set supply [list 0 $vdd $ramp_from $vdd]
+    if {$ramp_to > $ramp_from} {
+        lappend supply $ramp_to $vs
+    }
+    set gate [list 0 0 $gate_up 0 [expr {$gate_up + $edge}] 1 $gate_down 1 [expr {$gate_down + $edge}] 0]
+    set data [list 0 $s $d_turns $s [expr {$d_turns + $edge}] $n]
+    return [list [fmt $supply] [fmt $gate] [fmt $data]]
+}
+
+proc qc::fmt {values} {
+    set out {}
+    foreach value $values {
+        lappend out [format %.12g $value]
+    }
+    return [join $out " "]
+}
+
+# The value a probe holds: 1 or 0 (fixed), or Q or !Q (stored value s).
+proc qc::level {kind s} {
+    switch -- $kind {
+        Q {return $s}
+        !Q {return [expr {1 - $s}]}
+        1 - 0 {return $kind}
+    }
+    error "qcrit: a node holds Q, !Q, 1 or 0, not '$kind'"
+}
+
+# The probes that are out of their band at the judgement: ends is {probe volts ...}, wanted is
+# {probe level ...} (level 0 or 1; the probe q is the output, judged at half the supply).
+proc qc::out_of_band {ends wanted vs} {
+    variable BAND
+    set out {}
+    foreach {probe level} $wanted {
+        if {![dict exists $ends $probe]} {
+            error "qcrit: no value of $probe at the judgement"
+        }
+        set off [expr {abs([dict get $ends $probe] - $level * $vs)}]
+        set limit [expr {$probe eq "q" ? $vs / 2.0 : $BAND * $vs}]
+        if {$off > $limit} {
+            lappend out $probe
+        }
+    }
+    return $out
+}
+
+# The probes that moved more than SETTLE of the supply between lows and highs {probe volts ...}.
+proc qc::unsettled {lows highs vs} {
+    variable SETTLE
+    set out {}
+    dict for {probe low} $lows {
+        if {[dict get $highs $probe] - $low > $SETTLE * $vs} {
+            lappend out $probe
+        }
+    }
+    return $out
+}
+
+# Whether a measured charge (C, either sign) is the wanted one (fC).
+proc qc::charge_ok {measured wanted} {
+    variable CHARGE_REL
+    variable CHARGE_ABS
+    if {![ch::is_number $measured]} {
+        error "qcrit: the delivered charge '$measured' is not a number"
+    }
+    set fc [expr {abs($measured) * 1e15}]
+    return [expr {abs($fc - $wanted) <= $CHARGE_REL * $wanted + $CHARGE_ABS}]
+}
+
+# The entry {name fc at_least} with the least fc, or the greatest; ties keep the first.
+proc qc::least {entries} {
+    return [pick $entries <]
+}
+
+proc qc::greatest {entries} {
+    return [pick $entries >]
+}
+
+proc qc::pick {entries order} {
+    if {![llength $entries]} {
+        error "qcrit: nothing to pick from"
+    }
+    set best [lindex $entries 0]
+    foreach entry [lrange $entries 1 end] {
+        if {[expr [list [lindex $entry 1] $order [lindex $best 1]]]} {
+            set best $entry
+        }
+    }
+    return $best
+}
+
+# margin = least critical charge of the hardened nodes / greatest of the plain latch's nodes that
+# a strike within HI flips. Both lists hold {name fc at_least}. Returns {margin lower_bound least
+# greatest}; lower_bound is 1 when the least itself is only known to be at least HI. Stops when
+# no plain-latch node flips within HI, since then there is no margin to give.
+proc qc::margin {hardened plain} {
+    set flipped {}
+    foreach entry $plain {
+        if {![lindex $entry 2]} {
+            lappend flipped $entry
+        }
+    }
+    if {![llength $flipped]} {
+        error "qcrit: no node of the plain latch flips within the top charge, so the margin has no denominator"
+    }
+    set least [least $hardened]
+    set greatest [greatest $flipped]
+    return [list [expr {[lindex $least 1] / double([lindex $greatest 1])}] [lindex $least 2] $least $greatest]
+}
+
+# ---- decks and runs ----------------------------------------------------------------------------
+
+# The .subckt line of cell in a netlist file must have these ports.
+proc qc::check_ports {netlist cell ports} {
+    if {![file exists $netlist]} {
+        error "qcrit: there is no netlist $netlist"
+    }
+    set stream [open $netlist]
+    set text [read $stream]
+    close $stream
+    if {![regexp -nocase -line "^\\.subckt\\s+[string map {. \\.} $cell]\\s+(.*)$" $text -> found]} {
+        error "qcrit: $netlist holds no subcircuit $cell"
+    }
+    if {[string tolower [string trim $found]] ne [string tolower $ports]} {
+        error "qcrit: $cell in $netlist has the ports '[string trim $found]', not '$ports'"
+    }
+}
+
+# A circuit: cell (name of its subcircuit, ports D GATE VGND VNB VPB VPWR Q), nodes {node holds
+# ...} (the probes judged, besides q), strikes {node holds ...} (the nodes that can be struck),
+# load {node count model}: count inputs of model (an inverter: A VGND VNB VPB VPWR Y) on node.
+proc qc::latch_deck {title header netlist circuit} {
+    set lines [list "* $title (written by benches/qcrit.tcl)" ".include \"$header\"" ".include \"$netlist\"" $::qc::METHOD]
+    lappend lines "vpwr vpwr 0 pwl(0 1)" "vgsh gsh 0 pwl(0 0)" "vdsh dsh 0 pwl(0 0)"
+    lappend lines "bgate gate 0 v = v(vpwr)*v(gsh)" "bd d 0 v = v(vpwr)*v(dsh)"
+    lappend lines "xdut d gate 0 0 vpwr vpwr q [dict get $circuit cell]"
+    lassign [dict get $circuit load] node count model
+    for {set k 1} {$k <= $count} {incr k} {
+        lappend lines "xload$k [probe $node] 0 0 vpwr vpwr load$k $model"
+    }
+    lappend lines "vsh sh 0 pwl([fmt [shape]]) td=1n"
+    dict for {node holds} [dict get $circuit strikes] {
+        lappend lines "g_$node 0 s_$node sh 0 0" "v_$node s_$node [probe $node] 0"
+    }
+    lappend lines ".end"
+    return [join $lines \n]
+}
+
+# The ngspice node of a probe: q at the top, else inside xdut.
+proc qc::probe {node} {
+    return [expr {$node eq "q" ? "q" : "xdut.$node"}]
+}
+
+# The gate-delay circuit: inv_1 (shaping the edge) driving inv_1, which drives four inv_1 inputs.
+proc qc::delay_deck {header netlist model} {
+    set lines [list "* qcrit: gate delay of $model with four $model inputs (written by benches/qcrit.tcl)" \
+        ".include \"$header\"" ".include \"$netlist\"" $::qc::METHOD "vpwr vpwr 0 1" "vin in 0 pwl(0 0)" \
+        "xa in 0 0 vpwr vpwr a $model" "xb a 0 0 vpwr vpwr b $model"]
+    for {set k 1} {$k <= 4} {incr k} {
+        lappend lines "xl$k b 0 0 vpwr vpwr l$k $model"
+    }
+    lappend lines ".end"
+    return [join $lines \n]
+}
+
+# The slower of the two edges of the gate-delay circuit at supply vs (s). The input turns at 1 ns
+# and back half a period later; the period starts at 10 ns and grows tenfold (at most six times)
+# until both edges cross and the output settles within BAND of its rail in each half.
+proc qc::gate_delay {session vs} {
+    variable BAND
+    set half 10e-9
+    for {set try 0} {$try < 6} {incr try} {
+        set t1 1e-9
+        set t2 [expr {$t1 + $half}]
+        set stop [expr {$t2 + $half}]
+        set lines [list "destroy all" "alter vpwr dc = $vs" \
+            "alter @vin\[pwl\] = \[ [fmt [list 0 0 $t1 0 [expr {$t1 + 1e-11}] $vs $t2 $vs [expr {$t2 + 1e-11}] 0]] \]" \
+            "tran [fmt [list [expr {$half / 200}] $stop 0 [expr {$half / 200}]]]" \
+            "meas tran tg_rise trig v(a) val=[expr {$vs / 2}] fall=1 targ v(b) val=[expr {$vs / 2}] rise=1" \
+            "meas tran tg_fall trig v(a) val=[expr {$vs / 2}] rise=1 targ v(b) val=[expr {$vs / 2}] fall=1" \
+            "meas tran tg_high find v(b) at=[fmt $t2]" "meas tran tg_low find v(b) at=[fmt $stop]"]
+        if {[catch {spice::run $session $lines {tg_rise tg_fall tg_high tg_low}} values]} {
+            if {![regexp {measure} $values]} {
+                error $values
+            }
+        } elseif {[dict get $values tg_high] > (1 - $BAND) * $vs && [dict get $values tg_low] < $BAND * $vs} {
+            set tg [expr {max([dict get $values tg_rise], [dict get $values tg_fall])}]
+            if {$tg <= 0} {
+                error "qcrit: the gate delay at $vs V came out as $tg s"
+            }
+            return $tg
+        }
+        set half [expr {$half * 10}]
+    }
+    error "qcrit: the gate-delay circuit did not settle within [format %.3g [expr {$half / 10}]] s at $vs V"
+}
+
+# Makes the session's current circuit the one in deck (text), written to path.
+proc qc::load {session path deck} {
+    set stream [open $path w]
+    puts $stream $deck
+    close $stream
+    set text [spice::batch $session [list "destroy all" "remcirc" "source [file normalize $path]"]]
+    if {![regexp -line {^Circuit: } $text]} {
+        error "qcrit: ngspice did not read the deck $path"
+    }
+}
+
+# Sets the sources of the current circuit for timeline tl and stored value s.
+proc qc::set_sources {session tl s} {
+    lassign [sources $tl $s] supply gate data
+    spice::batch $session [list "alter @vpwr\[pwl\] = \[ $supply \]" "alter @vgsh\[pwl\] = \[ $gate \]" \
+        "alter @vdsh\[pwl\] = \[ $data \]" "alter @vsh\[td\] = [fmt [dict get $tl strike]]"]
+}
+
+# The probes of a run and the level each holds for stored value s: {q level node level ...}.
+proc qc::wanted {circuit s} {
+    set wanted {}
+    dict for {probe kind} [dict merge [list q Q] [dict get $circuit nodes]] {
+        lappend wanted $probe [level $kind $s]
+    }
+    return $wanted
+}
+
+# The names that a run prints, for probes wanted.
+proc qc::names {wanted} {
+    set names {qinj t_end}
+    foreach {probe level} $wanted {
+        lappend names pre_$probe end_$probe lo_$probe hi_$probe
+    }
+    return $names
+}
+
+# The commands of one run: gain on node's source, step bound tmax, timeline tl.
+proc qc::run_lines {node gain wanted tl tmax} {
+    dict with tl {}
+    set lines [list "destroy all" "alter @g_$node\[gain\] = [format %.12g $gain]" \
+        "tran [fmt [list $tmax $end 0 $tmax]]" \
+        "meas tran qinj integ i(v_$node) from=0 to=[fmt $end]" \
+        "let t_end = time\[length(time)-1\]"]
+    set printed {t_end}
+    foreach {probe level} $wanted {
+        set v "v([probe $probe])"
+        lappend lines "let pre_$probe = vecmax(abs($v-[fmt [expr {$level * $vs}]])*(time ge [fmt $pre_from])*(time le [fmt $strike]))" \
+            "let end_$probe = $v\[length(time)-1\]" \
+            "meas tran lo_$probe min $v from=[fmt $settle_from] to=[fmt $end]" \
+            "meas tran hi_$probe max $v from=[fmt $settle_from] to=[fmt $end]"
+        lappend printed pre_$probe end_$probe
+    }
+    lappend lines "print [join $printed]"
+    return $lines
+}
+
+# The result of one run from the text that ngspice printed for it (job names it in messages):
+# a dict of flipped (0/1), out (probes out of band at the judgement), unsettled, pre (probes off
+# their rail before the strike), qinj_fc, charge_ok, ends. Any error line, failed, missing,
+# doubled or non-numeric value, or a run that stopped short of its end stops with a message.
+proc qc::read_run {job text wanted tl q} {
+    variable BAND
+    set values [spice::measures $job $text [names $wanted]]
+    set end [dict get $tl end]
+    set vs [dict get $tl vs]
+    if {abs([dict get $values t_end] - $end) > 1e-6 * $end} {
+        error "$job: the run ended at [dict get $values t_end] s, not [fmt $end] s"
+    }
+    set pre {}
+    set ends {}
+    set lows {}
+    set highs {}
+    foreach {probe level} $wanted {
+        if {[dict get $values pre_$probe] > $BAND * $vs} {
+            lappend pre $probe
+        }
+        dict set ends $probe [dict get $values end_$probe]
+        dict set lows $probe [dict get $values lo_$probe]
+        dict set highs $probe [dict get $values hi_$probe]
+    }
+    set out [out_of_band $ends $wanted $vs]
+    return [dict create flipped [expr {[llength $out] > 0}] out $out unsettled [unsettled $lows $highs $vs] \
+        pre $pre qinj_fc [expr {abs([dict get $values qinj]) * 1e15}] charge_ok [charge_ok [dict get $values qinj] $q] \
+        ends $ends]
+}
+
+# One run: charge q (fC) on node of circuit, stored value s, timeline tl, step bound share of a
+# gate delay. Returns qc::read_run's dict; the node's source is off again afterwards.
+proc qc::run_once {session circuit tl s node q share} {
+    upvar #0 $session state
+    set sign [expr {[level [dict get $circuit strikes $node] $s] ? -1 : 1}]
+    set gain [expr {$sign * $q * 1e-15 / [area [shape]]}]
+    set wanted [wanted $circuit $s]
+    set lines [run_lines $node $gain $wanted $tl [expr {$share * [dict get $tl tg]}]]
+    try {
+        set text [spice::batch $session $lines]
+    } finally {
+        spice::batch $session [list "alter @g_$node\[gain\] = 0"]
+    }
+    return [read_run $state(job) $text $wanted $tl $q]
+}
+
+# One point of a search, made sound: a run that fails in ngspice, ends early, misses its charge
+# or finds the state wrong before the strike is run again with a smaller step bound (STEPS_TRIED,
+# or STEPS_TRIED_LOW below the corner's supply);
+# one that has not settled is run again with a LONGER window, once, and judged at its end even if
+# it still moves then (its unsettled list is not empty). A point that no retry mends stops the
+# bench. Calls log (a command prefix) with the run's dict and a note of each retry.
+proc qc::point {session circuit tl s node q log} {
+    variable STEPS_TRIED
+    variable STEPS_TRIED_LOW
+    variable LONGER
+    set shares [expr {[dict get $tl vs] < [dict get $tl vdd] ? $STEPS_TRIED_LOW : $STEPS_TRIED}]
+    set where "[dict get $circuit name] $node v$s [format %.4g [dict get $tl vs]] V [format %.4g $q] fC"
+    set scales [list 1 $LONGER]
+    foreach scale $scales {
+        set timeline [timeline [dict get $tl vdd] [dict get $tl vs] [dict get $tl tg_vdd] [dict get $tl tg] $scale]
+        set_sources $session $timeline $s
+        set result ""
+        set why ""
+        foreach share $shares {
+            if {[catch {run_once $session $circuit $timeline $s $node $q $share} result]} {
+                if {[regexp {ended in the middle of a batch} $result]} {
+                    error $result
+                }
+                set why "ngspice did not finish the run"
+                {*}$log [dict create where $where step $share retry $why]
+                set result ""
+                continue
+            }
+            if {![dict get $result charge_ok]} {
+                set why "the pulse delivered [format %.4g [dict get $result qinj_fc]] fC"
+            } elseif {[llength [dict get $result pre]]} {
+                set why "the stored state was wrong before the strike at [join [dict get $result pre] {, }]"
+            } else {
+                break
+            }
+            {*}$log [dict create where $where step $share retry $why]
+            set result ""
+        }
+        if {$result eq ""} {
+            error "qcrit: $where: no step bound mended the run: $why"
+        }
+        dict set result step $share
+        dict set result scale $scale
+        dict set result judged_after [expr {[dict get $timeline end] - [dict get $timeline strike]}]
+        {*}$log [dict merge $result [dict create where $where]]
+        if {![llength [dict get $result unsettled]]} {
+            return $result
+        }
+    }
+    # Still moving after the longer window (JUDGE * LONGER gate delays): judged by the bands there,
+    # and marked so (unsettled names the probes) for the bench to count and print.
+    return $result
+}

@@ -1,0 +1,274 @@
+"""Tests of benches/qcrit_procs.tcl without ngspice: the search, the picks and margins, the
+strike's charge, the timeline, the flip judgement, and the reading of a run's output.
+
+The outputs in tests/cases/qcrit/run_*.out (written here, in ngspice 45's format, for one run with
+the probes q and n1 of a latch storing 1 at 1.8 V) hold a good run, a flipped one, and bad ones: an
+empty log, a failed measure, a NaN, a missing value, a garbled number, a time-step error, a run
+that stopped short, and a pulse short of its charge. Each bad one must stop with a message, never
+give a value. tclsh missing makes the tests fail, not skip.
+"""
+
+import math
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+PROCS = ROOT / "benches" / "qcrit_procs.tcl"
+CASES = ROOT / "tests" / "cases" / "qcrit"
+
+
+def tcl(tmp_path, body):
+    """Runs body after sourcing benches/qcrit_procs.tcl; returns tclsh's stdout lines."""
+    assert shutil.which("tclsh"), "tclsh is not on PATH"
+    script = tmp_path / "test.tcl"
+    script.write_text(f"source {{{PROCS}}}\n{body}\n")
+    run = subprocess.run(["tclsh", str(script)], capture_output=True, text=True, timeout=60, cwd=tmp_path)
+    assert run.returncode == 0, run.stdout + run.stderr
+    return run.stdout.split("\n")
+
+
+def search(tmp_path, rule):
+    """qc::search with a test that flips when the Tcl expression rule (of q) holds; returns the
+    charges tried and the result dict, or the error."""
+    lines = tcl(tmp_path, f"""
+        set tried {{}}
+        proc flips {{q}} {{
+            lappend ::tried $q
+            return [expr {{{rule}}}]
+        }}
+        set status [catch {{qc::search flips}} result]
+        puts "tried $tried"
+        puts "status $status"
+        puts "result $result"
+    """)
+    tried = [float(word) for word in lines[0].split()[1:]]
+    status = int(lines[1].split()[1])
+    result = lines[2].split(" ", 1)[1]
+    return tried, status, result
+
+
+def as_dict(text):
+    words = text.split()
+    return dict(zip(words[::2], words[1::2]))
+
+
+def test_search_stops_at_its_step_count(tmp_path):
+    tried, status, result = search(tmp_path, "$q >= 23.4")
+    assert status == 0
+    # 0 fC, 200 fC, then exactly 8 bisection steps
+    assert len(tried) == 10
+    assert tried[:2] == [0.0, 200.0]
+    found = as_dict(result)
+    assert found["runs"] == "10" and found["steps"] == "8" and found["at_least"] == "0"
+    fc, held = float(found["fc"]), float(found["held_fc"])
+    assert held < 23.4 <= fc
+    # 8 halvings of [0.1, 200] in log space
+    assert fc / held == pytest.approx(2000 ** (1 / 256), rel=1e-9)
+    # every step is the geometric middle of the bracket so far
+    assert tried[2] == pytest.approx(math.sqrt(0.1 * 200), rel=1e-12)
+
+
+def test_search_that_holds_at_the_top_gives_a_lower_bound(tmp_path):
+    tried, status, result = search(tmp_path, "0")
+    assert status == 0
+    assert tried == [0.0, 200.0]
+    found = as_dict(result)
+    assert found["fc"] == "200.0" and found["at_least"] == "1"
+
+
+def test_a_flip_at_zero_fails(tmp_path):
+    tried, status, result = search(tmp_path, "1")
+    assert status == 1
+    assert tried == [0.0]
+    assert "flips with no strike" in result
+
+
+@pytest.mark.parametrize("entries, least, greatest", [
+    ("{a 30.0 0} {b 12.5 0} {c 99.0 0}", "b", "c"),
+    ("{c 99.0 0} {b 12.5 0} {a 30.0 0}", "b", "c"),
+    ("{a 7.0 0} {b 3.0 0}", "b", "a"),
+    ("{b 3.0 0} {a 7.0 0}", "b", "a"),
+])
+def test_least_and_greatest_in_either_order(tmp_path, entries, least, greatest):
+    lines = tcl(tmp_path, f"""
+        puts [lindex [qc::least {{{entries}}}] 0]
+        puts [lindex [qc::greatest {{{entries}}}] 0]
+    """)
+    assert lines[:2] == [least, greatest]
+
+
+def test_margin_takes_the_least_hardened_over_the_greatest_plain_that_flips(tmp_path):
+    lines = tcl(tmp_path, """
+        # the plain latch's 150 fC node flips; its 200 fC node holds (at_least 1) and is left out
+        set m [qc::margin {{x1_v0 200.0 1} {x2_v1 60.0 0} {c_v0 90.0 0}} {{m_v0 30.0 0} {m_v1 150.0 0} {n_v0 200.0 1}}]
+        puts [join [list [lindex $m 0] [lindex $m 1] [lindex $m 2 0] [lindex $m 3 0]] |]
+        set m [qc::margin {{x1_v0 200.0 1} {x2_v1 200.0 1}} {{m_v0 40.0 0} {m_v1 25.0 0}}]
+        puts [join [list [lindex $m 0] [lindex $m 1] [lindex $m 2 0] [lindex $m 3 0]] |]
+        puts [catch {qc::margin {{x1_v0 200.0 1}} {{m_v0 200.0 1} {m_v1 200.0 1}}} message]|$message
+    """)
+    value, lower, least, greatest = lines[0].split("|")
+    assert float(value) == pytest.approx(60.0 / 150.0)
+    assert (lower, least, greatest) == ("0", "x2_v1", "m_v1")
+    value, lower, least, greatest = lines[1].split("|")
+    assert float(value) == pytest.approx(200.0 / 40.0)
+    assert (lower, least, greatest) == ("1", "x1_v0", "m_v0")
+    status, message = lines[2].split("|", 1)
+    assert status == "1" and "no node of the plain latch flips" in message
+
+
+def test_strike_shape_carries_its_charge(tmp_path):
+    lines = tcl(tmp_path, """
+        set shape [qc::shape]
+        puts [expr {[llength $shape] / 2}]
+        puts [qc::area $shape]
+        puts [lindex $shape end-1]|[lindex $shape end]
+    """)
+    assert int(lines[0]) == 162
+    # the double exponential's integral is tf - tr = 45 ps; the PWL cut at 1 ns keeps all but
+    # about 1e-9 of it
+    assert float(lines[1]) == pytest.approx(45e-12, rel=1e-3)
+    assert lines[2] == "1e-9|0.0"
+
+
+@pytest.mark.parametrize("measured, wanted, ok", [
+    ("-2.0001e-14", "20.0", "1"),
+    ("2.019e-14", "20.0", "1"),
+    ("-1.86e-14", "20.0", "0"),     # 7% short, as an EXP source with a coarse step delivered
+    ("0.0", "0.0", "1"),
+    ("5e-18", "0.0", "0"),
+])
+def test_charge_check(tmp_path, measured, wanted, ok):
+    assert tcl(tmp_path, f"puts [qc::charge_ok {measured} {wanted}]")[0] == ok
+
+
+def test_charge_check_refuses_a_nan(tmp_path):
+    lines = tcl(tmp_path, "puts [catch {qc::charge_ok nan 20.0} message]|$message")
+    assert lines[0].startswith("1|") and "not a number" in lines[0]
+
+
+def test_flip_judgement_bands(tmp_path):
+    lines = tcl(tmp_path, """
+        set wanted {q 1 x1 0 x2 1}
+        puts [qc::out_of_band {q 1.75 x1 0.05 x2 1.79} $wanted 1.8]
+        puts [qc::out_of_band {q 1.0 x1 0.17 x2 1.63} $wanted 1.8]
+        puts [qc::out_of_band {q 0.85 x1 0.19 x2 1.6} $wanted 1.8]
+        puts [catch {qc::out_of_band {q 1.8} $wanted 1.8} message]|$message
+    """)
+    assert lines[0] == ""
+    assert lines[1] == ""            # Q still on its side, nodes within 10% of their rail
+    assert lines[2] == "q x1 x2"     # Q past the middle, nodes more than 10% off
+    assert lines[3].startswith("1|") and "no value of x1" in lines[3]
+
+
+def test_timeline_judges_tens_of_gate_delays_after_the_strike(tmp_path):
+    lines = tcl(tmp_path, """
+        foreach {vdd vs tg_vdd tg} {1.8 1.8 1e-10 1e-10 1.8 0.5 1e-10 1.4e-6} {
+            set tl [qc::timeline $vdd $vs $tg_vdd $tg]
+            puts "[expr {[dict get $tl end] - [dict get $tl strike]}] [dict get $tl ramp_from] [dict get $tl ramp_to]\\
+                [dict get $tl strike] [dict get $tl gate_down] [dict get $tl d_turns]"
+        }
+        puts [catch {qc::timeline 1.8 0.5 1e-10 0} message]|$message
+    """)
+    after, r0, r1, strike, gate_down, d_turns = map(float, lines[0].split())
+    assert after == pytest.approx(200 * 1e-10)      # 20 ns at 0.1 ns a gate delay, not 2 ns
+    assert r0 == r1                                 # no ramp at the corner's own supply
+    assert gate_down - 1e-9 >= 2e-9 and d_turns > gate_down
+    after, r0, r1, strike, gate_down, d_turns = map(float, lines[1].split())
+    assert after == pytest.approx(200 * 1.4e-6)     # 280 us at 0.5 V
+    assert after >= 10e-6
+    assert r0 > d_turns and r1 - r0 == pytest.approx(10 * 1.4e-6) and strike - r1 == pytest.approx(20 * 1.4e-6)
+    assert lines[2].startswith("1|") and "positive" in lines[2]
+
+
+def test_sources_hold_d_opposite_and_ramp_the_supply(tmp_path):
+    lines = tcl(tmp_path, """
+        set tl [qc::timeline 1.8 0.5 1e-10 1.4e-6]
+        foreach s {0 1} {
+            puts [join [qc::sources $tl $s] |]
+        }
+    """)
+    for s, line in zip((0, 1), lines):
+        supply, gate, data = [[float(v) for v in part.split()] for part in line.split("|")]
+        assert supply[1] == 1.8 and supply[-1] == 0.5
+        assert data[1] == s and data[-1] == 1 - s           # D written as s, then held opposite
+        assert gate[1] == 0 and max(gate[1::2]) == 1 and gate[-1] == 0
+        assert data[-2] > gate[-2]                          # D turns after GATE has fallen
+
+
+def read_run(tmp_path, case):
+    """qc::read_run on one case, for a latch storing 1 at 1.8 V, probes q and n1, 20 fC struck."""
+    return tcl(tmp_path, f"""
+        set stream [open {{{CASES / case}}}]
+        set text [read $stream]
+        close $stream
+        set tl [qc::timeline 1.8 1.8 0.5e-9 0.5e-9]
+        if {{[catch {{qc::read_run corner/cell/run $text {{q 1 n1 1}} $tl 20.0}} result]}} {{
+            puts "error|$result"
+        }} else {{
+            puts "ok|[dict get $result flipped]|[dict get $result out]|[dict get $result charge_ok]|[dict get $result qinj_fc]"
+        }}
+    """)[0]
+
+
+def test_a_good_run_reads_as_held(tmp_path):
+    status, flipped, out, charge_ok, qinj = read_run(tmp_path, "run_good.out").split("|")
+    assert status == "ok" and flipped == "0" and out == "" and charge_ok == "1"
+    assert float(qinj) == pytest.approx(20.001)
+
+
+def test_a_flipped_run_names_its_nodes(tmp_path):
+    status, flipped, out, charge_ok, _ = read_run(tmp_path, "run_flipped.out").split("|")
+    assert status == "ok" and flipped == "1" and out == "q n1"
+
+
+def test_a_short_charge_is_seen(tmp_path):
+    status, flipped, out, charge_ok, qinj = read_run(tmp_path, "run_short_charge.out").split("|")
+    assert status == "ok" and charge_ok == "0" and float(qinj) == pytest.approx(18.6)
+
+
+@pytest.mark.parametrize("case, says", [
+    ("run_empty.out", "no value for measure qinj"),
+    ("run_failed_measure.out", "measure hi_n1 failed"),
+    ("run_nan.out", "pre_n1 as nan, not a number"),
+    ("run_missing.out", "no value for measure end_n1"),
+    ("run_garbled.out", "not a number"),
+    ("run_timestep.out", "Timestep too small"),
+    ("run_short.out", "the run ended at 4.31"),
+])
+def test_bad_output_stops_loudly(tmp_path, case, says):
+    line = read_run(tmp_path, case)
+    assert line.startswith("error|corner/cell/run: "), line
+    assert says in line
+
+
+def test_a_missing_netlist_or_cell_stops(tmp_path):
+    lines = tcl(tmp_path, f"""
+        puts [catch {{qc::check_ports {tmp_path / 'none.spice'} toylatch "D GATE VGND VNB VPB VPWR Q"}} message]|$message
+        puts [catch {{qc::check_ports {CASES / 'toylatch.spice'} nokit_latch "D GATE VGND VNB VPB VPWR Q"}} message]|$message
+        puts [catch {{qc::check_ports {CASES / 'toylatch.spice'} toylatch "D GATE VGND VPWR Q"}} message]|$message
+        puts [catch {{qc::check_ports {CASES / 'toylatch.spice'} toylatch "D GATE VGND VNB VPB VPWR Q"}} message]|$message
+    """)
+    assert lines[0].startswith("1|") and "there is no netlist" in lines[0]
+    assert lines[1].startswith("1|") and "holds no subcircuit nokit_latch" in lines[1]
+    assert lines[2].startswith("1|") and "has the ports" in lines[2]
+    assert lines[3] == "0|"
+
+
+def test_the_bench_without_its_files_exits_loudly(tmp_path):
+    """benches/qcrit.tcl with a missing header, and with no SIGNOFF_NETLIST: exit 1, a message, no figure."""
+    base = {"PATH": "/usr/bin:/bin", "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_CORNER": "tt_025C_1v80", "SIGNOFF_VDD": "1.8",
+            "SIGNOFF_NETLIST": str(CASES / "toylatch.spice")}
+    for env, says in (
+        (base | {"SIGNOFF_HEADER": str(tmp_path / "no_header.spice")}, "there is no model header"),
+        ({key: value for key, value in base.items() if key != "SIGNOFF_NETLIST"} | {"SIGNOFF_HEADER": str(CASES / "level1.spice")},
+         "SIGNOFF_NETLIST is not set"),
+        (base | {"SIGNOFF_HEADER": str(CASES / "level1.spice")}, "holds no subcircuit ixsafe__dlhr_1"),
+    ):
+        run = subprocess.run(["tclsh", str(ROOT / "benches" / "qcrit.tcl")], capture_output=True, text=True,
+                             timeout=60, cwd=ROOT, env=env)
+        assert run.returncode == 1
+        assert says in run.stderr
+        assert "margin" not in run.stdout and "_fc =" not in run.stdout

@@ -12,17 +12,17 @@ run logs there.
 | R1 | dlhr_1's three-node restorer cannot hold; fix: four interlocked restorer nodes, two of each value, the clocked C-element fed from two of equal value | cells/dlhr/ixsafe__dlhr_1.cdl opens with the node-value table for both stored values; benches/dlhr_hold.sp run with `signoff sim signoff/ixsafe.toml dlhr_hold --schematic --corner tt_025C_1v80` and `--corner ss_100C_1v60` (2026-12-19): write of 0 and 1 in one 1 ns GATE pulse, hold with D opposite, and recovery from 200 fC on x1..x4, c and Q at both stored values, at tt and ss | shown on the schematic; on the extracted layout too: the same bench run with `signoff sim signoff/ixsafe.toml dlhr_hold --corner tt_025C_1v80` (and ss_100C_1v60, ff_n40C_1v95) on the netlists that signoff extracts from cells/dlhr/ixsafe__dlhr_1.mag (2026-12-19): both writes, both holds, no flip from 200 fC on any of x1..x4, c, Q at all three corners |
 | R2 | the build overwrote the committed views, so [[rebuilt]] compared a build with itself | Makefile: `make build` writes build/gds and build/lef only, `make views` copies build/lef to lef/; signoff/ixsafe.toml: a [[rebuilt]] pair, lef/*.lef against build/lef/*.lef | in place for LEF: `signoff run signoff/ixsafe.toml` (2026-12-19) passes rebuilt on lef/ixsafe__dlhr_1.lef against build/lef; and, since the characterisation issue, the Liberty (lib/*.lib against build/lib) and Verilog (cells/*/*.v against build/verilog) pairs: `signoff run signoff/ixsafe.toml` on 2026-12-19 passes 5 of 5 |
 | R3 | clkmux2gf_1 has no power-up state that the logic check can judge | none | open (clkmux2gf_1 not started) |
-| R4 | four inv_1 on Q do not load the struck node, as Q is buffered | none | open (benches/qcrit not written) |
-| R5 | unlabelled restorer nodes make a layout-fault run void | cells/dlhr/ixsafe__dlhr_1.mag labels x1, x2, x3, x4, c, gn, gp, dn and dp on li1 in the top cell (labels, not ports); tests/test_dlhr_layout.py checks the struck ones; the extracted-layout runs of R1 probe them by these names | labels in place; the fault run with `signoff run --only spec` is open (the planted restorer fault comes with the qcrit bench) |
-| R6 | the C-element holds Q by charge and hid the planted restorer fault | none for the fault: benches/qcrit and the planted fault are not written. The schematic bench benches/dlhr_hold.sp already judges a flip this way (any of x1..x4, c more than 10% of vdd off its rail 40 ns after the strike, or Q past vdd/2) and prints the result per struck node | open |
-| R7 | the bisection never checked its ends; struck nodes unnamed; clock-node strikes not measured | in part: benches/dlhr_hold.sp (runs as in R1) strikes gn and gp at 0 and 200 fC before 8 bisection steps, prints the ends (flip0, flip200, over200) and measures the clock-node strikes (second section, case 1) | open: benches/qcrit with dlxtp_1's two loop nodes, the retry with a smaller step and may_fail are not written |
+| R4 | four inv_1 on Q do not load the struck node, as Q is buffered | benches/qcrit.tcl runs fo0, fo4 (four inv_1 inputs on Q) and fo4st (four inv_1 inputs on the storage node that drives the output stage: c of dlhr_1, a_713_21 of dlxtp_1); docs/reports/qcrit.md (run A: `signoff run signoff/ixsafe.toml`, 2026-12-20): fo4 on Q moves dlxtp_1's critical charges by at most 2 fC, fo4st raises a_713_21's by 31 to 61% | shown (reported, not required) |
+| R5 | unlabelled restorer nodes make a layout-fault run void | cells/dlhr/ixsafe__dlhr_1.mag labels x1, x2, x3, x4, c, gn, gp, dn and dp on li1 in the top cell (labels, not ports); tests/test_dlhr_layout.py checks the struck ones; the [[fault]] dlhr_restorer_gate (tests/faults/dlhr_restorer_gate.patch) ran with `signoff run --only spec` in a patched copy before its entry landed, and probes them by these names (docs/reports/qcrit.md (run A: `signoff run signoff/ixsafe.toml`, 2026-12-20), run B) | in place |
+| R6 | the C-element holds Q by charge and hid the planted restorer fault | benches/qcrit.tcl judges a flip as Q past the middle of the supply or any of x1..x4, c (dlxtp_1: its two loop nodes) more than 10% off its rail, 200 gate delays after the strike, and prints the failing node; the planted fault drops margin_1v8_fo0 to 0.48 to 0.59 and signoff's faults check catches it on dlhr_margin_1v8_fo0 (docs/reports/qcrit.md (run A: `signoff run signoff/ixsafe.toml`, 2026-12-20)) | in place |
+| R7 | the bisection never checked its ends; struck nodes unnamed; clock-node strikes not measured | benches/qcrit.tcl runs each node at 0 and 200 fC before 8 bisection steps in log space (a flip at 0 stops the bench; no flip at 200 fC gives an 'at least' figure, allowed on dlhr_1 only), strikes dlxtp_1's loop nodes a_560_47 and a_713_21, retries a failed point with a smaller step, and measures gn and gp; tests/test_qcrit_procs.py; docs/reports/qcrit.md (run A: `signoff run signoff/ixsafe.toml`, 2026-12-20) | in place; the clock-node figures are a design finding (second section, case 1) |
 | R8 | the glitch sweep misses the synchroniser's decision point | none | open (clkmux2gf_1 and benches/clkmux_glitch not started) |
 | R9 | the literal pulse rule cannot hold, and 1% fails at ss by design | none: the rows clkmux_runt, clkmux_dcd (binding) and clkmux_pulse_over_half (stretch) stand in signoff/ixsafe.limits.toml, but no bench makes their figures | open |
-| R10 | critical charge broke the sign-off budget | none for benches/qcrit (not written); the 0.5 V timing is not done | open |
+| R10 | critical charge broke the sign-off budget | ends first, then 8 bisection steps; each run ends at its judgement time with a fine step only while the pulse is steep; `minutes = 10`; measured 3.3 to 4.0 minutes a corner on the clean cell and 5.0 to 7.8 on the faulty one (docs/reports/qcrit.md (run A: `signoff run signoff/ixsafe.toml`, 2026-12-20)) | in place on 8 cores; 2 cores not timed (pending list) |
 | R11 | characterisation was 3 to 7 times over budget | char/: one ngspice session a cell, corner and kind of entry, looping over the table points through a pipe; 8-step bisections bracketed from the measured delay; one worker pool by count shared by the corners; CPU minutes printed per stage. `make lib` on 2026-12-19 (8 cores): 13.2 CPU minutes for the three corners (docs/char.md) | in place |
-| R12 | no plan for a 2-core machine | .ci/run: the apt step and each stage under their own `timeout` (apt 5, install 3, tools 1, tests 10, views 5, sign-off 35 minutes: 59 in all), an overrun fails, and each stage prints its wall and CPU minutes | in place; no measured CPU minutes per stage are recorded yet |
+| R12 | no plan for a 2-core machine | .ci/run: the apt step and each stage under their own `timeout` (apt 5, install 3, tools 1, tests 5, views 10, block 8, sign-off 27 minutes: 59 in all), an overrun fails, and each stage prints its wall and CPU minutes | in place; measured on 8 cores in a clean-clone run of .ci/run (2026-12-19, before the qcrit bench): tests 0.3, views 13.8 (characterisation), block 9.9, sign-off 1.3 CPU minutes; the qcrit bench and its fault add about 13 wall minutes of sign-off (docs/reports/qcrit.md); 2 cores not timed |
 | R13 | clkmux2gf_1 does not fit one three-hour issue | none | open (clkmux2gf_1 not started) |
-| R14 | the cut-feedback fault left a floating gate | none (tests/faults/ holds no patch yet) | open |
+| R14 | the cut-feedback fault left a floating gate | none: that fault belongs to ixsafe__clkmux2gf_1, not built yet; the one planted fault so far (dlhr_restorer_gate) moves a gate to another driven node, so no gate floats | open (clkmux2gf_1 not built) |
 
 ## Cases from a second review of the plan
 
@@ -30,7 +30,7 @@ From the issue "Cases from a second review of the plan".
 
 | case | in short | status |
 |------|----------|--------|
-| 1 | A strike on one of dlhr_1's in-cell clock nodes (gn or gp) opens every write gate at once and, with D opposite, writes the latch; the binding margin rows take storage nodes only, so such a cell still passes all of them. Suggested: count the clock nodes, with D opposite, in the least critical charge, and split or harden the clock inverters. | Run on the schematic with benches/dlhr_hold.sp, `signoff sim signoff/ixsafe.toml dlhr_hold --schematic --corner tt_025C_1v80` and `--corner ss_100C_1v60` (2026-12-19): the least charge that flips the latch is 16.0 fC (tt) and 12.6 fC (ss) on gn, 25.8 fC (tt) and 18.1 fC (ss) on gp, while every storage node (x1..x4, c, Q) recovered from 200 fC at both corners. On the extracted layout (runs as in R1, 2026-12-19) the wiring adds charge to the clock nodes: gn 31.7 / 30.8 fC (tt, stored 0 / 1), 26.6 / 25.8 fC (ss), 35.7 / 34.7 fC (ff); gp 84.5 / 52.6 fC (tt), 92.4 / 52.6 fC (ss), 75.1 / 59.2 fC (ff). Open: the design and the margin rows are unchanged; the qcrit study takes the clock nodes into dlhr_1's least charge (pending list). |
+| 1 | A strike on one of dlhr_1's in-cell clock nodes (gn or gp) opens every write gate at once and, with D opposite, writes the latch; the binding margin rows take storage nodes only, so such a cell still passes all of them. Suggested: count the clock nodes, with D opposite, in the least critical charge, and split or harden the clock inverters. | Run on the schematic with benches/dlhr_hold.sp, `signoff sim signoff/ixsafe.toml dlhr_hold --schematic --corner tt_025C_1v80` and `--corner ss_100C_1v60` (2026-12-19): the least charge that flips the latch is 16.0 fC (tt) and 12.6 fC (ss) on gn, 25.8 fC (tt) and 18.1 fC (ss) on gp, while every storage node (x1..x4, c, Q) recovered from 200 fC at both corners. On the extracted layout (runs as in R1, 2026-12-19) the wiring adds charge to the clock nodes: gn 31.7 / 30.8 fC (tt, stored 0 / 1), 26.6 / 25.8 fC (ss), 35.7 / 34.7 fC (ff); gp 84.5 / 52.6 fC (tt), 92.4 / 52.6 fC (ss), 75.1 / 59.2 fC (ff). The qcrit study (docs/reports/qcrit.md, run A, 2026-12-20) reports margin_with_clock_1v8_fo0, the least over dlhr_1's storage and clock nodes against dlxtp_1's most robust flipping node: 0.888 (tt), 0.812 (ss), 0.837 (ff); gn flips at 25.8 to 35.7 fC. Still open and on the pending list: the locked margin rows take storage nodes only and pass; the clock inverters are not hardened yet. |
 | 2 | In clkmux2gf_1, S reversed in the middle of a switch can enable both clocks and put a runt on X. Rule for the cell: S passes through an internal latch that is frozen while both enables are off, and the glitch bench reverses S at each step of a switch. | open (clkmux2gf_1 not built) |
 | 3 | clkmux2gf_1's power-up state (A0 selected) exists only through signoff's `start` in simulation; silicon can power up with neither enable set and no clock at X. Rule for the cell: an asynchronous active-low reset that clears side 1 and selects A0, simulated from every stored combination of enables and synchronisers with A1 stopped. | open (clkmux2gf_1 not built) |
 | 4 | The other side's disable can reach a side's enable latch without passing its synchroniser, and a sweep of S alone does not find that case. Rule for the cell: the other side's enable is gated with S ahead of the synchroniser, so both are sampled; the bench also bisects the A0-to-A1 phase to the decision point. | open (clkmux2gf_1 not built) |

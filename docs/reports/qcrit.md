@@ -1,0 +1,250 @@
+# Critical charge: ixsafe__dlhr_1 against sky130_fd_sc_hd__dlxtp_1
+
+Study 1 of the request (architecture section 6.1; design review rows R4, R6, R7, R10). The bench
+is benches/qcrit.tcl with its procedures in benches/qcrit_procs.tcl, run by signoff as
+`[[bench]] qcrit` of signoff/ixsafe.toml; its margins are the figures of the locked rows
+dlhr_margin_1v8_fo0, _1v8_fo4, _0v5_fo0 and _0v5_fo4 (at least 1) and the two stretch rows (at
+least 5). Its own tests are tests/test_qcrit_procs.py and tests/test_qcrit_sim.py.
+
+## Runs
+
+| run | command | date (UTC) | what it gave |
+|-----|---------|------------|--------------|
+| A | `signoff run signoff/ixsafe.toml` in /work/main | 2026-12-20, 01:09 to 01:23 | every figure of the clean cells below (spec check, 248 s); logs build/signoff/ixsafe/spec/qcrit/CORNER/command.log, one line a run in runs.csv beside it; and the faults check (544 s), which planted the fault and found it caught |
+| B | `signoff run signoff/ixsafe.toml --only spec` in a scratch copy of the project with tests/faults/dlhr_restorer_gate.patch applied and `$PYTHON_EXE cells/dlhr/draw.py` run, as the [[fault]] entry does | 2026-12-20, 01:00 to 01:09 | the planted fault's figures at every corner and row |
+| C | `signoff run signoff/ixsafe.toml --only lvs,drc` in that copy | 2026-12-20 | LVS and DRC of the faulty layout against the patched schematic: both pass |
+
+Earlier runs of the bench while it was written (2026-12-19/20, `signoff sim signoff/ixsafe.toml
+qcrit --corner CORNER` and the bench by hand) are quoted only where they decided a setting of the
+bench: they used trapezoidal integration or smaller step bounds, and their logs are not part of
+the project.
+
+## What the bench does
+
+One ngspice session a corner (char/session.tcl, one thread), on the netlists that signoff extracts
+for ixsafe__dlhr_1, sky130_fd_sc_hd__dlxtp_1 and sky130_fd_sc_hd__inv_1 (`$SIGNOFF_NETLIST`), with
+the corner's models (`$SIGNOFF_HEADER`). Circuits are loaded one at a time into the session:
+
+- Gate delay: a kit inv_1 driving four inv_1 inputs, driven by another inv_1; the slower of its
+  two edges (50% to 50%) at the corner's vdd and at 0.5 V.
+- Each cell with each load: fo0 (Q open), fo4 (four inv_1 inputs on Q), fo4st (four inv_1 inputs
+  on the storage node that drives the output inverter: c of dlhr_1; a_713_21 of dlxtp_1, which is
+  m1 in the kit's CDL, the gate of MI650/MI649 that drive Q, and the gate of X3/X12 that drive Q
+  in the extraction).
+
+Storage nodes: dlhr_1 x1, x2, x3, x4 and c (the node-value table of cells/dlhr/ixsafe__dlhr_1.cdl:
+x2 = x4 = Q, x1 = x3 = c = !Q); dlxtp_1's two loop nodes a_560_47 (M0 in the CDL, = Q) and
+a_713_21 (m1, = !Q). Clock nodes of dlhr_1 (fo0 only): gn (= 1 while GATE is low, pulled down) and
+gp (= 0, pulled up).
+
+Each run: GATE high for at least 2 ns at vdd writes the stored value, D turns to the other value
+and stays there, and for the 0.5 V runs the supply (and D's level with it) ramps from vdd to 0.5 V
+over 10 gate delays, so nothing is written at 0.5 V. Every storage node and Q must be within 10%
+of its rail over the 10 gate delays before the strike. The strike is I(t) = Q/(tf-tr) (exp(-t/tf)
+- exp(-t/tr)), tr = 5 ps, tf = 50 ps, a 162-point PWL cut at 1 ns through a VCCS toward the other
+rail; ngspice steps on each PWL corner, so the pulse is stepped at 0.5 ps where it is steep. The
+charge that the 0 V sense source in series carries over the whole run must be the one asked for
+within 1% (and 0.001 fC); every run of A and B delivered it to the six digits that runs.csv
+keeps.
+(ngspice's `meas integ` from a time inside one long step gave 10 times the charge in a trial run;
+the window from 0 does not have that problem.)
+
+The run ends 200 gate delays of the supply struck at after the strike, which is its judgement: a
+flip is Q past the middle of the supply from its stored value, or any storage node (both cells'
+as above) more than 10% of the supply from its rail. The window is 20 to 28 ns at the corners' own
+supplies and 38 us to 4.5 ms at 0.5 V (table below). A run in which a storage node or Q still moved
+by more than 2% of the supply over the last quarter of the window is run again with a window four
+times as long, and judged at its end (counted as unsettled_runs). A run that fails in ngspice,
+ends early, misses its charge or finds the state wrong before the strike is run again with a
+smaller step bound; none of A's runs needed either (retried_runs = 0, unsettled_runs = 0 at every
+corner). The step bound is one gate delay at the corner's own supply and a tenth of one at 0.5 V.
+
+Search for each node, stored value, supply and load: 0 fC (one run for each cell, load, supply and
+stored value, since no source is on then; a flip there stops the bench), 200 fC (no flip: the
+figure is 200 with _lower_bound = 1), else 8 bisection steps in log space over [0.1, 200] fC; the
+figure is the least charge seen to flip, and the most seen to hold lies a factor 2000^(1/256) =
+1.03 below it. Integration is Gear's (order 2): with trapezoidal steps, trial runs at
+ff_n40C_1v95 rang across the 0.5 V supply ramp (x1 of dlhr_1, holding 0, swung to 0.75 V even at a
+hundredth of a gate delay) and the bench found dlhr_1's state lost before the strike; with Gear's
+the swing stayed under 0.1 mV. At tt_025C_1v80 the trapezoidal trial gave the same figures at vdd
+and margin_0v5_fo0 of 99.7 instead of 102.7 (one bisection step).
+
+## Gate delays and windows (run A)
+
+| figure | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
+|--------|--------------|--------------|--------------|
+| gate delay at vdd (inv_1 into four inv_1, slower edge) | 101 ps | 138 ps | 90.8 ps |
+| gate delay at 0.5 V | 1.39 us | 188 ns | 22.3 us |
+| judged after the strike, vdd | 20.2 ns | 27.5 ns | 18.2 ns |
+| judged after the strike, 0.5 V | 278 us | 37.7 us | 4.46 ms |
+
+## Margins (run A)
+
+margin = least critical charge over dlhr_1's storage nodes and both stored values / greatest over
+dlxtp_1's two loop nodes and both values among those that flip within 200 fC. Every dlhr_1 storage
+node held 200 fC at every corner, supply and load, so its least is only known to be at least
+200 fC, and **every margin below is a lower bound**. In brackets: least / greatest, in fC.
+
+| figure (row) | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
+|--------------|--------------|--------------|--------------|
+| margin_1v8_fo0 (dlhr_margin_1v8_fo0, at least 1; stretch at least 5) | at least 5.76 (200 / 34.7) | at least 6.30 (200 / 31.7) | at least 4.82 (200 / 41.5) |
+| margin_1v8_fo4 (dlhr_margin_1v8_fo4) | at least 5.94 (200 / 33.7) | at least 5.94 (200 / 33.7) | at least 4.82 (200 / 41.5) |
+| margin_0v5_fo0 (dlhr_margin_0v5_fo0; stretch at least 5) | at least 103 (200 / 1.95) | at least 126 (200 / 1.58) | at least 85.9 (200 / 2.33) |
+| margin_0v5_fo4 (dlhr_margin_0v5_fo4) | at least 103 (200 / 1.95) | at least 126 (200 / 1.58) | at least 85.9 (200 / 2.33) |
+
+The four binding rows hold at every corner. The stretch row dlhr_margin_1v8_fo0_stretch (at least
+5) is printed as missed at ff_n40C_1v95 with 4.82; since dlhr_1's figure there is a lower bound,
+this says only that 200 fC, the bench's top charge, is less than 5 times dlxtp_1's 41.5 fC; a top
+charge of 208 fC or more would be needed to show 5 there. The 0.5 V stretch row is met.
+
+The supply named _1v8 is each corner's own vdd: 1.80, 1.60 and 1.95 V.
+
+## Critical charge per node (run A)
+
+fC; ">= 200" = held at 200 fC (figure 200, _lower_bound = 1); "-" = not struck.
+Figures are named CELL_NODE_vS_SUPPLY_LOAD_fc in the logs (dlhr_x1_v0_1v8_fo0_fc).
+
+tt_025C_1v80 (vdd 1.80 V):
+
+| cell | node | stored Q | vdd fo0 | vdd fo4 | vdd fo4st | 0.5 V fo0 | 0.5 V fo4 | 0.5 V fo4st |
+|---|---|---|---|---|---|---|---|---|
+| dlhr_1 | x1, x2, x3, x4, c | 0 and 1 | >= 200 | >= 200 | >= 200 | >= 200 | >= 200 | >= 200 |
+| dlhr_1 | gn | 0 | 31.7 | - | - | 5.19 | - | - |
+| dlhr_1 | gn | 1 | 30.8 | - | - | 5.04 | - | - |
+| dlhr_1 | gp | 0 | 84.5 | - | - | >= 200 | - | - |
+| dlhr_1 | gp | 1 | 52.6 | - | - | >= 200 | - | - |
+| dlxtp_1 | a_560_47 | 0 | 15.1 | 15.1 | 17.0 | 1.63 | 1.63 | 1.68 |
+| dlxtp_1 | a_560_47 | 1 | 8.85 | 8.85 | 9.97 | 1.95 | 1.95 | 2.07 |
+| dlxtp_1 | a_713_21 | 0 | 29.0 | 28.2 | 42.7 | >= 200 | >= 200 | 9.39 |
+| dlxtp_1 | a_713_21 | 1 | 34.7 | 33.7 | 51.0 | >= 200 | >= 200 | 9.39 |
+
+ss_100C_1v60 (vdd 1.60 V):
+
+| cell | node | stored Q | vdd fo0 | vdd fo4 | vdd fo4st | 0.5 V fo0 | 0.5 V fo4 | 0.5 V fo4st |
+|---|---|---|---|---|---|---|---|---|
+| dlhr_1 | x1, x2, x3, x4, c | 0 and 1 | >= 200 | >= 200 | >= 200 | >= 200 | >= 200 | >= 200 |
+| dlhr_1 | gn | 0 | 26.6 | - | - | >= 200 | - | - |
+| dlhr_1 | gn | 1 | 25.8 | - | - | >= 200 | - | - |
+| dlhr_1 | gp | 0 | 92.4 | - | - | >= 200 | - | - |
+| dlhr_1 | gp | 1 | 52.6 | - | - | >= 200 | - | - |
+| dlxtp_1 | a_560_47 | 0 | 9.39 | 9.39 | 10.6 | 1.40 | 1.40 | 1.54 |
+| dlxtp_1 | a_560_47 | 1 | 6.98 | 6.98 | 7.86 | 1.58 | 1.58 | 1.78 |
+| dlxtp_1 | a_713_21 | 0 | 31.7 | 33.7 | 41.5 | >= 200 | >= 200 | >= 200 |
+| dlxtp_1 | a_713_21 | 1 | 27.4 | 27.4 | 42.7 | >= 200 | >= 200 | >= 200 |
+
+ff_n40C_1v95 (vdd 1.95 V):
+
+| cell | node | stored Q | vdd fo0 | vdd fo4 | vdd fo4st | 0.5 V fo0 | 0.5 V fo4 | 0.5 V fo4st |
+|---|---|---|---|---|---|---|---|---|
+| dlhr_1 | x1, x2, x3, x4, c | 0 and 1 | >= 200 | >= 200 | >= 200 | >= 200 | >= 200 | >= 200 |
+| dlhr_1 | gn | 0 | 35.7 | - | - | 4.89 | - | - |
+| dlhr_1 | gn | 1 | 34.7 | - | - | 4.75 | - | - |
+| dlhr_1 | gp | 0 | 75.1 | - | - | >= 200 | - | - |
+| dlhr_1 | gp | 1 | 59.2 | - | - | >= 200 | - | - |
+| dlxtp_1 | a_560_47 | 0 | 21.6 | 21.6 | 23.6 | 1.84 | 1.84 | 1.89 |
+| dlxtp_1 | a_560_47 | 1 | 10.3 | 10.3 | 11.6 | 1.89 | 1.89 | 1.95 |
+| dlxtp_1 | a_713_21 | 0 | 27.4 | 27.4 | 44.0 | >= 200 | >= 200 | 6.58 |
+| dlxtp_1 | a_713_21 | 1 | 41.5 | 41.5 | 57.5 | 2.33 | 2.33 | 5.19 |
+
+Every dlxtp_1 flip in these tables ended with Q and both loop nodes out of band (the # lines of
+the logs). dlxtp_1's a_713_21 holding 200 fC at 0.5 V (tt and ss; ff with Q stored 0) while it
+flips at 27 to 42 fC at vdd is taken to be a race, read from the runs and not simulated apart: at 0.5 V the pulse is over within a thousandth
+of a gate delay or less, and the strong inverter that drives a_713_21 from a_560_47 restores it
+before the weak, stacked keeper of a_560_47 can follow it, whatever the charge; with four more
+inputs on a_713_21 that inverter is slower, and the keeper wins from 5 to 9 fC (tt, ff).
+
+## Fan-out study (R4; reported, no row)
+
+| figure | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
+|--------|--------------|--------------|--------------|
+| margin_1v8_fo0 (Q open) | at least 5.76 | at least 6.30 | at least 4.82 |
+| margin_1v8_fo4 (four inv_1 inputs on Q) | at least 5.94 | at least 5.94 | at least 4.82 |
+| margin_1v8_fo4st (four inv_1 inputs on c / a_713_21) | at least 3.92 (200 / 51.0) | at least 4.68 (200 / 42.7) | at least 3.48 (200 / 57.5) |
+| margin_0v5_fo0 | at least 103 | at least 126 | at least 85.9 |
+| margin_0v5_fo4 | at least 103 | at least 126 | at least 85.9 |
+| margin_0v5_fo4st | at least 21.3 (200 / 9.39) | at least 112 (200 / 1.78) | at least 30.4 (200 / 6.58) |
+
+Four inputs on Q change dlxtp_1's critical charges by at most 2 fC (a_713_21, tt and ss) and
+dlhr_1's not at all within 200 fC: Q is buffered in both cells, as R4 says, so the fo4 rows measure
+almost the same circuit as fo0. The same four inputs on the node that drives the output inverter
+raise dlxtp_1's a_713_21 at vdd by 31 to 61% (29.0 to 42.7 fC, 34.7 to 51.0 fC at tt), which is
+what lowers margin_1v8_fo4st, and at 0.5 V (tt, ff) they make a_713_21 flip where it held 200 fC
+(above).
+dlhr_1 held 200 fC on every storage node with four inputs on c too.
+
+## Clock-node strikes (second review, case 1; reported, no row)
+
+dlhr_1's gn and gp, struck with D holding the other value, Q open (table above):
+
+| figure | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
+|--------|--------------|--------------|--------------|
+| least over gn, gp at vdd (fC) | 30.8 (gn, stored 1) | 25.8 (gn, stored 1) | 34.7 (gn, stored 1) |
+| margin_with_clock_1v8_fo0 | **0.888** (30.8 / 34.7) | **0.812** (25.8 / 31.7) | **0.837** (34.7 / 41.5) |
+| least over gn, gp at 0.5 V (fC) | 5.04 (gn, stored 1) | held 200 fC | 4.75 (gn, stored 1) |
+| margin_with_clock_0v5_fo0 | 2.59 (5.04 / 1.95) | at least 126 (200 / 1.58) | 2.04 (4.75 / 2.33) |
+
+Design finding, not gated by any row: counting the clock nodes, dlhr_1 at vdd flips with less
+charge than the most robust flipping node of dlxtp_1 at every corner (margin 0.81 to 0.89); the
+weak node is gn, the output of the GATE inverter, which opens every write gate when it falls. The
+figures at vdd are the ones that benches/dlhr_hold.sp gave on the extracted layout on 2026-12-19
+(docs/review.md, case 1), to the printed digits. At 0.5 V the clock nodes hold more than dlxtp_1
+needs (2.0 to 2.6 times at tt and ff; 200 fC at ss).
+
+## The planted fault (R6; run B)
+
+tests/faults/dlhr_restorer_gate.patch moves the pull-down gate of restorer R1 (MR10, on x1) from x2
+to x4 in cells/dlhr/ixsafe__dlhr_1.cdl and in cells/dlhr/draw.py (R1's n-gate loses its poly
+contact and runs up into the poly link that carries x4; the metal search routes as before, and
+the .mag differs in poly, licon and the li of the dropped contact only), so x1 becomes a plain
+inverter of x4. In the copy, LVS against the patched schematic and DRC pass (run C). [[fault]] dlhr_restorer_gate of
+signoff/ixsafe.toml plants it with `$PYTHON_EXE cells/dlhr/draw.py` as its build and expects
+spec:dlhr_margin_1v8_fo0 to fail; run A's faults check passed with "caught by
+spec:dlhr_margin_1v8_fo0: 0.476029 (at least 1) at ss_100C_1v60; 3 values from 0.47603 to 0.586,
+3 outside".
+
+| figure | clean (A): tt / ss / ff | with the fault (B): tt / ss / ff |
+|--------|-------------------------|----------------------------------|
+| margin_1v8_fo0 | at least 5.76 / 6.30 / 4.82 | **0.586 / 0.476 / 0.520** |
+| margin_1v8_fo4 | at least 5.94 / 5.94 / 4.82 | **0.604 / 0.449 / 0.520** |
+| margin_0v5_fo0 and _fo4 | at least 103 / 126 / 85.9 | 1.16 / 1.92 / **0.942** |
+| least dlhr_1 storage node at vdd (fC) | held 200 / 200 / 200 | 20.3 (x4, stored 1) / 15.1 (x1, stored 1) / 21.6 (x4, stored 1) |
+| least at 0.5 V (fC) | held 200 / 200 / 200 | 2.26 (x1, stored 1) / 3.04 (x3, stored 0) / 2.19 (x1, stored 1) |
+
+With the fault, dlhr_1's least critical charge at vdd (15 to 22 fC) lies inside dlxtp_1's own range
+there (7 to 42 fC over its nodes and values, Q open) and below dlxtp_1's greatest flipping node,
+so both vdd rows fail at all three corners: margin_1v8_fo0 drops from at least 4.8 to 0.48 to
+0.59, into the plain latch's own range. The 0.5 V rows fail only at ff_n40C_1v95 (0.94). Struck
+nodes that flip the faulty cell are x1 (stored 1), x4 (either value) and, at 0.5 V, x3 (stored 0);
+several of these end with only x1 and x4 out of band and Q unchanged, which the bench counts as a
+flip. Run B judged 27 runs at tt after the longer window (unsettled_runs = 27): the faulty cell's
+contention at 0.5 V moves for milliseconds.
+
+## Time (R10)
+
+| | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
+|---|---|---|---|
+| run A (clean): minutes, of which at vdd / 0.5 V | 3.91 (1.29 / 2.53) | 3.26 (1.26 / 1.91) | 4.01 (1.31 / 2.62) |
+| run A: runs | 324 | 292 | 340 |
+| run B (fault): minutes, of which at vdd / 0.5 V | 7.75 (1.76 / 5.91) | 4.95 (1.76 / 3.12) | 6.46 (1.90 / 4.49) |
+| run B: runs | 521 | 414 | 508 |
+
+Wall minutes of one ngspice thread, from the bench's own minutes figures, with the three corners
+in parallel on an 8-core machine (A's spec check took 248 s). `minutes = 10` in the
+[[bench]] entry is signoff's time-out for a corner; the faulty cell at tt uses 7.75 of it. With a
+tenth of a gate delay as the step bound at both supplies (a run of 2026-12-20 before the bound at
+vdd was raised to one gate delay, which changed no figure), the clean bench took 5.0 to 5.7
+minutes a corner.
+
+## Not run
+
+- dlhr_1's storage nodes were not struck above 200 fC, so their critical charge, and every margin
+  above, is a lower bound; how far above 200 fC they flip is not known.
+- Strikes on Q, on dlhr_1's dn, dp, t and the C-element's inner nodes cp1, cp2, cn1, cn2, and
+  on dlxtp_1's other nets; two-node strikes; other pulse shapes or time constants; strikes while
+  GATE is high or switching.
+- Clock-node strikes with a load (fo4, fo4st); the schematic (--schematic); mismatch samples;
+  temperatures and processes other than the three corners; supplies other than each corner's vdd
+  and 0.5 V.
+- The race at 0.5 V described above is read from the bench's runs; no run isolates it.
+- The CI's sign-off stage (16 minutes for `make`, which builds first) has not been run with this
+  bench and its fault; run A alone took 13 min 14 s on 8 cores, its faults check 544 s of that.
