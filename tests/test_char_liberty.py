@@ -7,22 +7,17 @@ tclsh missing makes the tests fail, not skip.
 """
 
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
+
+from tclrun import run_tcl
 
 ROOT = Path(__file__).resolve().parent.parent
 
 
 def tcl(tmp_path, body):
-    assert shutil.which("tclsh"), "tclsh is not on PATH"
-    script = tmp_path / "test.tcl"
-    script.write_text(f"source {{{ROOT / 'char' / 'config.tcl'}}}\nsource {{{ROOT / 'char' / 'liberty.tcl'}}}\n{body}\n")
-    run = subprocess.run(["tclsh", str(script)], capture_output=True, text=True, timeout=60, cwd=ROOT)
-    assert run.returncode == 0, run.stdout + run.stderr
-    return run.stdout
+    return run_tcl(tmp_path, [ROOT / "char" / "config.tcl", ROOT / "char" / "liberty.tcl"], body, ROOT)
 
 
 def test_corners_cells_and_area_from_the_project(tmp_path):

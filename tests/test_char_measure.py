@@ -6,11 +6,11 @@ of unequal values is picked in every order; input ramps have the stated 20-80% t
 tclsh missing makes the tests fail, not skip.
 """
 
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
+
+from tclrun import run_tcl
 
 ROOT = Path(__file__).resolve().parent.parent
 MEASURE = ROOT / "char" / "measure.tcl"
@@ -18,12 +18,7 @@ MEASURE = ROOT / "char" / "measure.tcl"
 
 def tcl(tmp_path, body):
     """Runs body after sourcing char/measure.tcl; returns tclsh's stdout lines."""
-    assert shutil.which("tclsh"), "tclsh is not on PATH"
-    script = tmp_path / "test.tcl"
-    script.write_text(f"source {{{MEASURE}}}\n{body}\n")
-    run = subprocess.run(["tclsh", str(script)], capture_output=True, text=True, timeout=60, cwd=ROOT)
-    assert run.returncode == 0, run.stdout + run.stderr
-    return run.stdout.split("\n")
+    return run_tcl(tmp_path, [MEASURE], body, ROOT).split("\n")
 
 
 def test_bisection_stops_at_its_step_count(tmp_path):

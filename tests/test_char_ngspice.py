@@ -9,10 +9,11 @@ tclsh or ngspice missing makes the tests fail, not skip.
 """
 
 import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
+
+from tclrun import run_tcl
 
 ROOT = Path(__file__).resolve().parent.parent
 SESSION = ROOT / "char" / "session.tcl"
@@ -28,12 +29,7 @@ cq q 0 1p
 
 def tcl(tmp_path, body):
     """Runs body after sourcing char/session.tcl; returns tclsh's stdout lines."""
-    assert shutil.which("tclsh"), "tclsh is not on PATH"
-    script = tmp_path / "test.tcl"
-    script.write_text(f"source {{{SESSION}}}\n{body}\n")
-    run = subprocess.run(["tclsh", str(script)], capture_output=True, text=True, timeout=120, cwd=tmp_path)
-    assert run.returncode == 0, run.stdout + run.stderr
-    return run.stdout.split("\n")
+    return run_tcl(tmp_path, [SESSION], body, tmp_path, timeout=120).split("\n")
 
 
 def measures(tmp_path, case, names):

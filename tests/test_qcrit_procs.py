@@ -9,11 +9,12 @@ give a value. tclsh missing makes the tests fail, not skip.
 """
 
 import math
-import shutil
 import subprocess
 from pathlib import Path
 
 import pytest
+
+from tclrun import run_tcl
 
 ROOT = Path(__file__).resolve().parent.parent
 PROCS = ROOT / "benches" / "qcrit_procs.tcl"
@@ -22,12 +23,7 @@ CASES = ROOT / "tests" / "cases" / "qcrit"
 
 def tcl(tmp_path, body):
     """Runs body after sourcing benches/qcrit_procs.tcl; returns tclsh's stdout lines."""
-    assert shutil.which("tclsh"), "tclsh is not on PATH"
-    script = tmp_path / "test.tcl"
-    script.write_text(f"source {{{PROCS}}}\n{body}\n")
-    run = subprocess.run(["tclsh", str(script)], capture_output=True, text=True, timeout=60, cwd=tmp_path)
-    assert run.returncode == 0, run.stdout + run.stderr
-    return run.stdout.split("\n")
+    return run_tcl(tmp_path, [PROCS], body, tmp_path).split("\n")
 
 
 def search(tmp_path, rule):

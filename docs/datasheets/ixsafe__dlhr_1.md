@@ -40,7 +40,7 @@ x2 and x4 drives c, and the output inverter gives Q = !c.
 | 1 | 0 | 1 | 0 | 1 | 0 | 1 |
 
 The in-cell clock nodes gn = !GATE and gp = GATE are not hardened: a strike on either opens
-every write gate at once (figures below).
+every write gate at once (figures below and in the critical-charge section).
 
 ## Measured so far
 
@@ -114,8 +114,19 @@ latch a block team builds today takes 44 (three dlxtp_1 and a maj3_1).
 (`signoff run signoff/ixsafe.toml`, 2026-12-19). The area goal's bound, 32.53 um2, lies
 0.0012 um2 under 26 sites' area (pending list).
 
+## Critical charge against sky130_fd_sc_hd__dlxtp_1
+
+From the qcrit bench (docs/reports/qcrit.md, run A: `signoff run signoff/ixsafe.toml`,
+2026-12-20), on signoff's extractions, a double-exponential strike (5 ps, 50 ps) while holding
+with D opposite. No storage node of dlhr_1 (x1..x4, c) flipped at 200 fC, the bench's top charge,
+at any corner, supply or load; dlxtp_1's loop nodes flip at 31.7 to 41.5 fC at each corner's vdd
+and 1.6 to 2.3 fC at 0.5 V. So the margins are lower bounds: at least 4.82 (ff) to 6.30 (ss) at
+each corner's vdd and at least 85.9 to 126 at 0.5 V, with Q open or with four inv_1 inputs on Q.
+The clock node gn is the exception (design finding, pending list): it flips the latch at 25.8 to
+35.7 fC, so over storage and clock nodes the margin is 0.81 to 0.89.
+
 ## Not measured yet
 
-- Critical charge against sky130_fd_sc_hd__dlxtp_1 (the margin rows), at 0.5 V, and with four
-  inv_1 on Q or on the storage node that drives the output stage.
+- Strikes above 200 fC, on Q, on the write drivers (dn, dp, t) and on the C-element's inner
+  nodes; mismatch.
 - Delay and energy against the kit's triple-redundant latch on one bench (pending list, case 5).
