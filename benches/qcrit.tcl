@@ -12,22 +12,37 @@
 # the net that the kit's CDL names m1).
 #
 # At the corner's vdd (figures _1v8) and at 0.5 V (_0v5), each stored value, each storage node
-# (dlhr_1: x1 x2 x3 x4 c; dlxtp_1: its loop nodes a_560_47 = Q and a_713_21 = !Q) and, at fo0,
-# dlhr_1's clock nodes gn (pulled down) and gp (pulled up): a double-exponential current pulse
-# (5 ps, 50 ps) pulls the node toward the other rail while GATE is low and D holds the other
-# value. The cell is written at vdd and, for 0.5 V, the supply then ramps down, so nothing is
-# written at 0.5 V; the state is checked before each strike.
-# Runs at 0 fC (one for each cell, load, supply and stored value: no source is on) and 200 fC,
-# then 8 bisection steps in log space over [0.1, 200] fC (benches/qcrit_procs.tcl says how a
-# flip is judged, when, and how a run is retried).
+# (dlhr_1: x1 x2 x3 x4 c; dlxtp_1: its loop nodes a_560_47 = Q and a_713_21 = !Q): a
+# double-exponential current pulse (5 ps, 50 ps) pulls the node toward the other rail while GATE
+# is low and D holds the other value. At fo0, dlhr_1's other in-cell nodes are struck too, and
+# every dlhr_1 node both with D opposite the stored value and with D equal to it: the clock nodes
+# gn, gp; the write drivers dn, dc, dp (their level follows D: dn = dc = !D, dp = D); the
+# C-element's inner nodes cp1, cn1 (held by the clock devices) and cp2, cn2 (each held in one
+# stored value and floating between two off devices in the other); and Q. A node with both n+
+# and p+ diffusion is pulled toward the other rail; the C-element's inner nodes lie between
+# pfets only (cp1, cp2: struck up) or nfets only (cn1, cn2: struck down), the only way their
+# diffusions collect charge: beyond the rail they hold, or from where they float, and toward
+# the device that opens onto c (qc::direction says why);
+# Q is the output inverter's drain: no device of the cell has it as a gate, but the inverter's
+# gate-drain capacitance couples it into c, so it is struck as well. The cell is
+# written at vdd and, for 0.5 V, the supply then ramps down, so nothing is written at 0.5 V; the
+# state is checked before each strike. Every struck or probed node must be a net of the cell in
+# the netlist (under its name, or with the '#' of an unlabelled net), or the bench stops.
+# Runs at 0 fC (one for each cell, load, supply, stored value and D level: no source is on) and
+# 200 fC, then 8 bisection steps in log space over [0.1, 200] fC (benches/qcrit_procs.tcl says
+# how a flip is judged, when, and how a run is retried).
 #
-# Prints "name = number": CELL_NODE_vS_SUPPLY_LOAD_fc (the least charge seen to flip; 200 with
-# _lower_bound = 1 where 200 fC did not flip), margin_SUPPLY_LOAD (least over dlhr_1's storage
-# nodes and values / greatest over dlxtp_1's loop nodes and values that flip within 200 fC),
-# margin_with_clock_SUPPLY_fo0 (dlhr_1's clock nodes counted too), gate delays, windows, counts
-# and minutes (unsettled_runs: runs judged while a probe still moved, after a window four times
-# as long). Lines starting with # say which nodes ended out of band. Writes runs.csv (one line
-# a run) beside the session's log. Any failure exits 1 with a message.
+# Prints "name = number": CELL_NODE_vS[_up|_down][_deq]_SUPPLY_LOAD_fc (the least charge seen to
+# flip; 200 with _lower_bound = 1 where 200 fC did not flip; _deq: D equal to the stored value,
+# none: D opposite; _up, _down: a single-diffusion node's direction), margin_SUPPLY_LOAD (least over
+# dlhr_1's storage nodes and values, D opposite / greatest over dlxtp_1's loop nodes and values
+# that flip within 200 fC), margin_with_clock_SUPPLY_fo0 (dlhr_1's clock nodes counted too, D
+# opposite), margin_all_SUPPLY_fo0 (least over every struck dlhr_1 node, value, D level and
+# direction / the same greatest of dlxtp_1), gate delays, windows, counts and minutes
+# (unsettled_runs: runs judged while a probe still moved, after a window four times as long).
+# Lines starting with # say which nodes ended out of band, and which node and D level set each
+# margin. Writes runs.csv (one line a run) beside the session's log. Any failure exits 1 with a
+# message.
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here qcrit_procs.tcl]
@@ -36,11 +51,19 @@ namespace eval bench {
     variable INV sky130_fd_sc_hd__inv_1
     variable PORTS "D GATE VGND VNB VPB VPWR Q"
     # Cells: nodes judged (what each holds, Q or !Q), clock nodes (fixed levels while GATE is low),
-    # and the storage node that drives the output inverter.
+    # other in-cell nodes struck at fo0 (levels as in qc::level: D and !D follow D's level, F
+    # floats, a pair is {stored 0, stored 1}; cells/dlhr/ixsafe__dlhr_1.cdl's node-value table),
+    # ways (nodes between pfets only, struck up, or nfets only, struck down: qc::direction), and
+    # the storage node that drives the output inverter.
     variable CELLS {
-        dlhr {cell ixsafe__dlhr_1 nodes {x1 !Q x2 Q x3 !Q x4 Q c !Q} clocks {gn 1 gp 0} drives c}
-        dlxtp {cell sky130_fd_sc_hd__dlxtp_1 nodes {a_560_47 Q a_713_21 !Q} clocks {} drives a_713_21}
+        dlhr {cell ixsafe__dlhr_1 nodes {x1 !Q x2 Q x3 !Q x4 Q c !Q} clocks {gn 1 gp 0}
+            inner {dn !D dc !D dp D cp1 1 cp2 {1 F} cn1 0 cn2 {F 0} q Q}
+            ways {cp1 up cp2 up cn1 down cn2 down} drives c}
+        dlxtp {cell sky130_fd_sc_hd__dlxtp_1 nodes {a_560_47 Q a_713_21 !Q} clocks {} inner {} ways {}
+            drives a_713_21}
     }
+    # The cell struck at fo0 on every node above with D at both levels.
+    variable ALL dlhr
     variable LOADS {fo0 fo4 fo4st}
     variable LOW 0.5
     variable runs 0
@@ -59,27 +82,53 @@ proc bench::env {name} {
     return $::env($name)
 }
 
-proc bench::circuit {name load} {
+proc bench::circuit {name load nets} {
     variable CELLS
     variable INV
     set spec [dict get $CELLS $name]
-    set strikes [dict merge [dict get $spec nodes] [dict get $spec clocks]]
+    set strikes [dict merge [dict get $spec nodes] [dict get $spec clocks] [dict get $spec inner]]
     set loads [dict create fo0 [list q 0 $INV] fo4 [list q 4 $INV] fo4st [list [dict get $spec drives] 4 $INV]]
     return [dict create name $name cell [dict get $spec cell] nodes [dict get $spec nodes] \
-        strikes $strikes load [dict get $loads $load]]
+        strikes $strikes load [dict get $loads $load] nets $nets]
+}
+
+# The strikes of a cell, load and stored value s: {node deq dir ...}. Storage nodes with D
+# opposite at every load (the figures of the locked margin rows), the clock nodes too at fo0;
+# at fo0, the cell of ALL on all its nodes with D opposite and equal (qc::direction).
+proc bench::strikes {name load s} {
+    variable CELLS
+    variable ALL
+    set spec [dict get $CELLS $name]
+    set nodes [dict get $spec nodes]
+    set deqs {0}
+    if {$load eq "fo0"} {
+        set nodes [dict merge $nodes [dict get $spec clocks]]
+        if {$name in $ALL} {
+            set nodes [dict merge $nodes [dict get $spec inner]]
+            set deqs {0 1}
+        }
+    }
+    set list {}
+    foreach deq $deqs {
+        dict for {node kind} $nodes {
+            set way [expr {[dict exists $spec ways $node] ? [dict get $spec ways $node] : ""}]
+            lappend list $node $deq [qc::direction $kind $s $deq $way]
+        }
+    }
+    return $list
 }
 
 # Logs each run (a dict from qc::point) to runs.csv, and counts runs and retries.
-proc bench::log {cell load supply s node q entry} {
+proc bench::log {cell load supply s deq dir node q entry} {
     variable runs
     variable retries
     variable csv
     incr runs
     if {[dict exists $entry retry]} {
         incr retries
-        puts $csv [join [list $cell $load $supply $s $node [format %.6g $q] "" [dict get $entry step] "" "" "retried: [dict get $entry retry]"] ,]
+        puts $csv [join [list $cell $load $supply $s $deq $node $dir [format %.6g $q] "" [dict get $entry step] "" "" "retried: [dict get $entry retry]"] ,]
     } else {
-        puts $csv [join [list $cell $load $supply $s $node [format %.6g $q] [format %.6g [dict get $entry qinj_fc]] \
+        puts $csv [join [list $cell $load $supply $s $deq $node $dir [format %.6g $q] [format %.6g [dict get $entry qinj_fc]] \
             [dict get $entry step] [dict get $entry scale] [dict get $entry flipped] [join [dict get $entry out] " "]] ,]
     }
     flush $csv
@@ -104,14 +153,18 @@ proc bench::main {} {
     if {![file exists $header]} {
         error "qcrit: there is no model header $header"
     }
+    set nets {}
     foreach name [dict keys $CELLS] {
         qc::check_ports $netlist [dict get $CELLS $name cell] $PORTS
+        set spec [dict get $CELLS $name]
+        set nodes [dict keys [dict merge [dict get $spec nodes] [dict get $spec clocks] [dict get $spec inner]]]
+        dict set nets $name [qc::check_nodes $netlist [dict get $spec cell] [lsearch -all -inline -not -exact $nodes q]]
     }
     qc::check_ports $netlist $INV "A VGND VNB VPB VPWR Y"
     set supplies [list 1v8 $vdd 0v5 $LOW]
     puts "# qcrit at $corner: supplies $vdd V (figures _1v8) and $LOW V (_0v5)"
     set csv [open [file join $dir runs.csv] w]
-    puts $csv "cell,load,supply,stored,node,charge_fc,delivered_fc,step_gate_delays,window_scale,flipped,out_of_band"
+    puts $csv "cell,load,supply,stored,d_equal,node,direction,charge_fc,delivered_fc,step_gate_delays,window_scale,flipped,out_of_band"
 
     set session [spice::start "qcrit $corner" [file join $dir session] [qc::delay_deck $header $netlist $INV]]
     set tg {}
@@ -130,24 +183,21 @@ proc bench::main {} {
     set minutes {}
     foreach load $LOADS {
         foreach name [dict keys $CELLS] {
-            set circuit [circuit $name $load]
+            set circuit [circuit $name $load [dict get $nets $name]]
             qc::load $session [file join $dir session $name.$load.sp] \
                 [qc::latch_deck "qcrit: [dict get $circuit cell], load $load" $header $netlist $circuit]
             foreach {label vs} $supplies {
                 set began [clock milliseconds]
                 set tl [qc::timeline $vdd $vs [dict get $tg 1v8] [dict get $tg $label]]
-                set struck [dict keys [dict get $circuit nodes]]
-                if {$load eq "fo0"} {
-                    set struck [dict keys [dict get $circuit strikes]]
-                }
                 foreach s {0 1} {
-                    foreach node $struck {
-                        set test [list bench::trial $session $circuit $tl $s $node $load $label]
+                    foreach {node deq way} [strikes $name $load $s] {
+                        set test [list bench::trial $session $circuit $tl $s $deq $way $node $load $label]
                         if {[catch {qc::search $test} found]} {
-                            error "$found: [dict get $circuit cell] $node, stored $s, $label, $load"
+                            error "$found: [dict get $circuit cell] $node $way, stored $s, D [expr {$deq ? "equal" : "opposite"}], $label, $load"
                         }
-                        dict set results $name $node $s $label $load $found
-                        report $name $node $s $label $load $found
+                        set key [qc::key $name $node $s $deq $way $label $load]
+                        dict set results $key $found
+                        report $key $found
                     }
                 }
                 dict incr minutes $label [expr {[clock milliseconds] - $began}]
@@ -162,8 +212,10 @@ proc bench::main {} {
             set margin [qc::margin [entries $results dlhr $label $load nodes] [entries $results dlxtp $label $load nodes]]
             figures margin_${label}_$load $margin
         }
+        set plain [entries $results dlxtp $label fo0 nodes]
         set with [concat [entries $results dlhr $label fo0 nodes] [entries $results dlhr $label fo0 clocks]]
-        figures margin_with_clock_${label}_fo0 [qc::margin $with [entries $results dlxtp $label fo0 nodes]]
+        figures margin_with_clock_${label}_fo0 [qc::margin $with $plain]
+        figures margin_all_${label}_fo0 [qc::margin [entries $results dlhr $label fo0 all] $plain]
     }
     puts "runs = $bench::runs"
     puts "retried_runs = $bench::retries"
@@ -175,54 +227,65 @@ proc bench::main {} {
 }
 
 # One trial of a search: 1 when charge q flips the latch. The 0 fC run is made once for each
-# cell, load, supply and stored value (no source is on, so it is the same for every node).
-proc bench::trial {session circuit tl s node load label q} {
+# cell, load, supply, stored value and D level (no source is on, so it is the same for every
+# node and direction).
+proc bench::trial {session circuit tl s deq dir node load label q} {
     variable zero
-    set key [list [dict get $circuit name] $load $label $s]
-    set log [list bench::log [dict get $circuit name] $load $label $s $node $q]
+    set key [list [dict get $circuit name] $load $label $s $deq]
+    set log [list bench::log [dict get $circuit name] $load $label $s $deq $dir $node $q]
     if {$q == 0 && [dict exists $zero $key]} {
         return [dict get $zero $key flipped]
     }
-    set result [qc::point $session $circuit $tl $s $node $q $log]
+    set result [qc::point $session $circuit $tl $s $node $q $log $deq $dir]
+    set what "$node[expr {$dir eq "" ? "" : " $dir"}] stored $s[expr {$deq ? ", D equal" : ""}]"
     if {[llength [dict get $result unsettled]]} {
         incr ::bench::unsettled
-        puts "# [dict get $circuit cell] $node stored $s, $label, $load, [format %.4g $q] fC: judged\
+        puts "# [dict get $circuit cell] $what, $label, $load, [format %.4g $q] fC: judged\
             [format %.4g [expr {[dict get $result judged_after] * 1e9}]] ns after the strike\
             with [join [dict get $result unsettled] {, }] still moving; [expr {[dict get $result flipped] ? "flipped" : "held"}]"
     }
     if {$q == 0} {
         dict set zero $key $result
         if {[dict get $result flipped]} {
-            puts "# [dict get $circuit cell] stored $s, $label, $load: flipped with no strike, out of band: [join [dict get $result out] {, }]"
+            puts "# [dict get $circuit cell] stored $s[expr {$deq ? ", D equal" : ""}], $label, $load: flipped with no strike, out of band: [join [dict get $result out] {, }]"
         }
     }
     if {[dict get $result flipped]} {
-        dict set ::bench::last [list [dict get $circuit name] $node $s $label $load] $result
+        dict set ::bench::last [qc::key [dict get $circuit name] $node $s $deq $dir $label $load] $result
     }
     return [dict get $result flipped]
 }
 
-proc bench::report {name node s label load found} {
-    set key ${name}_${node}_v${s}_${label}_$load
+proc bench::report {key found} {
     puts "${key}_fc = [format %.6g [dict get $found fc]]"
     puts "${key}_lower_bound = [dict get $found at_least]"
     if {[dict get $found at_least]} {
-        puts "# $name $node stored $s $label $load: held at [format %.4g [dict get $found fc]] fC"
+        puts "# $key: held at [format %.4g [dict get $found fc]] fC"
     } else {
-        set out [dict get $::bench::last [list $name $node $s $label $load] out]
-        puts "# $name $node stored $s $label $load: flips at [format %.4g [dict get $found fc]] fC, holds at\
+        set out [dict get $::bench::last $key out]
+        puts "# $key: flips at [format %.4g [dict get $found fc]] fC, holds at\
             [format %.4g [dict get $found held_fc]] fC; out of band after the last flip: [join $out {, }]"
     }
 }
 
-# {name fc lower_bound} of a cell's storage nodes (part nodes) or clock nodes (clocks), both values.
+# {name fc lower_bound} of a cell's strikes at a supply and load, both values: part nodes (its
+# storage nodes) or clocks (its clock nodes), D opposite; part all, every strike that the bench
+# made there (bench::strikes). name is the figure's stem less supply and load.
 proc bench::entries {results name label load part} {
     variable CELLS
     set list {}
-    foreach node [dict keys [dict get $CELLS $name $part]] {
-        foreach s {0 1} {
-            set found [dict get $results $name $node $s $label $load]
-            lappend list [list "${name}_${node}_v$s" [dict get $found fc] [dict get $found at_least]]
+    foreach s {0 1} {
+        if {$part eq "all"} {
+            set struck [strikes $name $load $s]
+        } else {
+            set struck {}
+            foreach node [dict keys [dict get $CELLS $name $part]] {
+                lappend struck $node 0 ""
+            }
+        }
+        foreach {node deq dir} $struck {
+            set found [dict get $results [qc::key $name $node $s $deq $dir $label $load]]
+            lappend list [list [qc::stem $name $node $s $deq $dir] [dict get $found fc] [dict get $found at_least]]
         }
     }
     return $list
@@ -234,10 +297,14 @@ proc bench::figures {key margin} {
     puts "${key}_lower_bound = $lower"
     puts "${key}_least_fc = [format %.6g [lindex $least 1]]"
     puts "${key}_greatest_fc = [format %.6g [lindex $greatest 1]]"
-    puts "# $key: least [lindex $least 0], greatest flipping [lindex $greatest 0]"
+    set d [expr {[string match *_deq [lindex $least 0]] ? "D equal to the stored value" : "D opposite the stored value"}]
+    puts "# $key: least [lindex $least 0] ($d), greatest flipping [lindex $greatest 0]"
 }
 
-if {[catch {bench::main} message]} {
-    puts stderr "qcrit failed: $message"
-    exit 1
+# Run as a script (not sourced by the tests).
+if {[file normalize $::argv0] eq [file normalize [info script]]} {
+    if {[catch {bench::main} message]} {
+        puts stderr "qcrit failed: $message"
+        exit 1
+    }
 }

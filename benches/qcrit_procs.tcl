@@ -140,10 +140,11 @@ proc qc::timeline {vdd vs tg_vdd tg {scale 1}} {
         settle_from [expr {$end - $JUDGE * $scale * $tg / 4.0}] end $end]
 }
 
-# PWL vectors (ngspice alter form, no brackets) of the supply, GATE and D shares for stored value s.
-proc qc::sources {tl s} {
+# PWL vectors (ngspice alter form, no brackets) of the supply, GATE and D shares for stored value
+# s: D is written as s, then turns to the other value (deq 0) or stays at s (deq 1).
+proc qc::sources {tl s {deq 0}} {
     dict with tl {}
-    set n [expr {1 - $s}]
+    set n [d_level $s $deq]
     set supply [list 0 $vdd $ramp_from $vdd]
     if {$ramp_to > $ramp_from} {
         lappend supply $ramp_to $vs
@@ -161,14 +162,92 @@ proc qc::fmt {values} {
     return [join $out " "]
 }
 
-# The value a probe holds: 1 or 0 (fixed), or Q or !Q (stored value s).
-proc qc::level {kind s} {
+# The level of D after it turns: the stored value s when deq is 1 (D equal), else the other one.
+proc qc::d_level {s deq} {
+    if {$deq ni {0 1}} {
+        error "qcrit: D is equal to the stored value (1) or opposite it (0), not '$deq'"
+    }
+    return [expr {$deq ? $s : 1 - $s}]
+}
+
+# The value a node holds in hold, for stored value s and D level deq (qc::d_level): 1 or 0
+# (fixed), Q or !Q (the stored value), D or !D (D's level: write drivers), F (floats between two
+# off devices), or a list {at0 at1} of those, one for each stored value.
+proc qc::level {kind s {deq ""}} {
+    if {[llength $kind] == 2} {
+        return [level [lindex $kind $s] $s $deq]
+    }
     switch -- $kind {
         Q {return $s}
         !Q {return [expr {1 - $s}]}
-        1 - 0 {return $kind}
+        1 - 0 - F {return $kind}
+        D - !D {
+            if {$deq eq ""} {
+                error "qcrit: a node that holds $kind needs D's level"
+            }
+            set d [d_level $s $deq]
+            return [expr {$kind eq "D" ? $d : 1 - $d}]
+        }
     }
-    error "qcrit: a node holds Q, !Q, 1 or 0, not '$kind'"
+    error "qcrit: a node holds Q, !Q, 1, 0, D, !D, F or a pair of these, not '$kind'"
+}
+
+# The direction of a node's strike for stored value s and D level deq: "" (toward the rail away
+# from its level, qc::strike_sign), or way (up or down) for a node whose diffusions are all of one
+# type. A strike's charge is collected by a junction: n+ collects electrons and pulls its node
+# down, p+ collects holes and pulls it up. A node with both (every inverter or transmission-gate
+# node) is struck through the one that its level reverse-biases, toward the other rail; a node
+# between pfets only (p+) can only be pulled up, one between nfets only (n+) down, whether it
+# holds a level (then beyond its rail, where a device next to it opens) or floats. Not by its
+# voltage before the strike: that is the same rule where the node holds a level, and leakage
+# sets it where it floats. Struck the other way, such a node meets only reverse-biased junctions
+# and saturated devices, and at 200 fC ngspice lost it (timestep too small on dlhr_1's cn2,
+# ss_100C_1v60, schematic, 2026-12-20, floating and holding 0 alike). A floating node must have a
+# way.
+proc qc::direction {kind s deq {way ""}} {
+    if {$way ni {"" up down}} {
+        error "qcrit: a node is struck up or down, not '$way'"
+    }
+    if {$way eq "" && [level $kind $s $deq] eq "F"} {
+        error "qcrit: a node that floats needs a direction (up or down)"
+    }
+    return $way
+}
+
+# The sign of a strike's current into a node (+1 pulls it up): by dir (up, down), or, with dir
+# "", toward the rail away from the level that the node holds.
+proc qc::strike_sign {kind s deq dir} {
+    set held [level $kind $s $deq]
+    switch -- $dir {
+        up {return 1}
+        down {return -1}
+        "" {
+            if {$held eq "F"} {
+                error "qcrit: a node that floats is struck up or down, not toward the other rail"
+            }
+            return [expr {$held ? -1 : 1}]
+        }
+    }
+    error "qcrit: a node is struck up, down or toward the other rail (''), not '$dir'"
+}
+
+# The name of a strike: CELL_NODE_vS[_up|_down][_deq] (_up, _down: a direction that is not the
+# one toward the other rail; _deq: D equal to the stored value s); D
+# opposite (deq 0) keeps the names that the bench had before it struck with D equal.
+proc qc::stem {cell node s deq dir} {
+    set stem ${cell}_${node}_v$s
+    if {$dir ne ""} {
+        append stem _$dir
+    }
+    if {[d_level $s $deq] == $s} {
+        append stem _deq
+    }
+    return $stem
+}
+
+# The stem of a strike's figures: the strike's name, supply and load (dlhr_dn_v1_deq_1v8_fo0).
+proc qc::key {cell node s deq dir label load} {
+    return [stem $cell $node $s $deq $dir]_${label}_$load
 }
 
 # The probes that are out of their band at the judgement: ends is {probe volts ...}, wanted is
@@ -271,9 +350,73 @@ proc qc::check_ports {netlist cell ports} {
     }
 }
 
+# The nets of cell's subcircuit in a netlist file (lower case): every word of its element lines
+# but the element's name and key=value words (so model names come too, which names no node).
+proc qc::nets {netlist cell} {
+    if {![file exists $netlist]} {
+        error "qcrit: there is no netlist $netlist"
+    }
+    set stream [open $netlist]
+    set text [read $stream]
+    close $stream
+    # join continuation lines
+    regsub -all {\n\+} $text " " text
+    set nets {}
+    set inside 0
+    foreach line [split [string tolower $text] \n] {
+        set words [regexp -all -inline {\S+} $line]
+        if {![llength $words] || [string match {[*$;]*} [lindex $words 0]]} {
+            continue
+        }
+        if {[lindex $words 0] eq ".subckt"} {
+            set inside [expr {[lindex $words 1] eq [string tolower $cell]}]
+            if {$inside} {
+                lappend nets {*}[lrange $words 2 end]
+            }
+            continue
+        }
+        if {[lindex $words 0] eq ".ends"} {
+            if {$inside} {
+                return [lsort -unique $nets]
+            }
+            continue
+        }
+        if {$inside} {
+            foreach word [lrange $words 1 end] {
+                if {[string first = $word] < 0} {
+                    lappend nets $word
+                }
+            }
+        }
+    }
+    error "qcrit: $netlist holds no complete subcircuit $cell"
+}
+
+# The net of each node (probed or struck) in cell's subcircuit: {node net ...}. A node is found
+# under its own name, or with the '#' that Magic and the kit's netlists add to unlabelled nets
+# (ngspice keeps the '#', so xdut.a_560_47 would be a new, unconnected net). A node that is not
+# there stops the bench: striking it would strike nothing.
+proc qc::check_nodes {netlist cell nodes} {
+    set nets [nets $netlist $cell]
+    set found {}
+    foreach node $nodes {
+        set name [string tolower $node]
+        if {$name in $nets} {
+            dict set found $node $node
+        } elseif {"$name#" in $nets} {
+            dict set found $node "$node#"
+        } else {
+            error "qcrit: $cell in $netlist has no net $node (is it labelled?)"
+        }
+    }
+    return $found
+}
+
 # A circuit: cell (name of its subcircuit, ports D GATE VGND VNB VPB VPWR Q), nodes {node holds
-# ...} (the probes judged, besides q), strikes {node holds ...} (the nodes that can be struck),
-# load {node count model}: count inputs of model (an inverter: A VGND VNB VPB VPWR Y) on node.
+# ...} (the probes judged, besides q), strikes {node holds ...} (the nodes that can be struck;
+# holds as in qc::level), load {node count model}: count inputs of model (an inverter: A VGND VNB
+# VPB VPWR Y) on node, and optionally nets {node net ...} (qc::check_nodes) where a node's net is
+# spelled otherwise in the netlist.
 proc qc::latch_deck {title header netlist circuit} {
     set lines [list "* $title (written by benches/qcrit.tcl)" ".include \"$header\"" ".include \"$netlist\"" $::qc::METHOD]
     lappend lines "vpwr vpwr 0 pwl(0 1)" "vgsh gsh 0 pwl(0 0)" "vdsh dsh 0 pwl(0 0)"
@@ -281,19 +424,26 @@ proc qc::latch_deck {title header netlist circuit} {
     lappend lines "xdut d gate 0 0 vpwr vpwr q [dict get $circuit cell]"
     lassign [dict get $circuit load] node count model
     for {set k 1} {$k <= $count} {incr k} {
-        lappend lines "xload$k [probe $node] 0 0 vpwr vpwr load$k $model"
+        lappend lines "xload$k [probe $node [nets_of $circuit]] 0 0 vpwr vpwr load$k $model"
     }
     lappend lines "vsh sh 0 pwl([fmt [shape]]) td=1n"
     dict for {node holds} [dict get $circuit strikes] {
-        lappend lines "g_$node 0 s_$node sh 0 0" "v_$node s_$node [probe $node] 0"
+        lappend lines "g_$node 0 s_$node sh 0 0" "v_$node s_$node [probe $node [nets_of $circuit]] 0"
     }
     lappend lines ".end"
     return [join $lines \n]
 }
 
-# The ngspice node of a probe: q at the top, else inside xdut.
-proc qc::probe {node} {
-    return [expr {$node eq "q" ? "q" : "xdut.$node"}]
+# The ngspice node of a probe: q at the top, else inside xdut (by its net in nets, if named there).
+proc qc::probe {node {nets {}}} {
+    if {$node eq "q"} {
+        return q
+    }
+    return xdut.[expr {[dict exists $nets $node] ? [dict get $nets $node] : $node}]
+}
+
+proc qc::nets_of {circuit} {
+    return [expr {[dict exists $circuit nets] ? [dict get $circuit nets] : {}}]
 }
 
 # The gate-delay circuit: inv_1 (shaping the edge) driving inv_1, which drives four inv_1 inputs.
@@ -351,18 +501,23 @@ proc qc::load {session path deck} {
     }
 }
 
-# Sets the sources of the current circuit for timeline tl and stored value s.
-proc qc::set_sources {session tl s} {
-    lassign [sources $tl $s] supply gate data
+# Sets the sources of the current circuit for timeline tl, stored value s and D level deq.
+proc qc::set_sources {session tl s {deq 0}} {
+    lassign [sources $tl $s $deq] supply gate data
     spice::batch $session [list "alter @vpwr\[pwl\] = \[ $supply \]" "alter @vgsh\[pwl\] = \[ $gate \]" \
         "alter @vdsh\[pwl\] = \[ $data \]" "alter @vsh\[td\] = [fmt [dict get $tl strike]]"]
 }
 
-# The probes of a run and the level each holds for stored value s: {q level node level ...}.
-proc qc::wanted {circuit s} {
+# The probes of a run and the level each holds for stored value s and D level deq:
+# {q level node level ...}. A probe must hold a level, never float.
+proc qc::wanted {circuit s {deq 0}} {
     set wanted {}
     dict for {probe kind} [dict merge [list q Q] [dict get $circuit nodes]] {
-        lappend wanted $probe [level $kind $s]
+        set held [level $kind $s $deq]
+        if {$held ni {0 1}} {
+            error "qcrit: the probe $probe floats with stored value $s and cannot be judged"
+        }
+        lappend wanted $probe $held
     }
     return $wanted
 }
@@ -376,8 +531,9 @@ proc qc::names {wanted} {
     return $names
 }
 
-# The commands of one run: gain on node's source, step bound tmax, timeline tl.
-proc qc::run_lines {node gain wanted tl tmax} {
+# The commands of one run: gain on node's source, step bound tmax, timeline tl; nets as in
+# qc::probe.
+proc qc::run_lines {node gain wanted tl tmax {nets {}}} {
     dict with tl {}
     set lines [list "destroy all" "alter @g_$node\[gain\] = [format %.12g $gain]" \
         "tran [fmt [list $tmax $end 0 $tmax]]" \
@@ -385,7 +541,7 @@ proc qc::run_lines {node gain wanted tl tmax} {
         "let t_end = time\[length(time)-1\]"]
     set printed {t_end}
     foreach {probe level} $wanted {
-        set v "v([probe $probe])"
+        set v "v([probe $probe $nets])"
         lappend lines "let pre_$probe = vecmax(abs($v-[fmt [expr {$level * $vs}]])*(time ge [fmt $pre_from])*(time le [fmt $strike]))" \
             "let end_$probe = $v\[length(time)-1\]" \
             "meas tran lo_$probe min $v from=[fmt $settle_from] to=[fmt $end]" \
@@ -427,13 +583,14 @@ proc qc::read_run {job text wanted tl q} {
 }
 
 # One run: charge q (fC) on node of circuit, stored value s, timeline tl, step bound share of a
-# gate delay. Returns qc::read_run's dict; the node's source is off again afterwards.
-proc qc::run_once {session circuit tl s node q share} {
+# gate delay, D level deq, direction dir (qc::strike_sign). Returns qc::read_run's dict; the
+# node's source is off again afterwards.
+proc qc::run_once {session circuit tl s node q share {deq 0} {dir ""}} {
     upvar #0 $session state
-    set sign [expr {[level [dict get $circuit strikes $node] $s] ? -1 : 1}]
+    set sign [strike_sign [dict get $circuit strikes $node] $s $deq $dir]
     set gain [expr {$sign * $q * 1e-15 / [area [shape]]}]
-    set wanted [wanted $circuit $s]
-    set lines [run_lines $node $gain $wanted $tl [expr {$share * [dict get $tl tg]}]]
+    set wanted [wanted $circuit $s $deq]
+    set lines [run_lines $node $gain $wanted $tl [expr {$share * [dict get $tl tg]}] [nets_of $circuit]]
     try {
         set text [spice::batch $session $lines]
     } finally {
@@ -447,21 +604,22 @@ proc qc::run_once {session circuit tl s node q share} {
 # or STEPS_TRIED_LOW below the corner's supply);
 # one that has not settled is run again with a LONGER window, once, and judged at its end even if
 # it still moves then (its unsettled list is not empty). A point that no retry mends stops the
-# bench. Calls log (a command prefix) with the run's dict and a note of each retry.
-proc qc::point {session circuit tl s node q log} {
+# bench. Calls log (a command prefix) with the run's dict and a note of each retry. deq and dir:
+# D's level and the strike's direction, as in qc::run_once.
+proc qc::point {session circuit tl s node q log {deq 0} {dir ""}} {
     variable STEPS_TRIED
     variable STEPS_TRIED_LOW
     variable LONGER
     set shares [expr {[dict get $tl vs] < [dict get $tl vdd] ? $STEPS_TRIED_LOW : $STEPS_TRIED}]
-    set where "[dict get $circuit name] $node v$s [format %.4g [dict get $tl vs]] V [format %.4g $q] fC"
+    set where "[dict get $circuit name] $node[expr {$dir eq "" ? "" : " $dir"}] v$s[expr {$deq ? " D equal" : ""}] [format %.4g [dict get $tl vs]] V [format %.4g $q] fC"
     set scales [list 1 $LONGER]
     foreach scale $scales {
         set timeline [timeline [dict get $tl vdd] [dict get $tl vs] [dict get $tl tg_vdd] [dict get $tl tg] $scale]
-        set_sources $session $timeline $s
+        set_sources $session $timeline $s $deq
         set result ""
         set why ""
         foreach share $shares {
-            if {[catch {run_once $session $circuit $timeline $s $node $q $share} result]} {
+            if {[catch {run_once $session $circuit $timeline $s $node $q $share $deq $dir} result]} {
                 if {[regexp {ended in the middle of a batch} $result]} {
                     error $result
                 }

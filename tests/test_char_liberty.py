@@ -28,7 +28,7 @@ def test_corners_cells_and_area_from_the_project(tmp_path):
     """).split("\n")
     assert lines[:3] == ["tt_025C_1v80|tt|1.80|25", "ss_100C_1v60|ss|1.60|100", "ff_n40C_1v95|ff|1.95|-40"]
     assert lines[3] == "cells|ixsafe__dlhr_1"
-    assert float(lines[4].split("|")[1]) == pytest.approx(11.96 * 2.72)  # FIXED_BBOX 2392 x 544 of 0.005 um
+    assert float(lines[4].split("|")[1]) == pytest.approx(12.88 * 2.72)  # FIXED_BBOX 2576 x 544 of 0.005 um
 
 
 def test_a_corner_without_vdd_stops(tmp_path):

@@ -25,8 +25,16 @@ def test_committed_layout_is_the_script_output(tmp_path):
 
 
 def test_layout_labels_every_struck_node():
-    """Each storage node and clock node a bench strikes is labelled on li1 in the top cell."""
-    text = MAG.read_text()
-    for node in ("x1", "x2", "x3", "x4", "c", "gn", "gp"):
-        assert any(line.startswith("rlabel locali ") and line.split()[-1] == node
-                   for line in text.splitlines()), f"no li1 label {node}"
+    """Each node the qcrit bench strikes is labelled in the top cell: storage, clock and write-driver
+    nodes on li1, the C-element's inner nodes (no contact) on their diffusion."""
+    lines = MAG.read_text().splitlines()
+
+    def labelled(layer, node):
+        return any(line.startswith(f"rlabel {layer} ") and line.split()[-1] == node for line in lines)
+
+    for node in ("x1", "x2", "x3", "x4", "c", "gn", "gp", "dn", "dc", "dp"):
+        assert labelled("locali", node), f"no li1 label {node}"
+    for node in ("cn1", "cn2"):
+        assert labelled("ndiff", node), f"no ndiff label {node}"
+    for node in ("cp1", "cp2"):
+        assert labelled("pdiff", node), f"no pdiff label {node}"

@@ -268,3 +268,216 @@ def test_the_bench_without_its_files_exits_loudly(tmp_path):
         assert run.returncode == 1
         assert says in run.stderr
         assert "margin" not in run.stdout and "_fc =" not in run.stdout
+
+
+# ---- D at both levels, every in-cell node of dlhr_1 (issue 9, item 1) -------------------------
+
+BENCH = ROOT / "benches" / "qcrit.tcl"
+CDL = ROOT / "cells" / "dlhr" / "ixsafe__dlhr_1.cdl"
+
+
+def bench_tcl(tmp_path, body):
+    """Runs body after sourcing benches/qcrit.tcl (which runs nothing when sourced)."""
+    return run_tcl(tmp_path, [BENCH], body, tmp_path).split("\n")
+
+
+@pytest.mark.parametrize("s", [0, 1])
+def test_sources_hold_d_opposite_or_equal(tmp_path, s):
+    lines = tcl(tmp_path, f"""
+        set tl [qc::timeline 1.8 0.5 1e-10 1.4e-6]
+        puts [lindex [qc::sources $tl {s}] 2]
+        puts [lindex [qc::sources $tl {s} 0] 2]
+        puts [lindex [qc::sources $tl {s} 1] 2]
+        puts [lindex [qc::sources $tl {s}] 0]|[lindex [qc::sources $tl {s} 1] 0]
+        puts [lindex [qc::sources $tl {s}] 1]|[lindex [qc::sources $tl {s} 1] 1]
+        puts [catch {{qc::sources $tl {s} 2}} message]|$message
+    """)
+    default, opposite, equal = ([float(v) for v in line.split()] for line in lines[:3])
+    assert default == opposite
+    # D is written as s in both; afterwards it turns to the other value, or stays at s
+    assert opposite[1] == s and opposite[-1] == 1 - s
+    assert equal[1] == s and equal[-1] == s and set(equal[1::2]) == {s}
+    assert equal[::2] == opposite[::2]                      # the same times: only the level differs
+    # the supply and GATE do not depend on D's level
+    assert lines[3].split("|")[0] == lines[3].split("|")[1]
+    assert lines[4].split("|")[0] == lines[4].split("|")[1]
+    assert lines[5].startswith("1|") and "not '2'" in lines[5]
+
+
+def cdl_table():
+    """The node-value table of cells/dlhr/ixsafe__dlhr_1.cdl: {(node, stored, deq): level}."""
+    table = {}
+    rows = [line for line in CDL.read_text().splitlines() if line.startswith("*   0 ") or line.startswith("*   1 ")]
+    assert len(rows) == 2, rows
+    for row in rows:
+        words = row[1:].replace("|", " | ").split()
+        s = int(words[0])
+        gn, gp = words[1:3]
+        drivers = words[3:12]
+        x1, x2, x3, x4, c, q = words[12:18]
+        assert drivers[1::3] == ["|", "|", "|"] and q == words[0]
+        for node, value in (("gn", gn), ("gp", gp), ("x1", x1), ("x2", x2), ("x3", x3), ("x4", x4), ("c", c), ("q", q)):
+            for deq in (0, 1):
+                table[(node, s, deq)] = int(value)
+        for k, node in enumerate(("dn", "dc", "dp")):
+            table[(node, s, 0)] = int(drivers[3 * k])        # D at !Q: opposite the stored value
+            table[(node, s, 1)] = int(drivers[3 * k + 2])    # D at Q: equal to it
+    return table
+
+
+def test_held_levels_follow_the_cdl_table_at_both_d_levels(tmp_path):
+    lines = bench_tcl(tmp_path, """
+        set spec [dict get $bench::CELLS dlhr]
+        dict for {node kind} [dict merge [dict get $spec nodes] [dict get $spec clocks] [dict get $spec inner]] {
+            foreach s {0 1} {
+                foreach deq {0 1} {
+                    puts "$node $s $deq [qc::level $kind $s $deq]"
+                }
+            }
+        }
+    """)
+    got = {(n, int(s), int(d)): v for n, s, d, v in (line.split() for line in lines if line)}
+    table = cdl_table()
+    for key, value in table.items():
+        assert got[key] == str(value), key
+    # the drivers differ between the two D levels, the storage nodes do not
+    assert got[("dn", 0, 0)] != got[("dn", 0, 1)] and got[("dp", 1, 0)] != got[("dp", 1, 1)]
+    # the C-element's inner nodes (the CDL's words): cp1 = 1, cn1 = 0; cp2 = 1 at Q = 0 and
+    # floats at Q = 1; cn2 = 0 at Q = 1 and floats at Q = 0
+    for deq in (0, 1):
+        assert [got[("cp1", s, deq)] for s in (0, 1)] == ["1", "1"]
+        assert [got[("cn1", s, deq)] for s in (0, 1)] == ["0", "0"]
+        assert [got[("cp2", s, deq)] for s in (0, 1)] == ["1", "F"]
+        assert [got[("cn2", s, deq)] for s in (0, 1)] == ["F", "0"]
+
+
+def test_a_swapped_d_level_changes_every_driver(tmp_path):
+    """D and !D read D's level: with deq swapped each driver's level, and so its strike, flips."""
+    lines = tcl(tmp_path, """
+        foreach kind {D !D} {
+            foreach s {0 1} {
+                puts "[qc::level $kind $s 0] [qc::level $kind $s 1] [qc::strike_sign $kind $s 0 {}] [qc::strike_sign $kind $s 1 {}]"
+            }
+        }
+        puts [catch {qc::level D 0} message]|$message
+        puts [catch {qc::level D 0 x} message]|$message
+    """)
+    # dp = D: stored 0, D opposite is 1 (pulled down), D equal is 0 (pulled up); and so on
+    assert lines[:4] == ["1 0 -1 1", "0 1 1 -1", "0 1 1 -1", "1 0 -1 1"]
+    assert lines[4].startswith("1|") and "needs D's level" in lines[4]
+    assert lines[5].startswith("1|") and "not 'x'" in lines[5]
+
+
+def test_strike_direction_of_held_and_floating_nodes(tmp_path):
+    lines = tcl(tmp_path, """
+        puts "[qc::strike_sign 1 0 0 {}] [qc::strike_sign 0 1 1 {}] [qc::strike_sign Q 1 0 {}] [qc::strike_sign !Q 1 0 {}]"
+        puts "<[qc::direction Q 0 0]> [qc::direction {1 F} 1 0 up] [qc::direction {F 0} 0 1 down] [qc::direction 1 0 0 up]"
+        puts "[qc::strike_sign {1 F} 1 0 up] [qc::strike_sign {F 0} 0 1 down] [qc::strike_sign 1 0 0 up] [qc::strike_sign 0 0 0 down]"
+        puts [catch {qc::direction {1 F} 1 0} message]|$message
+        puts [catch {qc::strike_sign {F 0} 0 0 {}} message]|$message
+        puts [catch {qc::strike_sign 1 0 0 sideways} message]|$message
+        puts [catch {qc::level Fup 0 0} message]|$message
+    """)
+    assert lines[0] == "-1 1 -1 1"
+    # a held node without a way: toward the other rail (""); with one, as given, floating or not
+    assert lines[1] == "<> up down up"
+    assert lines[2] == "1 -1 1 -1"
+    assert lines[3].startswith("1|") and "needs a direction" in lines[3]
+    assert lines[4].startswith("1|") and "not toward the other rail" in lines[4]
+    assert lines[5].startswith("1|") and "not 'sideways'" in lines[5]
+    assert lines[6].startswith("1|") and "not 'Fup'" in lines[6]
+
+
+def test_strikes_of_each_cell_and_load(tmp_path):
+    lines = bench_tcl(tmp_path, """
+        foreach {name load s} {dlhr fo0 0 dlhr fo0 1 dlhr fo4 0 dlhr fo4st 1 dlxtp fo0 0 dlxtp fo4 1} {
+            puts [join [bench::strikes $name $load $s] ,]
+        }
+        puts [qc::key dlhr dn 1 1 {} 0v5 fo0]|[qc::key dlhr dn 1 0 {} 0v5 fo0]|[qc::key dlhr cn2 0 1 down 1v8 fo0]
+    """)
+    def triples(line):
+        words = line.split(",")
+        return list(zip(words[::3], words[1::3], words[2::3]))
+    for s, line in zip((0, 1), lines[:2]):
+        got = triples(line)
+        nodes = {"x1", "x2", "x3", "x4", "c", "gn", "gp", "dn", "dc", "dp", "cp1", "cp2", "cn1", "cn2", "q"}
+        ways = {"cp1": "up", "cp2": "up", "cn1": "down", "cn2": "down"}   # pfets only, nfets only
+        for deq in ("0", "1"):
+            held = [(n, d) for n, q, d in got if q == deq]
+            assert {n for n, d in held} == nodes and len(held) == 15
+            assert all(d == ways.get(n, "") for n, d in held)
+    # other loads and dlxtp_1: storage nodes, D opposite, as the locked rows have them
+    assert triples(lines[2]) == [(n, "0", "") for n in ("x1", "x2", "x3", "x4", "c")]
+    assert triples(lines[3]) == [(n, "0", "") for n in ("x1", "x2", "x3", "x4", "c")]
+    assert triples(lines[4]) == triples(lines[5]) == [("a_560_47", "0", ""), ("a_713_21", "0", "")]
+    assert lines[6] == "dlhr_dn_v1_deq_0v5_fo0|dlhr_dn_v1_0v5_fo0|dlhr_cn2_v0_down_deq_1v8_fo0"
+
+
+@pytest.mark.parametrize("low, high", [("dlhr_dn_v1_deq", "dlhr_gn_v0"), ("dlhr_gn_v0", "dlhr_dn_v1_deq")])
+def test_margin_all_takes_the_least_over_every_strike(tmp_path, low, high):
+    """Every strike of dlhr_1 at fo0 held 200 fC but two; the least of those two, whichever it is
+    and whatever the order, sets margin_all; margin (storage nodes, D opposite) does not see it."""
+    lines = bench_tcl(tmp_path, f"""
+        set results {{}}
+        foreach name {{dlhr dlxtp}} {{
+            foreach s {{0 1}} {{
+                foreach {{node deq dir}} [bench::strikes $name fo0 $s] {{
+                    dict set results [qc::key $name $node $s $deq $dir 1v8 fo0] {{fc 200.0 at_least 1}}
+                }}
+            }}
+        }}
+        dict set results {low}_1v8_fo0 {{fc 20.0 at_least 0}}
+        dict set results {high}_1v8_fo0 {{fc 30.0 at_least 0}}
+        dict set results dlxtp_a_560_47_v1_1v8_fo0 {{fc 8.0 at_least 0}}
+        dict set results dlxtp_a_713_21_v0_1v8_fo0 {{fc 40.0 at_least 0}}
+        set plain [bench::entries $results dlxtp 1v8 fo0 nodes]
+        foreach part {{all nodes}} {{
+            set m [qc::margin [bench::entries $results dlhr 1v8 fo0 $part] $plain]
+            puts [join [list [lindex $m 0] [lindex $m 1] [lindex $m 2 0] [lindex $m 3 0]] |]
+            set m [qc::margin [lreverse [bench::entries $results dlhr 1v8 fo0 $part]] [lreverse $plain]]
+            puts [join [list [lindex $m 0] [lindex $m 1] [lindex $m 2 0] [lindex $m 3 0]] |]
+        }}
+        puts [llength [bench::entries $results dlhr 1v8 fo0 all]]
+        bench::figures margin_all_1v8_fo0 [qc::margin [bench::entries $results dlhr 1v8 fo0 all] $plain]
+    """)
+    for line in lines[:2]:
+        value, lower, least, greatest = line.split("|")
+        assert float(value) == pytest.approx(20.0 / 40.0)
+        assert (lower, least, greatest) == ("0", low, "dlxtp_a_713_21_v0")
+    for line in lines[2:4]:
+        value, lower, least, greatest = line.split("|")
+        assert float(value) == pytest.approx(200.0 / 40.0) and lower == "1"
+    assert int(lines[4]) == 60
+    printed = "\n".join(lines[5:])
+    assert "margin_all_1v8_fo0 = 0.5\n" in printed and "margin_all_1v8_fo0_least_fc = 20\n" in printed
+    assert "margin_all_1v8_fo0_greatest_fc = 40\n" in printed and "margin_all_1v8_fo0_lower_bound = 0\n" in printed
+    said = "D equal to the stored value" if low.endswith("_deq") else "D opposite the stored value"
+    assert f"# margin_all_1v8_fo0: least {low} ({said})" in printed
+
+
+def test_nodes_are_found_in_the_netlist_or_stop(tmp_path):
+    stubs = CASES / "stubcells.spice"
+    lines = tcl(tmp_path, f"""
+        puts [qc::check_nodes {{{stubs}}} sky130_fd_sc_hd__dlxtp_1 {{a_560_47 a_713_21}}]
+        puts [qc::check_nodes {{{stubs}}} ixsafe__dlhr_1 {{x1 cp2 CN2 gn}}]
+        puts [catch {{qc::check_nodes {{{stubs}}} ixsafe__dlhr_1 {{x1 dc}}}} message]|$message
+        puts [catch {{qc::check_nodes {{{stubs}}} sky130_fd_sc_hd__inv_1 {{x1}}}} message]|$message
+        puts [catch {{qc::check_nodes {{{stubs}}} nokit_latch {{x1}}}} message]|$message
+        puts [qc::probe a_560_47 [qc::check_nodes {{{stubs}}} sky130_fd_sc_hd__dlxtp_1 {{a_560_47}}]]|[qc::probe q]|[qc::probe x1]
+    """)
+    # the '#' of an unlabelled net is kept: ngspice would make xdut.a_560_47 a new, open net
+    assert lines[0] == "a_560_47 a_560_47# a_713_21 a_713_21#"
+    assert lines[1] == "x1 x1 cp2 cp2 CN2 CN2 gn gn"
+    assert lines[2].startswith("1|") and "has no net dc" in lines[2]
+    assert lines[3].startswith("1|") and "has no net x1" in lines[3]
+    assert lines[4].startswith("1|") and "no complete subcircuit nokit_latch" in lines[4]
+    assert lines[5] == "xdut.a_560_47#|q|xdut.x1"
+
+
+def test_the_bench_stops_on_a_node_missing_from_the_netlist(tmp_path):
+    env = {"PATH": "/usr/bin:/bin", "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_CORNER": "tt_025C_1v80", "SIGNOFF_VDD": "1.8",
+           "SIGNOFF_NETLIST": str(CASES / "stubcells.spice"), "SIGNOFF_HEADER": str(CASES / "level1.spice")}
+    run = subprocess.run(["tclsh", str(BENCH)], capture_output=True, text=True, timeout=60, cwd=ROOT, env=env)
+    assert run.returncode == 1
+    assert "ixsafe__dlhr_1" in run.stderr and "has no net dc" in run.stderr
+    assert "_fc =" not in run.stdout and not (tmp_path / "runs.csv").exists()

@@ -17,7 +17,7 @@ import klayout.db as db
 
 CELL = "ixsafe__dlhr_1"
 SITE = 460
-W = 26 * SITE  # cell width
+W = None  # cell width: set below from the chains
 H = 2720
 
 # ---- vertical template (nm) -------------------------------------------------------------------
@@ -69,26 +69,31 @@ def chain(start, items):
 
 
 C1 = chain(280, [("sd", "Q", "strap"), 340, ("g", "invQ", 650, 1000, "c"), 240, ("sd", "VR", "rail"),
-                 240, ("g", "invG", 420, 640, "GATE"), 340, ("sd", "gn", "strap")])
-C2 = chain(2000, [("sd", "gp", "strap"), 240, ("g", "invG2", 420, 640, "gn"), 240, ("sd", "VR", "rail"),
-                  240, ("g", "Cclk", 420, 420, ("gn", "gp")), 240, ("sd", "cn1", "open"),
-                  240, ("g", "Cx4", 420, 420, "x4"), 240, ("sd", "cn2", "open"),
-                  240, ("g", "Cx2", 420, 420, "x2"), 290, ("sd", "c", "strap"),
-                  340, ("g", "TGc", 420, 420, ("gp", "gn")), 340, ("sd", "dn", "strap"),
-                  240, ("g", "TG1", 420, 420, ("gp", "gn")), 240, ("sd", "x1", "strap"),
+                 240, ("g", "invGa", 420, 1000, "GATE"), 340, ("sd", "gn", "strap"),
+                 240, ("g", "invGb", 420, 1000, "GATE"), 240, ("sd", "VR", "rail"),
+                 240, ("g", "invG2a", 420, 500, "gn"), 340, ("sd", "gp", "strap"),
+                 240, ("g", "invG2b", 420, 500, "gn"), 240, ("sd", "VR", "rail"),
+                 240, ("g", "Cclk", 420, 420, ("gn", "gp")), 240, ("sd", "cn1", "open"),
+                 240, ("g", "Cx4", 420, 420, "x4"), 240, ("sd", "cn2", "open"),
+                 240, ("g", "Cx2", 420, 420, "x2"), 290, ("sd", "c", "strap"),
+                 340, ("g", "TGc", 420, 420, ("gp", "gn")), 340, ("sd", "dc", "strap"),
+                 340, ("g", "invDc", 420, 640, "D"), 240, ("sd", "VR", "rail"),
+                 240, ("g", "invP", 420, 640, "dc"), 290, ("sd", "dp", "strap"),
+                 340, ("g", "TG4", 420, 420, ("gp", "gn")), 340, ("sd", "x4", "strap"),
+                 340, ("g", "R4", 360, 420, ("x1", "x3")), 340, ("sd", "VR", "rail"),
+                 240, ("g", "R2", 360, 420, ("x3", "x1")), 290, ("sd", "x2", "strap"),
+                 340, ("g", "TG2", 420, 420, ("gp", "gn")), 340, ("sd", "dp", "strap")])
+C2 = chain(C1[-1][1] + 145 + 270 + 145, [("sd", "VR", "rail"),
+                  240, ("g", "invDn", 420, 640, "D"), 290, ("sd", "dn", "strap"),
+                  340, ("g", "TG1", 420, 420, ("gp", "gn")), 340, ("sd", "x1", "strap"),
                   340, ("g", "R1", 360, 420, ("x2", "x4")), 340, ("sd", "VR", "rail"),
                   240, ("g", "R3", 360, 420, ("x4", "x2")), 290, ("sd", "x3", "strap"),
-                  340, ("g", "TG3", 420, 420, ("gp", "gn")), 340, ("sd", "dn", "strap"),
-                  240, ("g", "invD", 420, 640, "D"), 240, ("sd", "VR", "rail")])
-C3 = chain(C2[-1][1] + 145 + 270 + 145, [("sd", "t", "strap"), 240, ("g", "invT", 420, 420, "D"), 240, ("sd", "VR", "rail"),
-                  240, ("g", "invP", 420, 640, "t"), 290, ("sd", "dp", "strap"),
-                  340, ("g", "TG4", 420, 420, ("gp", "gn")), 340, ("sd", "x4", "strap"),
-                  340, ("g", "R4", 360, 420, ("x1", "x3")), 340, ("sd", "VR", "rail"),
-                  240, ("g", "R2", 360, 420, ("x3", "x1")), 290, ("sd", "x2", "strap"),
-                  340, ("g", "TG2", 420, 420, ("gp", "gn")), 340, ("sd", "dp", "strap")])
-CHAINS = [C1, C2, C3]
+                  340, ("g", "TG3", 420, 420, ("gp", "gn")), 340, ("sd", "dn", "strap")])
+CHAINS = [C1, C2]
 
-XD = C2[-1][1] + 220  # the D pin pad, in the break between the second and third chains
+# the D pin pad, on the bar between the two inverters of D, over the rail column they share
+# the cell's width: the last diffusion edge plus the same margin as at the left, in whole sites
+W = -(-(C2[-1][1] + 145 + 135) // SITE) * SITE
 OFF = 50   # a pad moved off its gate, away from a strap 0.29 um from the gate
 
 
@@ -99,6 +104,12 @@ def gx(name):
             if it[0] == "g" and it[2] == name:
                 return it[1]
     raise KeyError(name)
+
+
+# the D pin pad, on invDc (below the dc li that passes over it to invP); ROW_D its height
+XD = gx("invDc")
+ROW_D = 1000
+ROW_DC = 1500  # the dc li from the dc strap to invP's pad
 
 
 def draw_devices():
@@ -145,24 +156,29 @@ def draw_poly():
             if it[0] == "g" and isinstance(it[5], str):
                 box("poly", it[1] - 75, bot, it[1] + 75, top)
     # shared-gate pads
-    polycon(gx("invQ"), 1160)
-    polycon(gx("invG"), 1165)                   # GATE pin, clear of invQ's wide diffusion
-    polycon(gx("invP") - OFF, ROW_B)            # t, from the t strap by li
-    # gn: pad beside the gn strap, bar at row A to invG2 and to Cclk's n-gate
-    polycon(1580, ROW_A)
-    box("poly", 1580, ROW_A - 75, gx("Cclk") + 75, ROW_A + 75)
+    polycon(gx("invQ"), 1160)                   # c, reached by the metal search
+    # GATE: the pin pad on the first finger of gn's inverter, a bar under the gn strap to the second
+    polycon(gx("invGa"), 1165)
+    box("poly", gx("invGa"), 1090, gx("invGb"), 1240)
+    # gn: li from the gn strap to the pad of gp's inverter (first finger), over the second finger
+    # of gn's inverter and the rail column; a bar at row A joins both fingers of gp's inverter and
+    # the C-element's clock n-gate
+    polycon(gx("invG2a"), ROW_A)
+    box("locali", sd(C1, "gn") - 85, ROW_A - 85, gx("invG2a"), ROW_A + 85)
+    box("poly", gx("invG2a"), ROW_A - 75, gx("Cclk") + 75, ROW_A + 75)
     box("poly", gx("Cclk") - 75, bot, gx("Cclk") + 75, ROW_A + 75)
-    # gp: Cclk's p-gate pad, joined to the gp strap by li at row C
+    # gp: Cclk's p-gate pad, joined to the gp strap by li at row CK
     box("poly", gx("Cclk") - 75, ROW_CK, gx("Cclk") + 75, top)
     polycon(gx("Cclk") - OFF, ROW_CK)
-    box("locali", 2000 - 85, ROW_CK - 85, gx("Cclk") - OFF + 165, ROW_CK + 85)
-    # D: bar from invD to invT at row B with the pin pad in the break
-    box("poly", gx("invD"), ROW_B - 75, gx("invT"), ROW_B + 75)
-    polycon(XD, ROW_B)
-    # t: li from the t strap to invP's pad
-    box("locali", C3[0][1], ROW_B - 85, gx("invP"), ROW_B + 85)
+    box("locali", sd(C1, "gp") - 85, ROW_CK - 85, gx("Cclk") - OFF + 165, ROW_CK + 85)
+    # D: the pin pad on invDc, a second pad on invDn; the metal search joins them
+    polycon(XD, ROW_D)
+    polycon(gx("invDn") - OFF, ROW_B)
+    # dc: li from the dc strap to invP's pad, over invDc and the rail column
+    polycon(gx("invP") - OFF, ROW_DC)
+    box("locali", sd(C1, "dc") - 85, ROW_DC - 85, gx("invP") - OFF, ROW_DC + 85)
     # transmission gates: n-gate gp (row A), p-gate gn (row C); TGc and TG1 share pads by bars
-    for name, pads in (("TGc", True), ("TG1", False), ("TG3", True), ("TG4", True), ("TG2", True)):
+    for name, pads in (("TGc", True), ("TG1", True), ("TG3", True), ("TG4", True), ("TG2", True)):
         x = gx(name)
         box("poly", x - 75, bot, x + 75, ROW_A + 75)
         box("poly", x - 75, ROW_CT - 75, x + 75, top)
@@ -171,9 +187,6 @@ def draw_poly():
             polycon(x, ROW_CT)
             box("locali", x - 85, LV[1] - 85, x + 85, ROW_A)    # gp down to its met1 track
             box("locali", x - 85, ROW_CT, x + 85, LV[5] + 85)   # gn up to its met1 track
-    x0, x1 = gx("TGc"), gx("TG1")
-    box("poly", x0, ROW_A - 75, x1 + 75, ROW_A + 75)
-    box("poly", x0, ROW_CT - 75, x1 + 75, ROW_CT + 75)
     # restorer twists: (a, b) share VR; a's p-gate is joined to b's n-gate by poly (zlink);
     # a's n-gate and b's p-gate are joined by li through the VR column (lilink).
     for a, b in (("R1", "R3"), ("R4", "R2")):
@@ -345,42 +358,44 @@ def vr_between(a, b):
 
 
 def draw_metal():
-    xs = [it[1] for ch in CHAINS for it in ch] + [gx(n) - OFF for n in ("Cx4", "Cx2", "invP", "R3", "R2")]
+    xs = [it[1] for ch in CHAINS for it in ch] + [gx(n) - OFF for n in ("Cx4", "Cx2", "invDn", "R3", "R2")]
     xs += [(a[-1][1] + b[0][1]) // 2 // 5 * 5 for a, b in zip(CHAINS, CHAINS[1:])]
     xs = sorted(set(xs))
     xs = sorted(set(xs + [(a + b) // 2 // 5 * 5 for a, b in zip(xs, xs[1:])]))
     r = Router(xs)
-    tgs = [gx(n) for n in ("TGc", "TG3", "TG4", "TG2")]
+    tgs = [gx(n) for n in ("TGc", "TG1", "TG3", "TG4", "TG2")]
     # the clock tracks: gp on met1 at level 1, gn at level 5, with mcons on their straps and on
     # the li that the transmission-gate pads send down and up
-    for net, lv, xstrap in (("gp", 1, sd(C2, "gp")), ("gn", 5, sd(C1, "gn"))):
+    for net, lv, xstrap in (("gp", 1, sd(C1, "gp")), ("gn", 5, sd(C1, "gn"))):
         y = LV[lv]
-        b = (xstrap - 70, y - 70, tgs[-1] + 70, y + 70)
+        b = (xstrap - 70, y - 70, max(tgs) + 70, y + 70)
         box("metal1", *b)
         r.add("metal1", b, net)
         for x in [xstrap] + tgs:
             mcon(x, y, net)
             r.add("metal1", r.pad(x, y), net)
     # room kept free on met1 above the small pins, for the router's via
-    for x, y, pin in ((gx("invG"), 1165, "GATE"), (XD, ROW_B, "D"), (sd(C1, "Q"), LV[2], "Q")):
+    for x, y, pin in ((gx("invGa"), 1165, "GATE"), (sd(C1, "Q"), LV[2], "Q")):
         r.add("metal1", r.pad(x, y), "pin " + pin)
     strap = lambda x: [(x, lv) for lv in (1, 2, 3, 4, 5)]
     column = lambda x: [(x, lv) for lv in (2, 3, 4)]
     vro, vre = vr_between("R1", "R3"), vr_between("R4", "R2")
+    # in the order that the search found to route on its first try (seed 1 gave it at try 554)
     nets = [
-        ("x3", [strap(sd(C2, "x3")), [(gx("R4"), 4)]]),
-        ("x1", [strap(sd(C2, "x1")), [(gx("R4"), 2), (gx("R2") - OFF, 4)] + column(vre)]),
+        ("D", [[(XD, 2)], column(gx("invDn") - OFF)]),
+        ("c", [strap(sd(C1, "c")), [(gx("invQ"), 3)]]),
         ("dn", [strap(sd(C2, "dn", 0)), strap(sd(C2, "dn", 1))]),
-        ("x4", [column(gx("Cx4") - OFF), [(gx("R1"), 4)], strap(sd(C3, "x4"))]),
-        ("x2", [column(gx("Cx2") - OFF), [(gx("R1"), 2), (gx("R3") - OFF, 4)] + column(vro), strap(sd(C3, "x2"))]),
-        ("dp", [strap(sd(C3, "dp", 0)), strap(sd(C3, "dp", 1))]),
-        ("c", [strap(sd(C2, "c")), [(gx("invQ"), 3)]]),
+        ("x2", [column(gx("Cx2") - OFF), [(gx("R1"), 2), (gx("R3") - OFF, 4)] + column(vro), strap(sd(C1, "x2"))]),
+        ("x4", [column(gx("Cx4") - OFF), [(gx("R1"), 4), (gx("R1"), 3)], strap(sd(C1, "x4"))]),
+        ("x1", [strap(sd(C2, "x1")), [(gx("R4"), 2), (gx("R2") - OFF, 4)] + column(vre)]),
+        ("dp", [strap(sd(C1, "dp", 0)), strap(sd(C1, "dp", 1))]),
+        ("x3", [strap(sd(C2, "x3")), [(gx("R4"), 4), (gx("R4"), 3)]]),
     ]
     import random
     rng = random.Random(1)
     base = Router.__new__(Router)
     best = None
-    for attempt in range(400):
+    for attempt in range(2000):
         order = nets[:] if attempt == 0 else rng.sample(nets, len(nets))
         r2 = Router(xs)
         r2.boxes = {k: list(v) for k, v in r.boxes.items()}
@@ -402,7 +417,9 @@ def draw_metal():
     for layer, bx in r2.drawn:
         box(layer, *bx)
     # li of the shared-gate pads reaches the level chosen for it
-    for name, lo, hi, dx in (("Cx4", ROW_B - 165, ROW_B + 165, OFF), ("Cx2", ROW_B - 165, ROW_B + 165, OFF),
+    for name, lo, hi, dx in (("R4", ROW_C - 165, ROW_C + 165, 0), ("R1", ROW_C - 165, ROW_C + 165, 0),
+                             ("Cx4", ROW_B - 165, ROW_B + 165, OFF), ("Cx2", ROW_B - 165, ROW_B + 165, OFF),
+                             ("invDn", ROW_B - 165, ROW_B + 165, OFF), ("invDc", ROW_D - 165, ROW_D + 165, 0),
                              ("invQ", 1160 - 165, 1160 + 165, 0)):
         x = gx(name) - dx
         for cx, lv in [t for ts in chosen.values() for t in ts]:
@@ -480,8 +497,8 @@ def write_mag(path):
 def draw_labels():
     q = sd(C1, "Q")
     pins = [
-        ("locali", (XD - 85, ROW_B - 85, XD + 85, ROW_B + 85), "D", "1 nsew signal input"),
-        ("locali", (gx("invG") - 85, 1165 - 85, gx("invG") + 85, 1165 + 85), "GATE", "2 nsew clock input"),
+        ("locali", (XD - 85, ROW_D - 85, XD + 85, ROW_D + 85), "D", "1 nsew signal input"),
+        ("locali", (gx("invGa") - 85, 1165 - 85, gx("invGa") + 85, 1165 + 85), "GATE", "2 nsew clock input"),
         ("metal1", (0, -240, W, 240), "VGND", "3 nsew ground bidirectional abutment"),
         ("pwell", (145, 300, 315, 470), "VNB", "4 nsew ground bidirectional"),
         ("nwell", (145, 2250, 315, 2420), "VPB", "5 nsew power bidirectional"),
@@ -489,12 +506,15 @@ def draw_labels():
         ("locali", (q - 85, 1215, q + 85, 1385), "Q", "7 nsew signal output"),
     ]
     labels.extend(pins)
-    # storage and clock nodes, labelled in the top cell so benches can reach them
-    for net, x in (("x1", sd(C2, "x1")), ("x3", sd(C2, "x3")), ("x4", sd(C3, "x4")),
-                   ("x2", sd(C3, "x2")), ("c", sd(C2, "c")), ("dn", sd(C2, "dn")),
-                   ("dp", sd(C3, "dp")), ("gn", sd(C1, "gn")), ("gp", sd(C2, "gp"))):
+    # storage, clock and write-driver nodes, labelled on li1 in the top cell so benches can reach
+    # them; the C-element's inner nodes have no contact, so they are labelled on their diffusion
+    for net, x in (("x1", sd(C2, "x1")), ("x3", sd(C2, "x3")), ("x4", sd(C1, "x4")),
+                   ("x2", sd(C1, "x2")), ("c", sd(C1, "c")), ("dn", sd(C2, "dn")), ("dc", sd(C1, "dc")),
+                   ("dp", sd(C1, "dp")), ("gn", sd(C1, "gn")), ("gp", sd(C1, "gp"))):
         labels.append(("locali", (x - 85, 1475, x + 85, 1645), net, None))
-
+    for net, layer, y in (("cn1", "ndiff", NB), ("cn2", "ndiff", NB), ("cp1", "pdiff", PT - 420), ("cp2", "pdiff", PT - 420)):
+        x = sd(C1, "cn1" if net in ("cn1", "cp1") else "cn2")
+        labels.append((layer, (x - 50, y + 100, x + 50, y + 200), net, None))
 
 def main():
     draw_template()

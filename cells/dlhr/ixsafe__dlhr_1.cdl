@@ -1,46 +1,59 @@
 * ixsafe__dlhr_1: positive-level latch, hardened against a single-node upset in hold.
 * Written by hand; never derived from the layout. Design: the thesis "Design and Analysis of Near
 * Threshold CMOS Storage Elements Considering Variations and Soft Errors", section 5.2.1, with the
-* four-node restorer of the architecture (design review R1).
+* four-node restorer of the architecture (design review R1), second pass (hardened clock buffer,
+* a write driver of its own for c).
 *
 * Q follows D while GATE is high; Q holds while GATE is low.
 *
-* Node-value table (hold, GATE low):
-*   stored   D-side drivers     restorer nodes          C-element   output
-*   Q        dn    dp           x1   x2   x3   x4       c           Q
-*   0        1     0            1    0    1    0        1           0
-*   1        0     1            0    1    0    1        0           1
-* x1 and x3 hold !Q, x2 and x4 hold Q; c = !Q; gn = !GATE, gp = GATE (buffered clocks).
+* Node-value table (hold, GATE low; D as given):
+*   stored   clocks     write drivers (D at !Q | D at Q)    restorer nodes       C-element   output
+*   Q        gn  gp     dn      dc      dp                  x1   x2   x3   x4    c           Q
+*   0        1   0      0 | 1   0 | 1   1 | 0               1    0    1    0     1           0
+*   1        1   0      1 | 0   1 | 0   0 | 1               0    1    0    1     0           1
+* x1 and x3 hold !Q, x2 and x4 hold Q; c = !Q; gn = !GATE, gp = GATE (buffered clocks);
+* dn = dc = !D, dp = D. C-element inner nodes in hold: cp1 = 1 and cn1 = 0 (clock devices on);
+* cp2 = 1 when Q = 0 and cn2 = 0 when Q = 1; the other one of the two floats between two off
+* devices (the C-element's stack, as in any clocked C-element).
 *
 * Restorer gates, each as (pull-up gate, pull-down gate), always two nodes of the other value:
 *   x1 by (x4, x2)   x2 by (x1, x3)   x3 by (x2, x4)   x4 by (x3, x1)
 * A strike on one node turns on at most one wrong device in each of two neighbours, and each of
 * them keeps its other device in the right state, so the struck node is pulled back.
 *
-* Write (GATE high): transmission gates take dn into x1, x3 and c, and dp into x2 and x4. dn and dp
-* come from separate buffers of D (dn = !D; dp = !t, t = !D), so neither write driver loads the
-* other. The clocked C-element (x2, x4 -> c) is off while GATE is high and drives c while GATE is
-* low; the output inverter makes Q = !c.
+* Write (GATE high): transmission gates take dn = !D into x1 and x3, dp = D into x2 and x4, and
+* dc = !D into c. dn and dc are separate inverters of D, dp is an inverter of dc: c has a driver
+* of its own, so the output follows D without waiting for the restorer ring, and neither restorer
+* pair's driver loads the other. The clocked C-element (x2, x4 -> c) is off while GATE is high and
+* drives c while GATE is low; the output inverter makes Q = !c.
 *
-* Devices: 36. Pull-downs nfet_01v8 (0.36 um fingers extract as special_nfet_01v8 under
+* Clock buffer: a strike that pulls gn down (or gp up) opens every write gate at once, so both
+* clock inverters are two fingers: gn's pull-up 2 x 1.0 um, gp's pull-down 2 x 0.42 um (the
+* figures that set their critical charge: docs/reports/qcrit.md).
+*
+* Devices: 40. Pull-downs nfet_01v8 (0.36 um fingers extract as special_nfet_01v8 under
 * areaid.standardc and are named so here), pull-ups pfet_01v8_hvt, L = 0.15 um.
 
 .SUBCKT ixsafe__dlhr_1 D GATE VGND VNB VPB VPWR Q
 *.PININFO D:I GATE:I VGND:I VNB:I VPB:I VPWR:I Q:O
 
-* clock buffer: gn = !GATE, gp = GATE
-MGN0 gn GATE VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-MGN1 gn GATE VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
-MGP0 gp gn VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-MGP1 gp gn VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
+* clock buffer: gn = !GATE, gp = GATE, each inverter two fingers
+MGN0A gn GATE VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+MGN1A gn GATE VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15
+MGN0B gn GATE VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+MGN1B gn GATE VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15
+MGP0A gp gn VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+MGP1A gp gn VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.5 l=0.15
+MGP0B gp gn VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+MGP1B gp gn VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.5 l=0.15
 
-* write drivers: dn = !D; t = !D; dp = !t
+* write drivers: dn = !D; dc = !D; dp = !dc
 MDN0 dn D VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 MDN1 dn D VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
-MT0 t D VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-MT1 t D VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
-MDP0 dp t VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-MDP1 dp t VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
+MDC0 dc D VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+MDC1 dc D VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
+MDP0 dp dc VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+MDP1 dp dc VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
 
 * write transmission gates, open while GATE is high
 MW10 x1 gp dn VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
@@ -51,8 +64,8 @@ MW20 x2 gp dp VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 MW21 x2 gn dp VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 MW40 x4 gp dp VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 MW41 x4 gn dp VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
-MWC0 c gp dn VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-MWC1 c gn dn VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+MWC0 c gp dc VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+MWC1 c gn dc VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 
 * interlocked restorer: node by (pull-up gate, pull-down gate)
 MR11 x1 x4 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15

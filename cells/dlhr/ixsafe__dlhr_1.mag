@@ -3,447 +3,479 @@ tech sky130A
 magscale 1 2
 timestamp 1766102400
 << nwell >>
-rect -38 261 2430 582
+rect -38 261 2614 582
 << pwell >>
-rect 0 0 2392 203
+rect 0 0 2576 203
 << ndiff >>
 rect 27 47 109 69
 rect 139 47 189 69
 rect 189 47 205 131
 rect 235 47 305 69
-rect 305 47 317 103
-rect 371 47 417 69
-rect 417 47 433 103
-rect 463 47 513 69
-rect 513 47 529 103
-rect 559 47 625 131
-rect 655 47 721 131
-rect 751 47 847 69
-rect 877 47 947 69
-rect 947 47 963 103
-rect 993 47 1079 69
-rect 1109 47 1195 69
-rect 1225 47 1321 69
-rect 1351 47 1421 69
-rect 1421 47 1437 103
-rect 1467 47 1517 69
-rect 1517 47 1529 103
-rect 1583 47 1629 69
-rect 1629 47 1645 103
-rect 1675 47 1725 69
-rect 1725 47 1741 103
-rect 1771 47 1867 69
-rect 1897 47 2003 69
-rect 2033 47 2119 69
-rect 2149 47 2245 69
-rect 2275 47 2345 69
-rect 2345 47 2357 103
+rect 305 47 321 103
+rect 351 47 401 69
+rect 401 47 417 103
+rect 447 47 517 69
+rect 517 47 533 103
+rect 563 47 613 69
+rect 613 47 629 103
+rect 659 47 725 131
+rect 755 47 821 131
+rect 851 47 947 69
+rect 977 47 1047 69
+rect 1047 47 1083 103
+rect 1113 47 1163 69
+rect 1163 47 1179 103
+rect 1209 47 1305 69
+rect 1335 47 1441 69
+rect 1471 47 1557 69
+rect 1587 47 1683 69
+rect 1713 47 1783 69
+rect 1783 47 1795 103
+rect 1849 47 1895 69
+rect 1895 47 1911 103
+rect 1941 47 2037 69
+rect 2067 47 2173 69
+rect 2203 47 2289 69
+rect 2319 47 2415 69
+rect 2445 47 2515 69
+rect 2515 47 2527 103
 rect 27 69 39 103
 rect 73 69 109 177
 rect 139 69 155 103
 rect 235 69 271 103
-rect 371 69 383 103
-rect 463 69 479 103
-rect 751 69 777 103
-rect 811 69 847 131
-rect 877 69 913 103
-rect 993 69 1009 103
-rect 1043 69 1079 119
-rect 1109 69 1145 103
-rect 1179 69 1195 119
-rect 1225 69 1251 103
-rect 1285 69 1321 131
-rect 1351 69 1387 103
-rect 1467 69 1483 103
-rect 1583 69 1595 103
-rect 1675 69 1691 103
-rect 1771 69 1797 103
-rect 1831 69 1867 131
-rect 1897 69 1933 103
-rect 1967 69 2003 119
-rect 2033 69 2069 103
-rect 2103 69 2119 119
-rect 2149 69 2175 103
-rect 2209 69 2245 131
-rect 2275 69 2311 103
+rect 351 69 367 103
+rect 447 69 483 103
+rect 563 69 579 103
+rect 851 69 877 103
+rect 911 69 947 131
+rect 977 69 1013 103
+rect 1113 69 1129 103
+rect 1209 69 1235 103
+rect 1269 69 1305 131
+rect 1335 69 1371 103
+rect 1405 69 1441 119
+rect 1471 69 1507 103
+rect 1541 69 1557 119
+rect 1587 69 1613 103
+rect 1647 69 1683 131
+rect 1713 69 1749 103
+rect 1849 69 1861 103
+rect 1941 69 1967 103
+rect 2001 69 2037 131
+rect 2067 69 2103 103
+rect 2137 69 2173 119
+rect 2203 69 2239 103
+rect 2273 69 2289 119
+rect 2319 69 2345 103
+rect 2379 69 2415 131
+rect 2445 69 2481 103
 rect 27 103 73 177
 rect 139 103 189 177
-rect 235 103 317 131
-rect 371 103 433 131
-rect 463 103 529 131
-rect 751 103 811 131
-rect 877 103 963 131
-rect 993 103 1043 131
-rect 1109 103 1179 119
-rect 1225 103 1251 119
-rect 1251 103 1285 131
-rect 1351 103 1437 131
-rect 1467 103 1529 131
-rect 1583 103 1645 131
-rect 1675 103 1741 131
-rect 1771 103 1831 131
-rect 1897 103 1967 131
-rect 2033 103 2103 119
-rect 2149 103 2175 119
-rect 2175 103 2209 131
-rect 2275 103 2357 131
+rect 235 103 321 131
+rect 351 103 417 131
+rect 447 103 533 131
+rect 563 103 629 131
+rect 851 103 911 131
+rect 977 103 1083 131
+rect 1113 103 1179 131
+rect 1209 103 1269 131
+rect 1335 103 1405 131
+rect 1471 103 1541 119
+rect 1587 103 1613 119
+rect 1613 103 1647 131
+rect 1713 103 1795 131
+rect 1849 103 1911 131
+rect 1941 103 2001 131
+rect 2067 103 2137 131
+rect 2203 103 2273 119
+rect 2319 103 2345 119
+rect 2345 103 2379 131
+rect 2445 103 2527 131
 << pdiff >>
 rect 27 297 73 438
 rect 73 297 109 472
-rect 139 297 189 438
-rect 189 369 205 472
-rect 235 369 317 438
-rect 371 369 433 438
-rect 463 369 513 438
-rect 1387 369 1437 413
-rect 1467 369 1529 438
-rect 1691 369 1725 413
-rect 1725 369 1741 472
-rect 1771 369 1831 438
-rect 513 413 529 497
-rect 559 413 625 497
-rect 655 413 721 497
-rect 751 413 847 438
-rect 877 413 963 438
-rect 993 413 1079 438
-rect 1109 413 1195 438
-rect 1225 413 1321 438
-rect 1351 413 1437 438
-rect 1583 413 1645 438
-rect 1675 413 1725 438
-rect 1831 413 1867 472
-rect 1897 413 2003 438
-rect 2033 413 2119 438
-rect 2149 413 2245 438
-rect 2275 413 2357 438
+rect 139 297 205 438
+rect 235 297 321 438
+rect 351 297 401 438
+rect 1013 369 1083 413
+rect 1113 369 1179 438
+rect 1209 369 1269 438
+rect 1849 369 1911 438
+rect 1941 369 2001 438
+rect 401 397 417 497
+rect 447 397 533 438
+rect 563 397 613 438
+rect 613 413 629 497
+rect 659 413 725 497
+rect 755 413 821 497
+rect 851 413 947 438
+rect 977 413 1083 438
+rect 1269 413 1305 472
+rect 1335 413 1441 438
+rect 1471 413 1557 438
+rect 1587 413 1683 438
+rect 1713 413 1795 438
+rect 2001 413 2037 472
+rect 2067 413 2173 438
+rect 2203 413 2289 438
+rect 2319 413 2415 438
+rect 2445 413 2527 438
 rect 27 438 39 472
 rect 139 438 155 472
+rect 189 438 205 497
 rect 235 438 271 472
-rect 305 438 317 497
-rect 371 438 383 472
-rect 417 438 433 497
-rect 463 438 479 472
-rect 751 438 777 472
-rect 811 438 847 497
-rect 877 438 913 472
-rect 947 438 963 497
-rect 993 438 1009 472
-rect 1043 438 1079 497
-rect 1109 438 1145 472
-rect 1179 438 1195 497
-rect 1225 438 1251 472
-rect 1285 438 1321 497
-rect 1351 438 1387 472
-rect 1421 438 1437 497
-rect 1467 438 1483 472
-rect 1517 438 1529 497
-rect 1583 438 1595 472
-rect 1629 438 1645 497
-rect 1675 438 1691 472
-rect 1771 438 1797 472
-rect 1897 438 1933 472
-rect 1967 438 2003 497
-rect 2033 438 2069 472
-rect 2103 438 2119 497
-rect 2149 438 2175 472
-rect 2209 438 2245 497
-rect 2275 438 2311 472
-rect 2345 438 2357 497
+rect 305 438 321 497
+rect 351 438 367 472
+rect 447 438 483 472
+rect 517 438 533 497
+rect 563 438 579 472
+rect 851 438 877 472
+rect 911 438 947 497
+rect 977 438 1013 472
+rect 1047 438 1083 497
+rect 1113 438 1129 472
+rect 1163 438 1179 497
+rect 1209 438 1235 472
+rect 1335 438 1371 472
+rect 1405 438 1441 497
+rect 1471 438 1507 472
+rect 1541 438 1557 497
+rect 1587 438 1613 472
+rect 1647 438 1683 497
+rect 1713 438 1749 472
+rect 1783 438 1795 497
+rect 1849 438 1861 472
+rect 1895 438 1911 497
+rect 1941 438 1967 472
+rect 2067 438 2103 472
+rect 2137 438 2173 497
+rect 2203 438 2239 472
+rect 2273 438 2289 497
+rect 2319 438 2345 472
+rect 2379 438 2415 497
+rect 2445 438 2481 472
+rect 2515 438 2527 497
 rect 27 472 109 497
-rect 139 472 205 497
+rect 139 472 189 497
 rect 235 472 305 497
-rect 371 472 417 497
-rect 463 472 513 497
-rect 751 472 811 497
-rect 877 472 947 497
-rect 993 472 1043 497
-rect 1109 472 1179 497
-rect 1225 472 1285 497
-rect 1351 472 1421 497
-rect 1467 472 1517 497
-rect 1583 472 1629 497
-rect 1675 472 1741 497
-rect 1771 472 1867 497
-rect 1897 472 1967 497
-rect 2033 472 2103 497
-rect 2149 472 2209 497
-rect 2275 472 2345 497
+rect 351 472 401 497
+rect 447 472 517 497
+rect 563 472 613 497
+rect 851 472 911 497
+rect 977 472 1047 497
+rect 1113 472 1163 497
+rect 1209 472 1305 497
+rect 1335 472 1405 497
+rect 1471 472 1541 497
+rect 1587 472 1647 497
+rect 1713 472 1783 497
+rect 1849 472 1895 497
+rect 1941 472 2037 497
+rect 2067 472 2137 497
+rect 2203 472 2273 497
+rect 2319 472 2379 497
+rect 2445 472 2515 497
 << scnmos >>
 rect 109 47 139 177
 rect 205 47 235 131
-rect 433 47 463 131
-rect 529 47 559 131
-rect 625 47 655 131
-rect 721 47 751 131
-rect 847 47 877 131
-rect 963 47 993 131
-rect 1079 47 1109 119
-rect 1195 47 1225 119
-rect 1321 47 1351 131
-rect 1437 47 1467 131
-rect 1645 47 1675 131
-rect 1741 47 1771 131
-rect 1867 47 1897 131
-rect 2003 47 2033 119
-rect 2119 47 2149 119
-rect 2245 47 2275 131
+rect 321 47 351 131
+rect 417 47 447 131
+rect 533 47 563 131
+rect 629 47 659 131
+rect 725 47 755 131
+rect 821 47 851 131
+rect 947 47 977 131
+rect 1083 47 1113 131
+rect 1179 47 1209 131
+rect 1305 47 1335 131
+rect 1441 47 1471 119
+rect 1557 47 1587 119
+rect 1683 47 1713 131
+rect 1911 47 1941 131
+rect 2037 47 2067 131
+rect 2173 47 2203 119
+rect 2289 47 2319 119
+rect 2415 47 2445 131
 << scpmoshvt >>
 rect 109 297 139 497
-rect 205 369 235 497
-rect 433 369 463 497
-rect 1437 369 1467 497
-rect 1741 369 1771 497
-rect 529 413 559 497
-rect 625 413 655 497
-rect 721 413 751 497
-rect 847 413 877 497
-rect 963 413 993 497
-rect 1079 413 1109 497
-rect 1195 413 1225 497
-rect 1321 413 1351 497
-rect 1645 413 1675 497
-rect 1867 413 1897 497
-rect 2003 413 2033 497
-rect 2119 413 2149 497
-rect 2245 413 2275 497
+rect 205 297 235 497
+rect 321 297 351 497
+rect 1083 369 1113 497
+rect 1179 369 1209 497
+rect 1911 369 1941 497
+rect 417 397 447 497
+rect 533 397 563 497
+rect 629 413 659 497
+rect 725 413 755 497
+rect 821 413 851 497
+rect 947 413 977 497
+rect 1305 413 1335 497
+rect 1441 413 1471 497
+rect 1557 413 1587 497
+rect 1683 413 1713 497
+rect 2037 413 2067 497
+rect 2173 413 2203 497
+rect 2289 413 2319 497
+rect 2415 413 2445 497
 << poly >>
 rect 109 21 139 47
 rect 205 21 235 47
-rect 433 21 463 47
-rect 529 21 559 47
-rect 625 21 655 47
-rect 721 21 751 47
-rect 847 21 877 47
-rect 963 21 993 47
-rect 1079 21 1109 47
-rect 1195 21 1225 47
-rect 1321 21 1351 47
-rect 1437 21 1467 47
-rect 1645 21 1675 47
-rect 1741 21 1771 47
-rect 1867 21 1897 47
-rect 2003 21 2033 47
-rect 2119 21 2149 47
-rect 2245 21 2275 47
-rect 1079 119 1109 147
-rect 1195 119 1225 244
-rect 2003 119 2033 147
-rect 2119 119 2149 244
+rect 321 21 351 47
+rect 417 21 447 47
+rect 533 21 563 47
+rect 629 21 659 47
+rect 725 21 755 47
+rect 821 21 851 47
+rect 947 21 977 47
+rect 1083 21 1113 47
+rect 1179 21 1209 47
+rect 1305 21 1335 47
+rect 1441 21 1471 47
+rect 1557 21 1587 47
+rect 1683 21 1713 47
+rect 1911 21 1941 47
+rect 2037 21 2067 47
+rect 2173 21 2203 47
+rect 2289 21 2319 47
+rect 2415 21 2445 47
+rect 1441 119 1471 147
+rect 1557 119 1587 244
+rect 2173 119 2203 147
+rect 2289 119 2319 244
 rect 205 131 235 200
-rect 433 131 463 173
-rect 529 131 559 203
-rect 625 131 655 227
-rect 721 131 751 227
-rect 847 131 877 155
-rect 963 131 993 203
-rect 1321 131 1351 155
-rect 1437 131 1467 245
-rect 1645 131 1675 413
-rect 1741 131 1771 227
-rect 1867 131 1897 155
-rect 2245 131 2275 155
-rect 1061 147 1127 157
-rect 1985 147 2051 157
-rect 289 155 333 171
-rect 333 155 343 173
-rect 835 155 879 171
-rect 879 155 889 173
-rect 1309 155 1363 171
-rect 1855 155 1909 171
-rect 2233 155 2287 171
-rect 1061 157 1077 191
-rect 1111 157 1127 191
-rect 1985 157 2001 191
-rect 2035 157 2051 191
-rect 289 171 299 205
-rect 835 171 845 205
-rect 1309 171 1319 205
-rect 1353 171 1363 221
-rect 1855 171 1865 205
-rect 1899 171 1909 221
-rect 2233 171 2243 205
-rect 2277 171 2287 221
-rect 333 173 529 203
-rect 879 173 889 221
-rect 889 173 963 203
+rect 321 131 351 297
+rect 417 131 447 155
+rect 533 131 563 173
+rect 629 131 659 203
+rect 725 131 755 227
+rect 821 131 851 227
+rect 947 131 977 155
+rect 1083 131 1113 167
+rect 1179 131 1209 267
+rect 1305 131 1335 155
+rect 1683 131 1713 155
+rect 1911 131 1941 227
+rect 2037 131 2067 155
+rect 2415 131 2445 155
+rect 1423 147 1489 157
+rect 2155 147 2221 157
+rect 405 155 449 171
+rect 449 155 459 173
+rect 935 155 989 171
+rect 1293 155 1347 171
+rect 1671 155 1725 171
+rect 2025 155 2079 171
+rect 2403 155 2457 171
+rect 1423 157 1439 191
+rect 1473 157 1489 191
+rect 2155 157 2171 191
+rect 2205 157 2221 191
+rect 1071 167 1125 183
+rect 405 171 415 205
+rect 935 171 945 205
+rect 979 171 989 221
+rect 1293 171 1303 205
+rect 1337 171 1347 221
+rect 1671 171 1681 205
+rect 1715 171 1725 221
+rect 2025 171 2035 205
+rect 2069 171 2079 221
+rect 2403 171 2413 205
+rect 2447 171 2457 221
+rect 449 173 629 203
 rect 109 177 139 199
-rect 1061 191 1127 201
-rect 1985 191 2051 201
+rect 1071 183 1081 217
+rect 1115 183 1125 233
+rect 1423 191 1489 201
+rect 2155 191 2221 201
 rect 97 199 151 215
 rect 193 200 237 216
-rect 237 200 247 250
-rect 333 203 343 221
-rect 433 203 463 369
-rect 289 205 333 221
-rect 835 205 879 221
-rect 1309 205 1353 221
-rect 1855 205 1899 221
-rect 2233 205 2277 221
+rect 237 200 247 218
+rect 449 203 459 221
+rect 533 203 563 397
+rect 405 205 449 221
+rect 935 205 979 221
+rect 1293 205 1337 221
+rect 1671 205 1715 221
+rect 2025 205 2069 221
+rect 2403 205 2447 221
 rect 97 215 107 249
 rect 141 215 151 249
 rect 193 216 203 250
-rect 603 227 657 243
-rect 699 227 753 243
-rect 1517 227 1561 243
-rect 1561 227 1571 245
-rect 1719 227 1773 243
-rect 603 243 613 277
-rect 647 243 657 293
-rect 699 243 709 277
-rect 743 243 753 293
-rect 1517 243 1527 277
-rect 1719 243 1729 277
-rect 1763 243 1773 293
-rect 1079 244 1109 322
-rect 1109 244 1225 274
-rect 2003 244 2033 322
-rect 2033 244 2149 274
-rect 1437 245 1517 275
-rect 1561 245 1645 275
-rect 507 247 561 263
+rect 1071 217 1115 233
+rect 237 218 321 248
+rect 417 221 447 397
+rect 703 227 757 243
+rect 799 227 853 243
+rect 1889 227 1943 243
+rect 1083 233 1113 369
+rect 703 243 713 277
+rect 747 243 757 293
+rect 799 243 809 277
+rect 843 243 853 293
+rect 1889 243 1899 277
+rect 1933 243 1943 293
+rect 1441 244 1471 322
+rect 1471 244 1587 274
+rect 2173 244 2203 322
+rect 2203 244 2319 274
+rect 607 247 661 263
+rect 237 248 247 266
 rect 97 249 151 265
-rect 193 250 247 266
-rect 507 263 517 297
-rect 551 263 561 313
+rect 193 250 237 266
+rect 607 263 617 297
+rect 651 263 661 313
 rect 109 265 139 297
-rect 205 266 235 369
-rect 835 267 879 283
-rect 879 267 889 315
-rect 1309 267 1363 283
-rect 1855 267 1909 283
-rect 2233 267 2287 283
-rect 1437 275 1467 369
-rect 1561 275 1571 293
-rect 603 277 647 293
-rect 699 277 743 293
-rect 1517 277 1561 293
-rect 1719 277 1763 293
-rect 835 283 845 317
-rect 1309 283 1319 317
-rect 1353 283 1363 333
-rect 1855 283 1865 317
-rect 1899 283 1909 333
-rect 2233 283 2243 317
-rect 2277 283 2287 333
-rect 889 285 963 315
-rect 963 285 993 413
-rect 625 293 655 413
-rect 721 293 751 413
-rect 1741 293 1771 369
-rect 507 297 551 313
-rect 529 313 559 413
-rect 879 315 889 333
-rect 1173 316 1227 332
-rect 2097 316 2151 332
-rect 835 317 879 333
-rect 1309 317 1353 333
-rect 1855 317 1899 333
-rect 2233 317 2277 333
-rect 1061 322 1127 332
-rect 1985 322 2051 332
-rect 1061 332 1077 366
-rect 1111 332 1127 366
-rect 1173 332 1183 366
-rect 1217 332 1227 382
-rect 1985 332 2001 366
-rect 2035 332 2051 366
-rect 2097 332 2107 366
-rect 2141 332 2151 382
-rect 847 333 877 413
-rect 1321 333 1351 413
-rect 1867 333 1897 413
-rect 2245 333 2275 413
-rect 1061 366 1127 376
-rect 1173 366 1217 382
-rect 1985 366 2051 376
-rect 2097 366 2141 382
-rect 1079 376 1109 413
-rect 2003 376 2033 413
-rect 1195 382 1217 413
-rect 1217 382 1225 413
-rect 2119 382 2141 413
-rect 2141 382 2149 413
+rect 205 266 235 297
+rect 935 267 989 283
+rect 1157 267 1201 283
+rect 1201 267 1211 333
+rect 1293 267 1347 283
+rect 1671 267 1725 283
+rect 2025 267 2079 283
+rect 2403 267 2457 283
+rect 703 277 747 293
+rect 799 277 843 293
+rect 1889 277 1933 293
+rect 935 283 945 317
+rect 979 283 989 333
+rect 1157 283 1167 317
+rect 1293 283 1303 317
+rect 1337 283 1347 333
+rect 1671 283 1681 317
+rect 1715 283 1725 333
+rect 2025 283 2035 317
+rect 2069 283 2079 333
+rect 2403 283 2413 317
+rect 2447 283 2457 333
+rect 725 293 755 413
+rect 821 293 851 413
+rect 1911 293 1941 369
+rect 607 297 651 313
+rect 629 313 659 413
+rect 1535 316 1589 332
+rect 2267 316 2321 332
+rect 935 317 979 333
+rect 1157 317 1201 333
+rect 1293 317 1337 333
+rect 1671 317 1715 333
+rect 2025 317 2069 333
+rect 2403 317 2447 333
+rect 1423 322 1489 332
+rect 2155 322 2221 332
+rect 1423 332 1439 366
+rect 1473 332 1489 366
+rect 1535 332 1545 366
+rect 1579 332 1589 382
+rect 2155 332 2171 366
+rect 2205 332 2221 366
+rect 2267 332 2277 366
+rect 2311 332 2321 382
+rect 947 333 977 413
+rect 1179 333 1201 369
+rect 1201 333 1209 369
+rect 1305 333 1335 413
+rect 1683 333 1713 413
+rect 2037 333 2067 413
+rect 2415 333 2445 413
+rect 1423 366 1489 376
+rect 1535 366 1579 382
+rect 2155 366 2221 376
+rect 2267 366 2311 382
+rect 1441 376 1471 413
+rect 2173 376 2203 413
+rect 1557 382 1579 413
+rect 1579 382 1587 413
+rect 2289 382 2311 413
+rect 2311 382 2319 413
 rect 109 497 139 523
 rect 205 497 235 523
-rect 433 497 463 523
-rect 529 497 559 523
-rect 625 497 655 523
-rect 721 497 751 523
-rect 847 497 877 523
-rect 963 497 993 523
-rect 1079 497 1109 523
-rect 1195 497 1225 523
-rect 1321 497 1351 523
-rect 1437 497 1467 523
-rect 1645 497 1675 523
-rect 1741 497 1771 523
-rect 1867 497 1897 523
-rect 2003 497 2033 523
-rect 2119 497 2149 523
-rect 2245 497 2275 523
+rect 321 497 351 523
+rect 417 497 447 523
+rect 533 497 563 523
+rect 629 497 659 523
+rect 725 497 755 523
+rect 821 497 851 523
+rect 947 497 977 523
+rect 1083 497 1113 523
+rect 1179 497 1209 523
+rect 1305 497 1335 523
+rect 1441 497 1471 523
+rect 1557 497 1587 523
+rect 1683 497 1713 523
+rect 1911 497 1941 523
+rect 2037 497 2067 523
+rect 2173 497 2203 523
+rect 2289 497 2319 523
+rect 2415 497 2445 523
 << ndiffc >>
 rect 39 69 73 103
 rect 155 69 189 103
 rect 271 69 305 103
-rect 383 69 417 103
-rect 479 69 513 103
-rect 777 69 811 103
-rect 913 69 947 103
-rect 1009 69 1043 103
-rect 1145 69 1179 103
-rect 1251 69 1285 103
-rect 1387 69 1421 103
-rect 1483 69 1517 103
-rect 1595 69 1629 103
-rect 1691 69 1725 103
-rect 1797 69 1831 103
-rect 1933 69 1967 103
-rect 2069 69 2103 103
-rect 2175 69 2209 103
-rect 2311 69 2345 103
+rect 367 69 401 103
+rect 483 69 517 103
+rect 579 69 613 103
+rect 877 69 911 103
+rect 1013 69 1047 103
+rect 1129 69 1163 103
+rect 1235 69 1269 103
+rect 1371 69 1405 103
+rect 1507 69 1541 103
+rect 1613 69 1647 103
+rect 1749 69 1783 103
+rect 1861 69 1895 103
+rect 1967 69 2001 103
+rect 2103 69 2137 103
+rect 2239 69 2273 103
+rect 2345 69 2379 103
+rect 2481 69 2515 103
 << pdiffc >>
 rect 39 438 73 472
 rect 155 438 189 472
 rect 271 438 305 472
-rect 383 438 417 472
-rect 479 438 513 472
-rect 777 438 811 472
-rect 913 438 947 472
-rect 1009 438 1043 472
-rect 1145 438 1179 472
-rect 1251 438 1285 472
-rect 1387 438 1421 472
-rect 1483 438 1517 472
-rect 1595 438 1629 472
-rect 1691 438 1725 472
-rect 1797 438 1831 472
-rect 1933 438 1967 472
-rect 2069 438 2103 472
-rect 2175 438 2209 472
-rect 2311 438 2345 472
+rect 367 438 401 472
+rect 483 438 517 472
+rect 579 438 613 472
+rect 877 438 911 472
+rect 1013 438 1047 472
+rect 1129 438 1163 472
+rect 1235 438 1269 472
+rect 1371 438 1405 472
+rect 1507 438 1541 472
+rect 1613 438 1647 472
+rect 1749 438 1783 472
+rect 1861 438 1895 472
+rect 1967 438 2001 472
+rect 2103 438 2137 472
+rect 2239 438 2273 472
+rect 2345 438 2379 472
+rect 2481 438 2515 472
 << polycont >>
-rect 1077 157 1111 191
-rect 2001 157 2035 191
-rect 299 171 333 205
-rect 845 171 879 205
-rect 1319 171 1353 205
-rect 1865 171 1899 205
-rect 2243 171 2277 205
+rect 1439 157 1473 191
+rect 2171 157 2205 191
+rect 415 171 449 205
+rect 945 171 979 205
+rect 1303 171 1337 205
+rect 1681 171 1715 205
+rect 2035 171 2069 205
+rect 2413 171 2447 205
+rect 1081 183 1115 217
 rect 107 215 141 249
 rect 203 216 237 250
-rect 613 243 647 277
-rect 709 243 743 277
-rect 1527 243 1561 277
-rect 1729 243 1763 277
-rect 517 263 551 297
-rect 845 283 879 317
-rect 1319 283 1353 317
-rect 1865 283 1899 317
-rect 2243 283 2277 317
-rect 1077 332 1111 366
-rect 1183 332 1217 366
-rect 2001 332 2035 366
-rect 2107 332 2141 366
+rect 713 243 747 277
+rect 809 243 843 277
+rect 1899 243 1933 277
+rect 617 263 651 297
+rect 945 283 979 317
+rect 1167 283 1201 317
+rect 1303 283 1337 317
+rect 1681 283 1715 317
+rect 2035 283 2069 317
+rect 2413 283 2447 317
+rect 1439 332 1473 366
+rect 1545 332 1579 366
+rect 2171 332 2205 366
+rect 2277 332 2311 366
 << locali >>
 rect 0 -17 29 17
 rect 63 -17 121 17
@@ -471,133 +503,144 @@ rect 1995 -17 2053 17
 rect 2087 -17 2145 17
 rect 2179 -17 2237 17
 rect 2271 -17 2329 17
-rect 2363 -17 2392 17
+rect 2363 -17 2421 17
+rect 2455 -17 2513 17
+rect 2547 -17 2576 17
 rect 155 17 189 69
-rect 479 17 513 69
-rect 1145 17 1179 69
-rect 1483 17 1517 69
-rect 1691 17 1725 69
-rect 2069 17 2103 69
+rect 367 17 401 69
+rect 579 17 613 69
+rect 1129 17 1163 69
+rect 1507 17 1541 69
+rect 1861 17 1895 69
+rect 2239 17 2273 69
 rect 39 53 73 69
 rect 271 53 305 69
-rect 383 53 417 69
-rect 777 53 811 69
-rect 913 53 947 69
-rect 1009 53 1043 69
-rect 1251 53 1285 69
-rect 1387 53 1421 69
-rect 1595 53 1629 69
-rect 1797 53 1831 69
-rect 1933 53 1967 69
-rect 2175 53 2209 69
-rect 2311 53 2345 69
+rect 483 53 517 69
+rect 877 53 911 69
+rect 1013 53 1047 69
+rect 1235 53 1269 69
+rect 1371 53 1405 69
+rect 1613 53 1647 69
+rect 1749 53 1783 69
+rect 1967 53 2001 69
+rect 2103 53 2137 69
+rect 2345 53 2379 69
+rect 2481 53 2515 69
 rect 39 103 73 438
 rect 155 103 189 119
-rect 271 103 305 155
-rect 479 103 513 119
-rect 777 103 811 243
-rect 913 103 947 243
-rect 1009 103 1043 243
-rect 1145 103 1179 119
-rect 1251 103 1285 332
-rect 1387 103 1421 243
-rect 1483 103 1517 119
-rect 1595 103 1629 438
-rect 1691 103 1725 119
-rect 1797 103 1831 243
-rect 1933 103 1967 243
-rect 2069 103 2103 119
-rect 2175 103 2209 243
-rect 2311 103 2345 243
-rect 383 119 417 438
-rect 845 119 879 171
-rect 1319 119 1353 171
-rect 1865 119 1899 171
-rect 2243 119 2277 171
-rect 1077 141 1111 157
-rect 2001 141 2035 157
-rect 271 155 333 171
-rect 1111 157 1179 191
-rect 2035 157 2103 191
-rect 271 171 299 205
-rect 709 191 743 243
-rect 1077 191 1111 207
-rect 1145 191 1179 316
-rect 2001 191 2035 207
-rect 2069 191 2103 316
+rect 271 103 305 413
+rect 367 103 401 119
+rect 579 103 613 119
+rect 877 103 911 243
+rect 1013 103 1047 438
+rect 1129 103 1163 119
+rect 1235 103 1269 243
+rect 1371 103 1405 243
+rect 1507 103 1541 119
+rect 1613 103 1647 332
+rect 1749 103 1783 243
+rect 1861 103 1895 119
+rect 1967 103 2001 243
+rect 2103 103 2137 332
+rect 2239 103 2273 119
+rect 2345 103 2379 332
+rect 2481 103 2515 243
+rect 483 119 517 438
+rect 945 119 979 171
+rect 1303 119 1337 171
+rect 1681 119 1715 171
+rect 2035 119 2069 171
+rect 2413 119 2447 171
+rect 1439 141 1473 157
+rect 2171 141 2205 157
+rect 415 155 449 171
+rect 1473 157 1541 191
+rect 2205 157 2273 191
+rect 305 171 415 205
+rect 713 191 747 243
+rect 1439 191 1473 207
+rect 1507 191 1541 243
+rect 1899 191 1933 243
+rect 2171 191 2205 207
+rect 2239 191 2273 332
 rect 107 199 141 215
 rect 203 200 237 216
-rect 271 205 333 221
-rect 845 205 879 221
-rect 1319 205 1353 221
-rect 1865 205 1899 221
-rect 2243 205 2277 221
-rect 271 221 305 413
-rect 613 227 647 243
-rect 1527 227 1561 243
-rect 1729 227 1763 243
-rect 1629 243 1729 277
-rect 517 247 551 263
+rect 415 205 449 221
+rect 945 205 979 221
+rect 1303 205 1337 221
+rect 1681 205 1715 221
+rect 2035 205 2069 221
+rect 2413 205 2447 221
+rect 1081 217 1115 233
+rect 809 227 843 243
+rect 617 247 651 263
 rect 203 250 237 266
-rect 417 263 517 297
-rect 551 263 567 297
-rect 845 267 879 283
-rect 1319 267 1353 283
-rect 1865 267 1899 283
-rect 2243 267 2277 283
-rect 613 277 647 332
-rect 709 277 743 293
-rect 777 277 811 438
-rect 913 277 947 438
-rect 1009 277 1043 438
-rect 1387 277 1421 438
-rect 1527 277 1561 293
-rect 1729 277 1763 293
-rect 1797 277 1831 438
-rect 1933 277 1967 438
-rect 2175 277 2209 438
-rect 2311 277 2345 438
-rect 517 297 551 313
-rect 1077 316 1111 332
-rect 1145 316 1217 332
-rect 2001 316 2035 332
-rect 2069 316 2141 332
-rect 845 317 879 413
-rect 1319 317 1353 413
-rect 1865 317 1899 413
-rect 2243 317 2277 413
-rect 1145 332 1183 366
-rect 2069 332 2107 366
-rect 1077 366 1111 382
-rect 1145 366 1217 382
-rect 1251 366 1285 438
-rect 2001 366 2035 382
-rect 2069 366 2141 382
+rect 517 263 617 297
+rect 651 263 667 297
+rect 945 267 979 283
+rect 1167 267 1201 283
+rect 1303 267 1337 283
+rect 1681 267 1715 283
+rect 2035 267 2069 283
+rect 2413 267 2447 283
+rect 713 277 747 293
+rect 809 277 843 332
+rect 877 277 911 438
+rect 1235 277 1269 438
+rect 1371 277 1405 438
+rect 1507 277 1541 316
+rect 1749 277 1783 438
+rect 1899 277 1933 293
+rect 1967 277 2001 438
+rect 2171 277 2205 332
+rect 2481 277 2515 438
+rect 1047 283 1167 317
+rect 617 297 651 313
+rect 1439 316 1473 332
+rect 1507 316 1579 332
+rect 2273 316 2277 366
+rect 2277 316 2311 332
+rect 945 317 979 413
+rect 1167 317 1201 333
+rect 1303 317 1337 413
+rect 1681 317 1715 413
+rect 2035 317 2069 413
+rect 2413 317 2447 413
+rect 1507 332 1545 366
+rect 1439 366 1473 382
+rect 1507 366 1579 382
+rect 1613 366 1647 438
+rect 2103 366 2137 438
+rect 2171 366 2205 382
+rect 2239 366 2311 382
+rect 2345 366 2379 438
 rect 155 422 189 438
-rect 479 422 513 438
-rect 1145 422 1179 438
-rect 1483 422 1517 438
-rect 1691 422 1725 438
-rect 2069 422 2103 438
+rect 367 422 401 438
+rect 579 422 613 438
+rect 1129 422 1163 438
+rect 1507 422 1541 438
+rect 1861 422 1895 438
+rect 2239 422 2273 438
 rect 39 472 73 488
 rect 155 472 189 527
 rect 271 472 305 488
-rect 383 472 417 488
-rect 479 472 513 527
-rect 777 472 811 488
-rect 913 472 947 488
-rect 1009 472 1043 488
-rect 1145 472 1179 527
-rect 1251 472 1285 488
-rect 1387 472 1421 488
-rect 1483 472 1517 527
-rect 1595 472 1629 488
-rect 1691 472 1725 527
-rect 1797 472 1831 488
-rect 1933 472 1967 488
-rect 2069 472 2103 527
-rect 2175 472 2209 488
-rect 2311 472 2345 488
+rect 367 472 401 527
+rect 483 472 517 488
+rect 579 472 613 527
+rect 877 472 911 488
+rect 1013 472 1047 488
+rect 1129 472 1163 527
+rect 1235 472 1269 488
+rect 1371 472 1405 488
+rect 1507 472 1541 527
+rect 1613 472 1647 488
+rect 1749 472 1783 488
+rect 1861 472 1895 527
+rect 1967 472 2001 488
+rect 2103 472 2137 488
+rect 2239 472 2273 527
+rect 2345 472 2379 488
+rect 2481 472 2515 488
 rect 0 527 29 561
 rect 63 527 121 561
 rect 155 527 213 561
@@ -624,7 +667,9 @@ rect 1995 527 2053 561
 rect 2087 527 2145 561
 rect 2179 527 2237 561
 rect 2271 527 2329 561
-rect 2363 527 2392 561
+rect 2363 527 2421 561
+rect 2455 527 2513 561
+rect 2547 527 2576 561
 << viali >>
 rect 29 -17 63 17
 rect 121 -17 155 17
@@ -652,32 +697,38 @@ rect 2053 -17 2087 17
 rect 2145 -17 2179 17
 rect 2237 -17 2271 17
 rect 2329 -17 2363 17
-rect 383 85 417 119
-rect 845 85 879 119
-rect 1319 85 1353 119
-rect 1865 85 1899 119
-rect 2243 85 2277 119
-rect 709 157 743 191
-rect 1077 157 1111 191
-rect 2001 157 2035 191
+rect 2421 -17 2455 17
+rect 2513 -17 2547 17
+rect 483 85 517 119
+rect 945 85 979 119
+rect 1303 85 1337 119
+rect 1681 85 1715 119
+rect 2035 85 2069 119
+rect 2413 85 2447 119
+rect 713 157 747 191
+rect 1081 157 1115 191
+rect 1899 157 1933 191
 rect 107 243 141 277
-rect 777 243 811 277
-rect 913 243 947 277
-rect 1009 243 1043 277
-rect 1387 243 1421 277
-rect 1797 243 1831 277
-rect 1933 243 1967 277
-rect 2175 243 2209 277
-rect 2311 243 2345 277
-rect 613 332 647 366
-rect 1077 332 1111 366
-rect 1251 332 1285 366
-rect 2001 332 2035 366
+rect 877 243 911 277
+rect 1235 243 1269 277
+rect 1371 243 1405 277
+rect 1507 243 1541 277
+rect 1749 243 1783 277
+rect 1967 243 2001 277
+rect 2171 243 2205 277
+rect 2481 243 2515 277
+rect 809 332 843 366
+rect 1439 332 1473 366
+rect 1613 332 1647 366
+rect 2103 332 2137 366
+rect 2239 332 2273 366
+rect 2345 332 2379 366
 rect 271 413 305 447
-rect 845 413 879 447
-rect 1319 413 1353 447
-rect 1865 413 1899 447
-rect 2243 413 2277 447
+rect 945 413 979 447
+rect 1303 413 1337 447
+rect 1681 413 1715 447
+rect 2035 413 2069 447
+rect 2413 413 2447 447
 rect 29 527 63 561
 rect 121 527 155 561
 rect 213 527 247 561
@@ -704,8 +755,10 @@ rect 2053 527 2087 561
 rect 2145 527 2179 561
 rect 2237 527 2271 561
 rect 2329 527 2363 561
+rect 2421 527 2455 561
+rect 2513 527 2547 561
 << metal1 >>
-rect 0 -48 2392 -17
+rect 0 -48 2576 -17
 rect 0 -17 29 17
 rect 63 -17 121 17
 rect 155 -17 213 17
@@ -732,119 +785,146 @@ rect 1995 -17 2053 17
 rect 2087 -17 2145 17
 rect 2179 -17 2237 17
 rect 2271 -17 2329 17
-rect 2363 -17 2392 48
-rect 0 17 2363 48
-rect 371 79 417 85
-rect 417 79 429 88
-rect 833 79 879 85
-rect 879 79 891 88
-rect 1307 79 1353 85
-rect 1353 79 1365 88
-rect 1853 79 1899 85
-rect 1899 79 1911 88
-rect 2231 79 2289 85
-rect 371 85 383 119
-rect 833 85 845 119
-rect 1307 85 1319 119
-rect 1853 85 1865 119
-rect 2231 85 2243 119
-rect 2277 85 2289 119
-rect 417 88 833 116
-rect 879 88 1307 116
-rect 1353 88 1853 116
-rect 1899 88 2231 116
-rect 417 116 429 125
-rect 879 116 891 125
-rect 1353 116 1365 125
-rect 1899 116 1911 125
-rect 371 119 417 125
-rect 833 119 879 125
-rect 1307 119 1353 125
-rect 1853 119 1899 125
-rect 2231 119 2289 125
-rect 694 148 700 200
-rect 752 148 758 200
-rect 1062 148 1068 200
-rect 1120 148 1126 200
-rect 2131 148 2137 200
-rect 2189 148 2195 200
-rect 1989 151 2047 157
-rect 1989 157 2001 191
-rect 2035 157 2047 191
-rect 1254 160 1989 188
-rect 2195 160 2206 200
-rect 1254 188 1282 274
-rect 1989 191 2047 197
-rect 2178 200 2206 237
+rect 2363 -17 2421 17
+rect 2455 -17 2513 17
+rect 2547 -17 2576 48
+rect 0 17 2547 48
+rect 471 79 517 85
+rect 517 79 529 88
+rect 933 79 979 85
+rect 979 79 991 88
+rect 1291 79 1337 85
+rect 1337 79 1349 88
+rect 1669 79 1715 85
+rect 1715 79 1727 88
+rect 2023 79 2069 85
+rect 2069 79 2081 88
+rect 2401 79 2459 85
+rect 471 85 483 119
+rect 933 85 945 119
+rect 1291 85 1303 119
+rect 1669 85 1681 119
+rect 2023 85 2035 119
+rect 2401 85 2413 119
+rect 2447 85 2459 119
+rect 517 88 933 116
+rect 979 88 1291 116
+rect 1337 88 1669 116
+rect 1715 88 2023 116
+rect 2069 88 2401 116
+rect 517 116 529 125
+rect 979 116 991 125
+rect 1337 116 1349 125
+rect 1715 116 1727 125
+rect 2069 116 2081 125
+rect 471 119 517 125
+rect 933 119 979 125
+rect 1291 119 1337 125
+rect 1669 119 1715 125
+rect 2023 119 2069 125
+rect 2401 119 2459 125
+rect 698 148 704 200
+rect 756 148 762 200
+rect 1066 148 1072 200
+rect 1124 148 1130 200
+rect 1884 148 1890 200
+rect 1942 148 1948 200
+rect 2156 148 2162 200
+rect 2214 148 2220 200
+rect 793 160 982 188
+rect 982 160 1010 246
+rect 1238 160 1616 188
+rect 1616 160 1644 246
+rect 793 188 821 274
+rect 1238 188 1266 237
+rect 2174 200 2202 237
 rect 92 234 98 286
 rect 150 234 156 286
-rect 762 234 768 286
-rect 820 234 826 286
-rect 898 234 904 286
-rect 956 234 962 286
-rect 1372 234 1378 286
-rect 1430 234 1436 286
-rect 1782 234 1788 286
-rect 1840 234 1846 286
-rect 2296 234 2302 286
-rect 2354 234 2360 286
-rect 997 237 1043 243
-rect 1043 237 1055 246
-rect 1921 237 1979 243
-rect 2163 237 2221 243
-rect 997 243 1009 277
-rect 1921 243 1933 277
-rect 1967 243 1979 274
-rect 2163 243 2175 277
-rect 2209 243 2221 277
-rect 1043 246 1055 277
-rect 1055 246 1254 274
-rect 1979 246 2091 274
-rect 2091 246 2092 363
-rect 2092 246 2098 375
-rect 2098 246 2119 323
-rect 1967 274 1979 283
-rect 997 277 1055 283
-rect 1921 277 1967 283
-rect 2163 277 2221 283
-rect 598 323 604 375
-rect 656 323 662 375
-rect 1062 323 1068 375
-rect 1120 323 1126 375
-rect 1236 323 1242 375
-rect 1294 323 1300 375
-rect 1986 323 1992 375
-rect 2044 323 2050 375
-rect 2150 323 2156 375
+rect 862 234 868 286
+rect 920 234 926 286
+rect 1356 234 1362 286
+rect 1414 234 1420 286
+rect 1492 234 1498 286
+rect 1550 234 1556 286
+rect 1846 234 1852 286
+rect 1904 234 1910 286
+rect 1952 234 1958 286
+rect 2010 234 2016 286
+rect 2466 234 2472 286
+rect 2524 234 2530 286
+rect 1223 237 1281 243
+rect 1737 237 1795 243
+rect 2159 237 2217 243
+rect 1223 243 1235 277
+rect 1269 243 1281 277
+rect 1737 243 1749 277
+rect 1783 243 1795 277
+rect 2159 243 2171 277
+rect 2205 243 2217 277
+rect 726 246 793 274
+rect 982 246 1156 274
+rect 1156 246 1184 335
+rect 1616 246 1737 274
+rect 726 274 754 323
+rect 1223 277 1281 283
+rect 1737 277 1795 283
+rect 2159 277 2217 283
+rect 1864 286 1892 335
+rect 698 323 704 375
+rect 756 323 762 375
+rect 794 323 800 375
+rect 852 323 858 375
+rect 1598 323 1604 375
+rect 1656 323 1662 375
+rect 2224 323 2230 375
+rect 2282 323 2288 375
+rect 2330 323 2336 375
+rect 2388 323 2394 375
+rect 1427 326 1485 332
+rect 2091 326 2149 332
+rect 1427 332 1439 366
+rect 1473 332 1485 366
+rect 2091 332 2103 366
+rect 2137 332 2149 366
+rect 1156 335 1427 363
+rect 1864 335 2091 363
+rect 1427 366 1485 372
+rect 2091 366 2149 372
 rect 259 407 305 413
 rect 305 407 317 416
-rect 833 407 879 413
-rect 879 407 891 416
-rect 1307 407 1353 413
-rect 1353 407 1365 416
-rect 1853 407 1899 413
-rect 1899 407 1911 416
-rect 2231 407 2289 413
+rect 933 407 979 413
+rect 979 407 991 416
+rect 1291 407 1337 413
+rect 1337 407 1349 416
+rect 1669 407 1715 413
+rect 1715 407 1727 416
+rect 2023 407 2069 413
+rect 2069 407 2081 416
+rect 2401 407 2459 413
 rect 259 413 271 447
-rect 833 413 845 447
-rect 1307 413 1319 447
-rect 1853 413 1865 447
-rect 2231 413 2243 447
-rect 2277 413 2289 447
-rect 305 416 833 444
-rect 879 416 1307 444
-rect 1353 416 1853 444
-rect 1899 416 2231 444
+rect 933 413 945 447
+rect 1291 413 1303 447
+rect 1669 413 1681 447
+rect 2023 413 2035 447
+rect 2401 413 2413 447
+rect 2447 413 2459 447
+rect 305 416 933 444
+rect 979 416 1291 444
+rect 1337 416 1669 444
+rect 1715 416 2023 444
+rect 2069 416 2401 444
 rect 305 444 317 453
-rect 879 444 891 453
-rect 1353 444 1365 453
-rect 1899 444 1911 453
+rect 979 444 991 453
+rect 1337 444 1349 453
+rect 1715 444 1727 453
+rect 2069 444 2081 453
 rect 259 447 305 453
-rect 833 447 879 453
-rect 1307 447 1353 453
-rect 1853 447 1899 453
-rect 2231 447 2289 453
-rect 0 496 2392 527
+rect 933 447 979 453
+rect 1291 447 1337 453
+rect 1669 447 1715 453
+rect 2023 447 2069 453
+rect 2401 447 2459 453
+rect 0 496 2576 527
 rect 0 527 29 561
 rect 63 527 121 561
 rect 155 527 213 561
@@ -871,103 +951,119 @@ rect 1995 527 2053 561
 rect 2087 527 2145 561
 rect 2179 527 2237 561
 rect 2271 527 2329 561
-rect 2363 527 2392 592
-rect 0 561 2363 592
+rect 2363 527 2421 561
+rect 2455 527 2513 561
+rect 2547 527 2576 592
+rect 0 561 2547 592
 << via1 >>
-rect 700 148 752 200
-rect 1068 148 1120 200
-rect 2137 148 2189 200
+rect 704 148 756 200
+rect 1072 148 1124 200
+rect 1890 148 1942 200
+rect 2162 148 2214 200
 rect 98 234 150 286
-rect 768 234 820 286
-rect 904 234 956 286
-rect 1378 234 1430 286
-rect 1788 234 1840 286
-rect 2302 234 2354 286
-rect 604 323 656 375
-rect 1068 323 1120 375
-rect 1242 323 1294 375
-rect 1992 323 2044 375
-rect 2098 323 2150 375
+rect 868 234 920 286
+rect 1362 234 1414 286
+rect 1498 234 1550 286
+rect 1852 234 1904 286
+rect 1958 234 2010 286
+rect 2472 234 2524 286
+rect 704 323 756 375
+rect 800 323 852 375
+rect 1604 323 1656 375
+rect 2230 323 2282 375
+rect 2336 323 2388 375
 << metal2 >>
-rect 694 148 700 200
-rect 752 148 758 160
-rect 1062 148 1068 200
-rect 1120 148 1126 160
-rect 2131 148 2137 200
-rect 2189 148 2195 200
-rect 752 160 1062 188
-rect 1120 160 2131 188
-rect 752 188 758 200
-rect 1120 188 1126 200
+rect 982 88 2174 116
+rect 2174 88 2202 148
+rect 982 116 1010 246
+rect 698 148 704 200
+rect 756 148 762 160
+rect 1066 148 1072 200
+rect 1124 148 1130 160
+rect 1884 148 1890 200
+rect 1942 148 1948 200
+rect 2156 148 2162 200
+rect 2214 148 2220 200
+rect 756 160 982 188
+rect 1124 160 1884 188
+rect 756 188 762 200
+rect 1124 188 1130 200
 rect 92 234 98 286
 rect 150 234 156 246
-rect 762 234 768 286
-rect 820 234 826 286
-rect 898 234 904 286
-rect 956 234 962 246
-rect 1372 234 1378 286
-rect 1430 234 1436 286
-rect 1782 234 1788 286
-rect 1840 234 1846 246
-rect 2296 234 2302 286
-rect 2354 234 2360 286
-rect 150 246 762 274
-rect 956 246 1372 274
-rect 1840 246 2296 274
+rect 862 234 868 286
+rect 920 234 926 286
+rect 1356 234 1362 286
+rect 1414 234 1420 286
+rect 1492 234 1498 286
+rect 1550 234 1556 246
+rect 1846 234 1852 286
+rect 1904 234 1910 286
+rect 1952 234 1958 286
+rect 2010 234 2016 246
+rect 2466 234 2472 286
+rect 2524 234 2530 286
+rect 150 246 862 274
+rect 982 246 1356 274
+rect 1550 246 1846 274
+rect 2010 246 2466 274
 rect 150 274 156 286
-rect 956 274 962 286
-rect 1840 274 1846 286
-rect 598 323 604 375
-rect 656 323 662 335
-rect 1062 323 1068 375
-rect 1120 323 1126 363
-rect 1236 323 1242 375
-rect 1294 323 1300 335
-rect 1986 323 1992 375
-rect 2044 323 2050 375
-rect 2092 323 2098 375
-rect 2150 323 2156 375
-rect 656 335 1062 363
-rect 1126 335 1195 363
-rect 1294 335 1986 363
-rect 656 363 662 375
-rect 1120 363 1126 375
-rect 1167 363 1195 416
-rect 1294 363 1300 375
-rect 2110 375 2138 444
-rect 1167 416 2110 444
+rect 1550 274 1556 286
+rect 2010 274 2016 286
+rect 698 323 704 375
+rect 756 323 762 375
+rect 794 323 800 375
+rect 852 323 858 335
+rect 1598 323 1604 375
+rect 1656 323 1662 335
+rect 2224 323 2230 375
+rect 2282 323 2288 375
+rect 2330 323 2336 444
+rect 2388 323 2394 375
+rect 852 335 1598 363
+rect 1656 335 2224 363
+rect 2319 335 2330 444
+rect 852 363 858 375
+rect 1656 363 1662 375
+rect 716 375 744 416
+rect 2336 375 2347 444
+rect 716 416 2319 444
 << labels >>
-flabel locali s 1527 243 1561 277 0 FreeSans 200 0 0 0 D
+flabel locali s 1081 183 1115 217 0 FreeSans 200 0 0 0 D
 port 1 nsew signal input
 flabel locali s 203 216 237 250 0 FreeSans 200 0 0 0 GATE
 port 2 nsew clock input
-flabel metal1 s 0 -48 2392 48 0 FreeSans 200 0 0 0 VGND
+flabel metal1 s 0 -48 2576 48 0 FreeSans 200 0 0 0 VGND
 port 3 nsew ground bidirectional abutment
 flabel pwell s 29 60 63 94 0 FreeSans 200 0 0 0 VNB
 port 4 nsew ground bidirectional
 flabel nwell s 29 450 63 484 0 FreeSans 200 0 0 0 VPB
 port 5 nsew power bidirectional
-flabel metal1 s 0 496 2392 592 0 FreeSans 200 0 0 0 VPWR
+flabel metal1 s 0 496 2576 592 0 FreeSans 200 0 0 0 VPWR
 port 6 nsew power bidirectional abutment
 flabel locali s 39 243 73 277 0 FreeSans 200 0 0 0 Q
 port 7 nsew signal output
-rlabel locali s 1009 295 1043 329 0 x1
-rlabel locali s 1251 295 1285 329 0 x3
-rlabel locali s 1933 295 1967 329 0 x4
-rlabel locali s 2175 295 2209 329 0 x2
-rlabel locali s 777 295 811 329 0 c
-rlabel locali s 913 295 947 329 0 dn
-rlabel locali s 1797 295 1831 329 0 dp
+rlabel locali s 2103 295 2137 329 0 x1
+rlabel locali s 2345 295 2379 329 0 x3
+rlabel locali s 1371 295 1405 329 0 x4
+rlabel locali s 1613 295 1647 329 0 x2
+rlabel locali s 877 295 911 329 0 c
+rlabel locali s 1967 295 2001 329 0 dn
+rlabel locali s 1013 295 1047 329 0 dc
+rlabel locali s 1235 295 1269 329 0 dp
 rlabel locali s 271 295 305 329 0 gn
-rlabel locali s 383 295 417 329 0 gp
+rlabel locali s 483 295 517 329 0 gp
+rlabel ndiff s 682 67 702 87 0 cn1
+rlabel ndiff s 778 67 798 87 0 cn2
+rlabel pdiff s 682 433 702 453 0 cp1
+rlabel pdiff s 778 433 798 453 0 cp2
 << properties >>
 string GENERATOR cells/dlhr/draw.py (placement by coordinate; metal by its track search)
-string FIXED_BBOX 0 0 2392 544
+string FIXED_BBOX 0 0 2576 544
 string LEFclass CORE
 string LEFsite unithd
 string LEFsymmetry X Y R90
-string MASKHINTS_NSDM 0 -38 2392 203
-string MASKHINTS_PSDM 0 271 2392 582
-string MASKHINTS_HVTP 0 250 2392 544
-string MASKHINTS_NPC 0 137 2392 386
+string MASKHINTS_NSDM 0 -38 2576 203
+string MASKHINTS_PSDM 0 271 2576 582
+string MASKHINTS_HVTP 0 250 2576 544
+string MASKHINTS_NPC 0 137 2576 386
 << end >>

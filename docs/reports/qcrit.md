@@ -190,6 +190,44 @@ figures at vdd are the ones that benches/dlhr_hold.sp gave on the extracted layo
 (docs/review.md, case 1), to the printed digits. At 0.5 V the clock nodes hold more than dlxtp_1
 needs (2.0 to 2.6 times at tt and ff; 200 fC at ss).
 
+## Every in-cell node, D at both levels (issue 9, item 1; rows dlhr_margin_all_*)
+
+Added to the bench after runs A to C, for the second pass of cells/dlhr/ixsafe__dlhr_1.cdl (40
+devices: two-finger clock inverters, a write driver dc of its own for c, no node t). At fo0 only,
+dlhr_1 is struck on every in-cell node, both stored values, at the corner's vdd and at 0.5 V, each
+with D opposite the stored value (as before) and with D equal to it:
+
+- storage nodes x1 x2 x3 x4 c and clock nodes gn gp, toward the other rail as before;
+- write drivers dn dc (= !D) and dp (= D): their level follows D (the CDL's node-value table), so
+  with D opposite a strike pushes them toward the value the storage nodes hold, and with D equal
+  away from it, past the rail, where the write gate opens backwards;
+- the C-element's inner nodes cp1 cn1 (held by the clock devices) and cp2 cn2 (cp2 floats when Q
+  = 1, cn2 when Q = 0). These lie between pfets only (cp1, cp2) or nfets only (cn1, cn2), and a
+  junction collects charge one way only (p+ holes: up; n+ electrons: down), so cp1 and cp2 are
+  struck up and cn1 and cn2 down in both stored values: beyond the rail they hold, or from where
+  they float, toward the device that opens onto c. Not by their voltage before the strike, which
+  leakage sets where they float. Struck the other way, cn2 ran away in ngspice at 200 fC (timestep
+  too small, ss_100C_1v60, schematic, 2026-12-20, both floating and holding 0);
+- Q (the output inverter's drain, coupled into c by that inverter's gate-drain capacitance).
+
+Every struck or probed node must be a net of the cell in the netlist, under its name or with the
+'#' of an unlabelled net (the kit's dlxtp_1 names a_560_47#; ngspice keeps the '#', so
+xdut.a_560_47 alone would be a new, open net), or the bench stops: the layout must label dn, dc,
+dp, cp1, cp2, cn1 and cn2 besides the nodes of R5. The 0 fC run is made once for each cell, load,
+supply, stored value and D level. The storage-node figures margin_SUPPLY_LOAD (the locked rows)
+and margin_with_clock_SUPPLY_fo0 keep their definition (D opposite).
+
+Figures: CELL_NODE_vS[_up|_down][_deq]_SUPPLY_fo0_fc (_deq: D equal to the stored value; the
+names with D opposite are unchanged; _up, _down: the direction of cp1 cp2 cn1 cn2), and
+margin_all_1v8_fo0, margin_all_0v5_fo0: the least over all these strikes / the greatest flipping
+dlxtp_1 loop node at fo0 (the denominator of margin_SUPPLY_fo0), with _lower_bound, _least_fc and
+_greatest_fc; a # line names the strike and D level that set the least. Rows of
+signoff/ixsafe.toml: dlhr_margin_all_1v8 and dlhr_margin_all_0v5 (at least 1), and their stretch
+rows (at least 5).
+
+Figures and time: to be filled from the sign-off run on the extracted layout. The [[bench]]
+time-out went from 10 to 15 minutes a corner (signoff/ixsafe.toml says which runs it rests on).
+
 ## The planted fault (R6; run B)
 
 tests/faults/dlhr_restorer_gate.patch moves the pull-down gate of restorer R1 (MR10, on x1) from x2
