@@ -16,7 +16,7 @@
 # double-exponential current pulse (5 ps, 50 ps) pulls the node toward the other rail while GATE
 # is low and D holds the other value. At fo0, dlhr_1's other in-cell nodes are struck too, and
 # every dlhr_1 node both with D opposite the stored value and with D equal to it: the clock nodes
-# gn, gp; the write drivers dn, dc, dp (their level follows D: dn = dc = !D, dp = D); the
+# gn, gp; the write drivers dn, t, dp (their level follows D: dn = t = !D, dp = D); the
 # C-element's inner nodes cp1, cn1 (held by the clock devices) and cp2, cn2 (each held in one
 # stored value and floating between two off devices in the other); and Q. A node with both n+
 # and p+ diffusion is pulled toward the other rail; the C-element's inner nodes lie between
@@ -57,7 +57,7 @@ namespace eval bench {
     # the storage node that drives the output inverter.
     variable CELLS {
         dlhr {cell ixsafe__dlhr_1 nodes {x1 !Q x2 Q x3 !Q x4 Q c !Q} clocks {gn 1 gp 0}
-            inner {dn !D dc !D dp D cp1 1 cp2 {1 F} cn1 0 cn2 {F 0} q Q}
+            inner {dn !D t !D dp D cp1 1 cp2 {1 F} cn1 0 cn2 {F 0} q Q}
             ways {cp1 up cp2 up cn1 down cn2 down} drives c}
         dlxtp {cell sky130_fd_sc_hd__dlxtp_1 nodes {a_560_47 Q a_713_21 !Q} clocks {} inner {} ways {}
             drives a_713_21}

@@ -11,8 +11,12 @@ export ADDITIONAL_LEFS = $(wildcard $(IXSAFE_ROOT)/build/lef/ixsafe__*.lef)
 export ADDITIONAL_LIBS = $(wildcard $(IXSAFE_ROOT)/build/lib/ixsafe__tt_025C_1v80.lib)
 export ADDITIONAL_GDS  = $(wildcard $(IXSAFE_ROOT)/build/gds/ixsafe__*.gds)
 
-# 80 um square: wide enough for two met4 and met5 power stripes (27 um pitch)
-export DIE_AREA        = 0 0 80 80
-export CORE_AREA       = 5.52 5.44 74.52 74.8
-export PLACE_DENSITY   = 0.35
-export OR_SEED         = 1
+# Sized by utilisation at sky130hd's default PLACE_DENSITY (0.60; not set here, so not lowered).
+# The die comes out about 60 um square, which still holds two met4 and two met5 stripes of each
+# supply (27 um pitch); docs/reports/block.md has the figures of the run.
+export CORE_UTILIZATION = 60
+export OR_SEED          = 1
+# Global routing with 100 congestion iterations (the flow's default is 30, after which it stops
+# with 3 overflows on met3 with the second-pass dlhr_1: run of 2026-12-20, docs/reports/block.md);
+# the rest of the flow's default arguments as they are.
+export GLOBAL_ROUTE_ARGS = -congestion_iterations 100 -congestion_report_iter_step 5 -verbose

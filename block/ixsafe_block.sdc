@@ -1,4 +1,4 @@
-# ixsafe_block: one clock; the clock gate's output is a gated clock that STA derives from clk.
+# ixsafe_block: one clock; the word clock gates' outputs are gated clocks that STA derives from clk.
 set clk_period 10.0
 create_clock -name clk -period $clk_period [get_ports clk]
 set_clock_uncertainty 0.1 [get_clocks clk]

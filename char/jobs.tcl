@@ -16,6 +16,8 @@ namespace eval jobs {
     variable SLEWS {0.01e-9 0.0230506e-9 0.0531329e-9 0.122474e-9 0.282311e-9 0.650743e-9 1.5e-9}
     variable LOADS {0.0005e-12 0.00130797e-12 0.00342157e-12 0.00895062e-12 0.0234143e-12 0.0612504e-12 0.160227e-12}
     variable CONSTRAINT_SLEWS {0.01e-9 0.5e-9 1.5e-9}
+    # Doublings of a setup or hold bracket's reach that ch::widen may try
+    variable WIDEN 3
     # Slew of the edges that only lead up to a measurement (signoff's quick edge).
     variable QUICK 0.05e-9
     # Load on the output while constraints, capacitance and input energy are measured: the
@@ -232,14 +234,14 @@ proc jobs::data_delay {session job slew e} {
 # a positive setup, enable first for a positive hold). Returns whether the cell passes: setup,
 # Q ends at the new value within PUSHOUT of the undisturbed delay; hold, Q keeps the old value
 # and moves by at most GLITCH of the swing.
-proc jobs::race {session job kind e enable_slew data_slew undisturbed gap} {
+proc jobs::race {session job kind e enable_slew data_slew undisturbed gap {room 0}} {
     set cell [dict get $job description]
     set vdd [dict get $job corner vdd]
     set re [ch::ramp $enable_slew]
     set rd [ch::ramp $data_slew]
-    # Room before the first edge for the widest bracket (see jobs::constraint), and after the
-    # last one for Q to settle.
-    set t0 [expr {2 * $undisturbed + 1.5 * ($re + $rd) + 0.2e-9}]
+    # Room before the first edge for the widest bracket (see jobs::constraint: room is its reach
+    # when that was widened), and after the last one for Q to settle.
+    set t0 [expr {max(2 * $undisturbed, $room) + 1.5 * ($re + $rd) + 0.2e-9}]
     if {$kind eq "setup"} {
         set tdata $t0
         set tenable [expr {$t0 + $gap}]
@@ -284,8 +286,13 @@ proc jobs::constraint {job dir kind} {
                 set d0 [dict get $undisturbed $data_slew]
                 set reach [expr {2 * $d0 + [ch::ramp $enable_slew] + [ch::ramp $data_slew]}]
                 set where "[dict get $job name] $key, enable slew [format %.4g $enable_slew] s, data slew [format %.4g $data_slew] s"
+                # race takes a gap and a room: ch::widen passes both, the bisection the gap alone
+                set race [list jobs::race $session $job $kind $e $enable_slew $data_slew $d0]
+                if {[catch {ch::widen $reach $jobs::WIDEN $race} reach]} {
+                    error "$where: $reach"
+                }
                 if {[catch {ch::bisect $reach [expr {-$reach}] $ch::STEPS \
-                        [list jobs::race $session $job $kind $e $enable_slew $data_slew $d0]} found]} {
+                        [list apply {{race room gap} {{*}$race $gap $room}} $race $reach]} found]} {
                     error "$where: $found"
                 }
                 lappend row [ch::sane constraint [lindex $found 0] $where]

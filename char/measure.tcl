@@ -83,6 +83,24 @@ proc ch::bisect {pass fail steps test} {
     return [list $pass $fail]
 }
 
+# The reach of a bracket [reach, -reach] for ch::bisect: the first of reach, 2 reach, 4 reach ...
+# (at most 2^times reach) whose positive end passes and negative end fails. A constraint that lies
+# beyond the delay-based first guess (dlhr_1's restorer ring is written after its output follows
+# D) is still bracketed, by a fixed count of doublings; none that brackets is an error.
+# test is called as {*}$test gap room, where room is the reach tried (for the run's lead time).
+proc ch::widen {reach times test} {
+    if {!($reach > 0) || $times < 0} {
+        error "bisection: a reach of $reach s and $times doublings bracket nothing"
+    }
+    for {set k 0} {$k <= $times} {incr k} {
+        set r [expr {$reach * double(1 << $k)}]
+        if {[{*}$test $r $r] && ![{*}$test [expr {-$r}] $r]} {
+            return $r
+        }
+    }
+    error "bisection: no reach up to [format %.4g $r] s passes at its positive end and fails at its negative end"
+}
+
 # Whether text is a finite number in decimal or exponent notation (not nan, not inf).
 proc ch::is_number {text} {
     return [regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text]

@@ -155,3 +155,45 @@ def test_energy_and_charge_arithmetic(tmp_path):
     assert float(lines[1]) == pytest.approx(1.8 * charge, rel=1e-9)
     assert float(lines[2]) == pytest.approx(3.6e-13 - 0.5 * 1e-13 * 1.8 ** 2, rel=1e-9)
     assert float(lines[3]) == pytest.approx(2e-15, rel=1e-9)
+
+
+# ---- ch::widen: the reach of a setup or hold bracket ---------------------------------------------
+
+def test_widen_keeps_a_reach_that_brackets(tmp_path):
+    lines = tcl(tmp_path, """
+        set calls {}
+        proc race {gap room} { lappend ::calls "$gap $room"; return [expr {$gap >= 0.1}] }
+        puts [ch::widen 0.3 3 race]|[join $calls ,]
+    """)
+    assert lines[0] == "0.3|0.3 0.3,-0.3 0.3"
+
+
+def test_widen_doubles_until_the_positive_end_passes(tmp_path):
+    # passes only from 0.7 up: 0.3 and 0.6 fail at their positive ends, 1.2 brackets
+    lines = tcl(tmp_path, """
+        proc race {gap room} { return [expr {$gap >= 0.7}] }
+        puts [ch::widen 0.3 3 race]
+    """)
+    assert float(lines[0]) == pytest.approx(1.2)
+
+
+def test_widen_stops_at_its_count_and_fails(tmp_path):
+    # passes from 2.5 up: 0.3, 0.6, 1.2, 2.4 (three doublings) all fail; a fourth is not tried
+    lines = tcl(tmp_path, """
+        set calls 0
+        proc race {gap room} { incr ::calls; return [expr {$gap >= 2.5}] }
+        puts [catch {ch::widen 0.3 3 race} message]|$message|$calls
+    """)
+    code, message, calls = lines[0].split("|")
+    assert code == "1" and "no reach up to 2.4" in message and calls == "4"
+
+
+def test_widen_refuses_a_negative_end_that_passes_and_a_bad_reach(tmp_path):
+    lines = tcl(tmp_path, """
+        proc always {gap room} { return 1 }
+        puts [catch {ch::widen 0.3 2 always} message]|$message
+        puts [catch {ch::widen 0 2 always} message]|$message
+        puts [catch {ch::widen -0.3 2 always} message]|$message
+    """)
+    assert lines[0].startswith("1|") and "fails at its negative end" in lines[0]
+    assert lines[1].startswith("1|") and lines[2].startswith("1|")

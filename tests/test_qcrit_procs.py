@@ -319,7 +319,7 @@ def cdl_table():
         for node, value in (("gn", gn), ("gp", gp), ("x1", x1), ("x2", x2), ("x3", x3), ("x4", x4), ("c", c), ("q", q)):
             for deq in (0, 1):
                 table[(node, s, deq)] = int(value)
-        for k, node in enumerate(("dn", "dc", "dp")):
+        for k, node in enumerate(("dn", "t", "dp")):
             table[(node, s, 0)] = int(drivers[3 * k])        # D at !Q: opposite the stored value
             table[(node, s, 1)] = int(drivers[3 * k + 2])    # D at Q: equal to it
     return table
@@ -400,7 +400,7 @@ def test_strikes_of_each_cell_and_load(tmp_path):
         return list(zip(words[::3], words[1::3], words[2::3]))
     for s, line in zip((0, 1), lines[:2]):
         got = triples(line)
-        nodes = {"x1", "x2", "x3", "x4", "c", "gn", "gp", "dn", "dc", "dp", "cp1", "cp2", "cn1", "cn2", "q"}
+        nodes = {"x1", "x2", "x3", "x4", "c", "gn", "gp", "dn", "t", "dp", "cp1", "cp2", "cn1", "cn2", "q"}
         ways = {"cp1": "up", "cp2": "up", "cn1": "down", "cn2": "down"}   # pfets only, nfets only
         for deq in ("0", "1"):
             held = [(n, d) for n, q, d in got if q == deq]
@@ -479,5 +479,5 @@ def test_the_bench_stops_on_a_node_missing_from_the_netlist(tmp_path):
            "SIGNOFF_NETLIST": str(CASES / "stubcells.spice"), "SIGNOFF_HEADER": str(CASES / "level1.spice")}
     run = subprocess.run(["tclsh", str(BENCH)], capture_output=True, text=True, timeout=60, cwd=ROOT, env=env)
     assert run.returncode == 1
-    assert "ixsafe__dlhr_1" in run.stderr and "has no net dc" in run.stderr
+    assert "ixsafe__dlhr_1" in run.stderr and "has no net t" in run.stderr
     assert "_fc =" not in run.stdout and not (tmp_path / "runs.csv").exists()

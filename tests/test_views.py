@@ -1,8 +1,10 @@
-"""Tests of magic/views.tcl, run on scratch cells that are copies of kit cells in a temp folder.
+"""Tests of magic/views.tcl, run on scratch cells in a temp folder.
 
-Each test copies a sky130_fd_sc_hd .mag under a made-up ixsafe__ name into TMP/cells/scratch/,
-runs the script with TMP as its working folder, and reads TMP/build/. Nothing is written elsewhere.
-Magic or PDK_ROOT missing makes the tests fail, not skip.
+Each test copies the project's own layout cells/dlhr/ixsafe__dlhr_1.mag (no kit layout is used)
+under a made-up ixsafe__ name into TMP/cells/scratch/, edited where a test says so, runs the script
+with TMP as its working folder, and reads TMP/build/. Nothing is written elsewhere. The kit's LEF
+of sky130_fd_sc_hd__dlxtp_1 is read (not copied) for the pin directions and uses that views.tcl
+takes from it. Magic or PDK_ROOT missing makes the tests fail, not skip.
 """
 
 import os
@@ -15,14 +17,14 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "magic" / "views.tcl"
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/nonexistent-PDK_ROOT"))
-KIT_MAG = PDK_ROOT / "sky130A/libs.ref/sky130_fd_sc_hd/mag"
+OWN_MAG = ROOT / "cells" / "dlhr" / "ixsafe__dlhr_1.mag"
 KIT_LEF = PDK_ROOT / "sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef"
 RCFILE = PDK_ROOT / "sky130A/libs.tech/magic/sky130A.magicrc"
 
 
-def scratch(tmp_path, kit_cell, cell, edit=lambda text: text):
-    """Writes TMP/cells/scratch/CELL.mag from the kit's KIT_CELL.mag, passed through edit."""
-    text = (KIT_MAG / f"{kit_cell}.mag").read_text()
+def scratch(tmp_path, cell, edit=lambda text: text):
+    """Writes TMP/cells/scratch/CELL.mag from the project's dlhr_1 layout, passed through edit."""
+    text = OWN_MAG.read_text()
     folder = tmp_path / "cells" / "scratch"
     folder.mkdir(parents=True, exist_ok=True)
     mag = folder / f"{cell}.mag"
@@ -68,27 +70,29 @@ def macro(lef_text, name):
 
 
 def test_lef_and_gds_of_a_scratch_cell(tmp_path):
-    mag = scratch(tmp_path, "sky130_fd_sc_hd__inv_1", "ixsafe__scratch_1")
+    mag = scratch(tmp_path, "ixsafe__scratch_1")
     run = run_views(tmp_path, "ixsafe__scratch_1")
     assert run.returncode == 0, run.stdout + run.stderr
     lef = (tmp_path / "build/lef/ixsafe__scratch_1.lef").read_text()
     assert lef.startswith("# Written by magic/views.tcl")
     assert "magic/views.tcl ixsafe__scratch_1" in lef.splitlines()[1]
     m = macro(lef, "ixsafe__scratch_1")
-    assert set(m["pins"]) == {"A", "Y", "VPWR", "VGND", "VPB", "VNB"}
-    assert m["size"] == fixed_bbox_um(mag) == (1.38, 2.72)
+    assert set(m["pins"]) == {"D", "GATE", "Q", "VPWR", "VGND", "VPB", "VNB"}
+    assert m["size"] == fixed_bbox_um(mag)
+    assert m["size"][1] == 2.72 and round(m["size"][0] / 0.46, 6) == int(round(m["size"][0] / 0.46))
     assert (m["class"], m["site"], m["symmetry"]) == ("CORE", "unithd", "X Y R90")
     gds = (tmp_path / "build/gds/ixsafe__scratch_1.gds").read_bytes()
     assert gds[:4] == b"\x00\x06\x00\x02"  # the GDS HEADER record
-    assert b"ixsafe__scratch_1" in gds  # written from the drawing, not copied from the kit's GDS
+    assert b"ixsafe__scratch_1" in gds  # written from the drawing under the scratch name
 
 
 def test_missing_pin_attributes_set_as_in_kit_lef(tmp_path):
-    """dlxtp_1 stripped of port class and use and of its LEF properties, named in CELLS."""
+    """The project's latch stripped of port class and use and of its LEF properties, named in
+    CELLS: views.tcl sets them as the kit's LEF of dlxtp_1 has them."""
     def strip(text):
         text = re.sub(r"^port (\d+) nsew.*$", r"port \1 nsew", text, flags=re.M)
         return re.sub(r"^string LEF.*\n", "", text, flags=re.M)
-    mag = scratch(tmp_path, "sky130_fd_sc_hd__dlxtp_1", "ixsafe__scratchlatch_1", strip)
+    mag = scratch(tmp_path, "ixsafe__scratchlatch_1", strip)
     run = run_views(tmp_path, cells_env="ixsafe__scratchlatch_1")
     assert run.returncode == 0, run.stdout + run.stderr
     m = macro((tmp_path / "build/lef/ixsafe__scratchlatch_1.lef").read_text(),
@@ -102,7 +106,7 @@ def test_missing_pin_attributes_set_as_in_kit_lef(tmp_path):
 
 
 def test_missing_mag_fails(tmp_path):
-    scratch(tmp_path, "sky130_fd_sc_hd__inv_1", "ixsafe__scratch_1")
+    scratch(tmp_path, "ixsafe__scratch_1")
     stale = tmp_path / "build/lef/ixsafe__nomag_1.lef"
     stale.parent.mkdir(parents=True)
     stale.write_text("stale\n")
@@ -118,7 +122,7 @@ def test_garbled_mag_fails(tmp_path, garble):
         "truncated": lambda text: text[: len(text) // 2],
         "unknown_layer": lambda text: text.replace("<< locali >>", "<< nolayer >>"),
     }
-    scratch(tmp_path, "sky130_fd_sc_hd__inv_1", "ixsafe__garbled_1", edits[garble])
+    scratch(tmp_path, "ixsafe__garbled_1", edits[garble])
     run = run_views(tmp_path, "ixsafe__garbled_1")
     assert run.returncode != 0
     assert "views.tcl: ERROR: ixsafe__garbled_1" in run.stderr + run.stdout
@@ -126,11 +130,11 @@ def test_garbled_mag_fails(tmp_path, garble):
 
 
 def test_mask_hints_are_read_and_written(tmp_path):
-    """Magic prints a warning for every MASKHINTS_* property it loads (the kit's tap cell too);
-    views.tcl lets that one line pass, and the GDS carries the hinted implant box."""
-    hint = "string MASKHINTS_NSDM 0 -38 276 203\n<< end >>"
-    scratch(tmp_path, "sky130_fd_sc_hd__inv_1", "ixsafe__scratchinv_1",
-            lambda text: text.replace("<< end >>", hint))
+    """Magic prints a warning for every MASKHINTS_* property it loads; views.tcl lets that one line
+    pass, and the GDS carries the hinted implant box (the layout's MASKHINTS_NSDM)."""
+    mag = scratch(tmp_path, "ixsafe__scratchinv_1")
+    hint = re.search(r"^string MASKHINTS_NSDM (-?\d+) (-?\d+) (-?\d+) (-?\d+)$", mag.read_text(), re.M)
+    assert hint, "the project's layout has no MASKHINTS_NSDM"
     run = run_views(tmp_path, "ixsafe__scratchinv_1")
     assert run.returncode == 0, run.stdout + run.stderr
     assert "Mask-hint property" in run.stdout + run.stderr
@@ -138,4 +142,6 @@ def test_mask_hints_are_read_and_written(tmp_path):
     layout = db.Layout()
     layout.read(str(tmp_path / "build/gds/ixsafe__scratchinv_1.gds"))
     nsdm = db.Region(layout.top_cell().begin_shapes_rec(layout.layer(93, 44))).merged()
-    assert nsdm.bbox() == db.Box(0, -190, 1380, 1015), nsdm.bbox()
+    # hint values are in 0.01 um (magscale 1 2 halves them into 0.005 um units): nm = 5 x value
+    want = db.Box(*(5 * int(v) for v in hint.groups()))
+    assert nsdm.bbox() == want, (nsdm.bbox(), want)

@@ -76,25 +76,26 @@ C1 = chain(280, [("sd", "Q", "strap"), 340, ("g", "invQ", 650, 1000, "c"), 240, 
                  240, ("g", "Cclk", 420, 420, ("gn", "gp")), 240, ("sd", "cn1", "open"),
                  240, ("g", "Cx4", 420, 420, "x4"), 240, ("sd", "cn2", "open"),
                  240, ("g", "Cx2", 420, 420, "x2"), 290, ("sd", "c", "strap"),
-                 340, ("g", "TGc", 420, 420, ("gp", "gn")), 340, ("sd", "dc", "strap"),
-                 340, ("g", "invDc", 420, 640, "D"), 240, ("sd", "VR", "rail"),
-                 240, ("g", "invP", 420, 640, "dc"), 290, ("sd", "dp", "strap"),
-                 340, ("g", "TG4", 420, 420, ("gp", "gn")), 340, ("sd", "x4", "strap"),
-                 340, ("g", "R4", 360, 420, ("x1", "x3")), 340, ("sd", "VR", "rail"),
-                 240, ("g", "R2", 360, 420, ("x3", "x1")), 290, ("sd", "x2", "strap"),
-                 340, ("g", "TG2", 420, 420, ("gp", "gn")), 340, ("sd", "dp", "strap")])
-C2 = chain(C1[-1][1] + 145 + 270 + 145, [("sd", "VR", "rail"),
-                  240, ("g", "invDn", 420, 640, "D"), 290, ("sd", "dn", "strap"),
-                  340, ("g", "TG1", 420, 420, ("gp", "gn")), 340, ("sd", "x1", "strap"),
-                  340, ("g", "R1", 360, 420, ("x2", "x4")), 340, ("sd", "VR", "rail"),
-                  240, ("g", "R3", 360, 420, ("x4", "x2")), 290, ("sd", "x3", "strap"),
-                  340, ("g", "TG3", 420, 420, ("gp", "gn")), 340, ("sd", "dn", "strap")])
+                 340, ("g", "TGc", 420, 420, ("gp", "gn")), 340, ("sd", "dn", "strap"),
+                 340, ("g", "TG1", 420, 420, ("gp", "gn")), 340, ("sd", "x1", "strap"),
+                 340, ("g", "R1", 360, 420, ("x2", "x4")), 340, ("sd", "VR", "rail"),
+                 240, ("g", "R3", 360, 420, ("x4", "x2")), 290, ("sd", "x3", "strap"),
+                 340, ("g", "TG3", 420, 420, ("gp", "gn")), 340, ("sd", "dn", "strap"),
+                 240, ("g", "invDn", 420, 640, "D"), 240, ("sd", "VR", "rail")])
+C2 = chain(C1[-1][1] + 145 + 270 + 145, [("sd", "t", "strap"), 240, ("g", "invT", 420, 420, "D"), 240, ("sd", "VR", "rail"),
+                  240, ("g", "invP", 420, 640, "t"), 290, ("sd", "dp", "strap"),
+                  340, ("g", "TG4", 420, 420, ("gp", "gn")), 340, ("sd", "x4", "strap"),
+                  340, ("g", "R4", 360, 420, ("x1", "x3")), 340, ("sd", "VR", "rail"),
+                  240, ("g", "R2", 360, 420, ("x3", "x1")), 290, ("sd", "x2", "strap"),
+                  340, ("g", "TG2", 420, 420, ("gp", "gn")), 340, ("sd", "dp", "strap")])
 CHAINS = [C1, C2]
 
-# the D pin pad, on the bar between the two inverters of D, over the rail column they share
+# the D pin pad, in the break between the chains, on the bar from invDn to invT
+XD = C1[-1][1] + 220
+ROW_D = ROW_B
+OFF = 50   # a pad moved off its gate, away from a strap 0.29 um from the gate
 # the cell's width: the last diffusion edge plus the same margin as at the left, in whole sites
 W = -(-(C2[-1][1] + 145 + 135) // SITE) * SITE
-OFF = 50   # a pad moved off its gate, away from a strap 0.29 um from the gate
 
 
 
@@ -106,10 +107,6 @@ def gx(name):
     raise KeyError(name)
 
 
-# the D pin pad, on invDc (below the dc li that passes over it to invP); ROW_D its height
-XD = gx("invDc")
-ROW_D = 1000
-ROW_DC = 1500  # the dc li from the dc strap to invP's pad
 
 
 def draw_devices():
@@ -171,12 +168,12 @@ def draw_poly():
     box("poly", gx("Cclk") - 75, ROW_CK, gx("Cclk") + 75, top)
     polycon(gx("Cclk") - OFF, ROW_CK)
     box("locali", sd(C1, "gp") - 85, ROW_CK - 85, gx("Cclk") - OFF + 165, ROW_CK + 85)
-    # D: the pin pad on invDc, a second pad on invDn; the metal search joins them
+    # D: bar from invDn to invT at row B with the pin pad in the break between the chains
+    box("poly", gx("invDn"), ROW_B - 75, gx("invT"), ROW_B + 75)
     polycon(XD, ROW_D)
-    polycon(gx("invDn") - OFF, ROW_B)
-    # dc: li from the dc strap to invP's pad, over invDc and the rail column
-    polycon(gx("invP") - OFF, ROW_DC)
-    box("locali", sd(C1, "dc") - 85, ROW_DC - 85, gx("invP") - OFF, ROW_DC + 85)
+    # t: li from the t strap to invP's pad
+    polycon(gx("invP") - OFF, ROW_B)
+    box("locali", C2[0][1], ROW_B - 85, gx("invP"), ROW_B + 85)
     # transmission gates: n-gate gp (row A), p-gate gn (row C); TGc and TG1 share pads by bars
     for name, pads in (("TGc", True), ("TG1", True), ("TG3", True), ("TG4", True), ("TG2", True)):
         x = gx(name)
@@ -237,7 +234,7 @@ class Router:
     def __init__(self, xs):
         self.xs = sorted(set(xs))
         self.boxes = {"metal1": [], "metal2": []}   # (box, net)
-        self.drawn = []                              # (layer, box) to draw when all nets route
+        self.drawn = []                              # (layer, box, net) to draw when all nets route
 
     def free(self, layer, b, net):
         x1, y1, x2, y2 = b
@@ -294,7 +291,7 @@ class Router:
     def land(self, x, lv, net):
         y = LV[lv]
         self.add("metal1", self.pad(x, y), net)
-        self.drawn += [("viali", (x - 85, y - 85, x + 85, y + 85)), ("metal1", self.pad(x, y))]
+        self.drawn += [("viali", (x - 85, y - 85, x + 85, y + 85), net), ("metal1", self.pad(x, y), net)]
 
     def steps(self, node):
         x, lv, layer = node
@@ -342,9 +339,9 @@ class Router:
         for a, b in zip(path, path[1:]):
             for layer, bx in self.shape(a, b):
                 self.add(layer, bx, net)
-                self.drawn.append((layer, bx))
+                self.drawn.append((layer, bx, net))
                 if a[2] != b[2]:
-                    self.drawn.append(("via1", (a[0] - 130, LV[a[1]] - 130, a[0] + 130, LV[a[1]] + 130)))
+                    self.drawn.append(("via1", (a[0] - 130, LV[a[1]] - 130, a[0] + 130, LV[a[1]] + 130), net))
 
 
 def sd(chain_, net, nth=0):
@@ -358,7 +355,7 @@ def vr_between(a, b):
 
 
 def draw_metal():
-    xs = [it[1] for ch in CHAINS for it in ch] + [gx(n) - OFF for n in ("Cx4", "Cx2", "invDn", "R3", "R2")]
+    xs = [it[1] for ch in CHAINS for it in ch] + [gx(n) - OFF for n in ("Cx4", "Cx2", "invP", "R3", "R2")]
     xs += [(a[-1][1] + b[0][1]) // 2 // 5 * 5 for a, b in zip(CHAINS, CHAINS[1:])]
     xs = sorted(set(xs))
     xs = sorted(set(xs + [(a + b) // 2 // 5 * 5 for a, b in zip(xs, xs[1:])]))
@@ -375,21 +372,25 @@ def draw_metal():
             mcon(x, y, net)
             r.add("metal1", r.pad(x, y), net)
     # room kept free on met1 above the small pins, for the router's via
-    for x, y, pin in ((gx("invGa"), 1165, "GATE"), (sd(C1, "Q"), LV[2], "Q")):
+    for x, y, pin in ((gx("invGa"), 1165, "GATE"), (XD, ROW_D, "D"), (sd(C1, "Q"), LV[2], "Q")):
         r.add("metal1", r.pad(x, y), "pin " + pin)
+    # a met2 column over each small pin, from the pin's landing to the cell's bottom edge, kept free
+    # of the cell's own met2 (an obstacle of the search), so that a block's router reaches the pin's
+    # met1 landing from met2 without a via stack through the cell's metal
+    for x, y in ((XD, ROW_D), (gx("invGa"), 1165)):
+        r.add("metal2", (x - 160, -240, x + 160, y + 130), "pin column")
     strap = lambda x: [(x, lv) for lv in (1, 2, 3, 4, 5)]
     column = lambda x: [(x, lv) for lv in (2, 3, 4)]
     vro, vre = vr_between("R1", "R3"), vr_between("R4", "R2")
-    # in the order that the search found to route on its first try (seed 1 gave it at try 554)
+    # in the order that the search found to route on its first try (seed 1 gave it at try 19)
     nets = [
-        ("D", [[(XD, 2)], column(gx("invDn") - OFF)]),
+        ("x1", [strap(sd(C1, "x1")), [(gx("R4"), 2), (gx("R2") - OFF, 4)] + column(vre)]),
+        ("dn", [strap(sd(C1, "dn", 0)), strap(sd(C1, "dn", 1))]),
+        ("dp", [strap(sd(C2, "dp", 0)), strap(sd(C2, "dp", 1))]),
+        ("x3", [strap(sd(C1, "x3")), [(gx("R4"), 4), (gx("R4"), 3)]]),
+        ("x2", [column(gx("Cx2") - OFF), [(gx("R1"), 2), (gx("R3") - OFF, 4)] + column(vro), strap(sd(C2, "x2"))]),
+        ("x4", [column(gx("Cx4") - OFF), [(gx("R1"), 4), (gx("R1"), 3)], strap(sd(C2, "x4"))]),
         ("c", [strap(sd(C1, "c")), [(gx("invQ"), 3)]]),
-        ("dn", [strap(sd(C2, "dn", 0)), strap(sd(C2, "dn", 1))]),
-        ("x2", [column(gx("Cx2") - OFF), [(gx("R1"), 2), (gx("R3") - OFF, 4)] + column(vro), strap(sd(C1, "x2"))]),
-        ("x4", [column(gx("Cx4") - OFF), [(gx("R1"), 4), (gx("R1"), 3)], strap(sd(C1, "x4"))]),
-        ("x1", [strap(sd(C2, "x1")), [(gx("R4"), 2), (gx("R2") - OFF, 4)] + column(vre)]),
-        ("dp", [strap(sd(C1, "dp", 0)), strap(sd(C1, "dp", 1))]),
-        ("x3", [strap(sd(C2, "x3")), [(gx("R4"), 4), (gx("R4"), 3)]]),
     ]
     import random
     rng = random.Random(1)
@@ -414,15 +415,26 @@ def draw_metal():
         raise SystemExit("metal search failed for every order tried")
     r2, chosen = best
     print(f"routed on attempt {attempt}: order", [n for n, _ in order])
-    for layer, bx in r2.drawn:
-        box(layer, *bx)
-    # li of the shared-gate pads reaches the level chosen for it
-    for name, lo, hi, dx in (("R4", ROW_C - 165, ROW_C + 165, 0), ("R1", ROW_C - 165, ROW_C + 165, 0),
-                             ("Cx4", ROW_B - 165, ROW_B + 165, OFF), ("Cx2", ROW_B - 165, ROW_B + 165, OFF),
-                             ("invDn", ROW_B - 165, ROW_B + 165, OFF), ("invDc", ROW_D - 165, ROW_D + 165, 0),
-                             ("invQ", 1160 - 165, 1160 + 165, 0)):
+    # a net's own metal may leave a notch narrower than the spacing between two of its pieces (the
+    # search checks spacing against other nets only): each net's met1 and met2 are closed by half
+    # the spacing, which fills such notches and nothing else
+    pieces = {}
+    for layer, bx, net in r2.drawn:
+        if layer in ("metal1", "metal2"):
+            pieces.setdefault((layer, net), db.Region()).insert(db.Box(*bx))
+        else:
+            box(layer, *bx)
+    for (layer, net), region in sorted(pieces.items()):
+        closed = region.merged().sized(SPACE // 2).sized(-(SPACE // 2))
+        for piece in rects(closed):
+            box(layer, *piece)
+    # li of the shared-gate pads (and of the restorers' poly-link landings) reaches the level chosen
+    # for it, for the net that the pad belongs to
+    for name, net, lo, hi, dx in (("R4", "x3", ROW_C - 165, ROW_C + 165, 0), ("R1", "x4", ROW_C - 165, ROW_C + 165, 0),
+                                  ("Cx4", "x4", ROW_B - 165, ROW_B + 165, OFF), ("Cx2", "x2", ROW_B - 165, ROW_B + 165, OFF),
+                                  ("invQ", "c", 1160 - 165, 1160 + 165, 0)):
         x = gx(name) - dx
-        for cx, lv in [t for ts in chosen.values() for t in ts]:
+        for cx, lv in chosen[net]:
             if cx == x:
                 box("locali", x - 85, min(lo, LV[lv] - 85), x + 85, max(hi, LV[lv] + 85))
     return chosen
@@ -508,9 +520,9 @@ def draw_labels():
     labels.extend(pins)
     # storage, clock and write-driver nodes, labelled on li1 in the top cell so benches can reach
     # them; the C-element's inner nodes have no contact, so they are labelled on their diffusion
-    for net, x in (("x1", sd(C2, "x1")), ("x3", sd(C2, "x3")), ("x4", sd(C1, "x4")),
-                   ("x2", sd(C1, "x2")), ("c", sd(C1, "c")), ("dn", sd(C2, "dn")), ("dc", sd(C1, "dc")),
-                   ("dp", sd(C1, "dp")), ("gn", sd(C1, "gn")), ("gp", sd(C1, "gp"))):
+    for net, x in (("x1", sd(C1, "x1")), ("x3", sd(C1, "x3")), ("x4", sd(C2, "x4")),
+                   ("x2", sd(C2, "x2")), ("c", sd(C1, "c")), ("dn", sd(C1, "dn")), ("t", sd(C2, "t")),
+                   ("dp", sd(C2, "dp")), ("gn", sd(C1, "gn")), ("gp", sd(C1, "gp"))):
         labels.append(("locali", (x - 85, 1475, x + 85, 1645), net, None))
     for net, layer, y in (("cn1", "ndiff", NB), ("cn2", "ndiff", NB), ("cp1", "pdiff", PT - 420), ("cp2", "pdiff", PT - 420)):
         x = sd(C1, "cn1" if net in ("cn1", "cp1") else "cn2")

@@ -8,11 +8,11 @@
 *
 * Node-value table (hold, GATE low; D as given):
 *   stored   clocks     write drivers (D at !Q | D at Q)    restorer nodes       C-element   output
-*   Q        gn  gp     dn      dc      dp                  x1   x2   x3   x4    c           Q
+*   Q        gn  gp     dn      t       dp                  x1   x2   x3   x4    c           Q
 *   0        1   0      0 | 1   0 | 1   1 | 0               1    0    1    0     1           0
 *   1        1   0      1 | 0   1 | 0   0 | 1               0    1    0    1     0           1
 * x1 and x3 hold !Q, x2 and x4 hold Q; c = !Q; gn = !GATE, gp = GATE (buffered clocks);
-* dn = dc = !D, dp = D. C-element inner nodes in hold: cp1 = 1 and cn1 = 0 (clock devices on);
+* dn = t = !D, dp = D. C-element inner nodes in hold: cp1 = 1 and cn1 = 0 (clock devices on);
 * cp2 = 1 when Q = 0 and cn2 = 0 when Q = 1; the other one of the two floats between two off
 * devices (the C-element's stack, as in any clocked C-element).
 *
@@ -21,11 +21,15 @@
 * A strike on one node turns on at most one wrong device in each of two neighbours, and each of
 * them keeps its other device in the right state, so the struck node is pulled back.
 *
-* Write (GATE high): transmission gates take dn = !D into x1 and x3, dp = D into x2 and x4, and
-* dc = !D into c. dn and dc are separate inverters of D, dp is an inverter of dc: c has a driver
-* of its own, so the output follows D without waiting for the restorer ring, and neither restorer
-* pair's driver loads the other. The clocked C-element (x2, x4 -> c) is off while GATE is high and
-* drives c while GATE is low; the output inverter makes Q = !c.
+* Write (GATE high): transmission gates take dn = !D into x1, x3 and c, and dp = D into x2 and x4.
+* dn and t are separate inverters of D and dp an inverter of t, so neither restorer pair's driver
+* hangs on a node that the ring loads: x1 and x3, or x2 and x4, pull their driver part of the way
+* while they fight their restorers, and a driver fed from that node would stay put and hold the
+* write off (dp as an inverter of dn, and dn as an inverter of dp, each left the ring half-written
+* in simulation of the extracted cell with GATE high: tried on 2026-12-20, not kept). A driver of
+* c's own (dc = !D) was tried too and not kept: its wire across the cell walled D's pin in metal
+* that a block's router could not get past. The clocked C-element (x2, x4 -> c) is off while GATE
+* is high and drives c while GATE is low; the output inverter makes Q = !c.
 *
 * Clock buffer: a strike that pulls gn down (or gp up) opens every write gate at once, so both
 * clock inverters are two fingers: gn's pull-up 2 x 1.0 um, gp's pull-down 2 x 0.42 um (the
@@ -47,13 +51,13 @@ MGP1A gp gn VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.5 l=0.15
 MGP0B gp gn VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 MGP1B gp gn VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.5 l=0.15
 
-* write drivers: dn = !D; dc = !D; dp = !dc
+* write drivers: dn = !D; t = !D; dp = !t
 MDN0 dn D VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 MDN1 dn D VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
-MDC0 dc D VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-MDC1 dc D VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
-MDP0 dp dc VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-MDP1 dp dc VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
+MT0 t D VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+MT1 t D VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+MDP0 dp t VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+MDP1 dp t VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
 
 * write transmission gates, open while GATE is high
 MW10 x1 gp dn VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
@@ -64,8 +68,8 @@ MW20 x2 gp dp VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 MW21 x2 gn dp VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 MW40 x4 gp dp VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 MW41 x4 gn dp VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
-MWC0 c gp dc VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-MWC1 c gn dc VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+MWC0 c gp dn VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+MWC1 c gn dn VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 
 * interlocked restorer: node by (pull-up gate, pull-down gate)
 MR11 x1 x4 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15

@@ -86,11 +86,11 @@ module ixsafe__dlhr_1 (
     reg  notifier ;
     assign awake = ( VPWR === 1'b1 ) ;
     specify
-        ( D => Q ) = ( 0.1433843667 , 0.2391198 ) ;  // delays are tris , tfall
-        ( posedge GATE => ( Q +: D ) ) = ( 0.256471 , 0.2861928 ) ;  // delays are tris , tfall
-        $width ( posedge GATE &&& awake , 0.2921027083 , 0 , notifier ) ;
-        $setuphold ( negedge GATE , posedge D , 0.1655872969 , -0.0023655328 , notifier , awake , awake ) ;
-        $setuphold ( negedge GATE , negedge D , 0.3453155156 , -0.0997578156 , notifier , awake , awake ) ;
+        ( D => Q ) = ( 0.2505018667 , 0.5079338 ) ;  // delays are tris , tfall
+        ( posedge GATE => ( Q +: D ) ) = ( 0.332062 , 0.4890768 ) ;  // delays are tris , tfall
+        $width ( posedge GATE &&& awake , 0.356969651 , 0 , notifier ) ;
+        $setuphold ( negedge GATE , posedge D , 0.1921728703 , -0.0745160109 , notifier , awake , awake ) ;
+        $setuphold ( negedge GATE , negedge D , 0.3755180297 , -0.2636615953 , notifier , awake , awake ) ;
     endspecify
     // ---- END specify (generated) ----
 `endif

@@ -30,8 +30,20 @@ From the issue "Cases from a second review of the plan".
 
 | case | in short | status |
 |------|----------|--------|
-| 1 | A strike on one of dlhr_1's in-cell clock nodes (gn or gp) opens every write gate at once and, with D opposite, writes the latch; the binding margin rows take storage nodes only, so such a cell still passes all of them. Suggested: count the clock nodes, with D opposite, in the least critical charge, and split or harden the clock inverters. | Run on the schematic with benches/dlhr_hold.sp, `signoff sim signoff/ixsafe.toml dlhr_hold --schematic --corner tt_025C_1v80` and `--corner ss_100C_1v60` (2026-12-19): the least charge that flips the latch is 16.0 fC (tt) and 12.6 fC (ss) on gn, 25.8 fC (tt) and 18.1 fC (ss) on gp, while every storage node (x1..x4, c, Q) recovered from 200 fC at both corners. On the extracted layout (runs as in R1, 2026-12-19) the wiring adds charge to the clock nodes: gn 31.7 / 30.8 fC (tt, stored 0 / 1), 26.6 / 25.8 fC (ss), 35.7 / 34.7 fC (ff); gp 84.5 / 52.6 fC (tt), 92.4 / 52.6 fC (ss), 75.1 / 59.2 fC (ff). The qcrit study (docs/reports/qcrit.md, run A, 2026-12-20) reports margin_with_clock_1v8_fo0, the least over dlhr_1's storage and clock nodes against dlxtp_1's most robust flipping node: 0.888 (tt), 0.812 (ss), 0.837 (ff); gn flips at 25.8 to 35.7 fC. Still open and on the pending list: the locked margin rows take storage nodes only and pass; the clock inverters are not hardened yet. |
+| 1 | A strike on one of dlhr_1's in-cell clock nodes (gn or gp) opens every write gate at once and, with D opposite, writes the latch; the binding margin rows take storage nodes only, so such a cell still passes all of them. Suggested: count the clock nodes, with D opposite, in the least critical charge, and split or harden the clock inverters. | Shown since the second pass of dlhr_1: both clock inverters are two fingers (gn's pull-up 2 x 1.0 um, gp's pull-down 2 x 0.42 um), and the qcrit bench strikes every in-cell node (clock nodes, write drivers, the C-element's inner nodes, Q) at both D levels; the own binding rows dlhr_margin_all_1v8 and dlhr_margin_all_0v5 of signoff/ixsafe.toml hold the least over all of them to at least dlxtp_1's most robust flipping node. Run S2 (docs/reports/qcrit.md: `signoff run signoff/ixsafe.toml --only ...,spec,...`, 2026-12-20 from 07:58 UTC): margin_all_1v8_fo0 2.10 / 2.16 / 1.71 and margin_all_0v5_fo0 3.28 / at least 126 / 2.37 at tt / ss / ff; gn's least charge at vdd is 68.7 to 75.1 fC (first pass, run A: 25.8 to 35.7). Their stretch rows (at least 5) are missed and listed. The first-pass figures: on the schematic (benches/dlhr_hold.sp, 2026-12-19) gn 16.0 / 12.6 fC and gp 25.8 / 18.1 fC (tt / ss); extracted gn 25.8 to 35.7 fC, margin over storage and clock nodes 0.81 to 0.89. |
 | 2 | In clkmux2gf_1, S reversed in the middle of a switch can enable both clocks and put a runt on X. Rule for the cell: S passes through an internal latch that is frozen while both enables are off, and the glitch bench reverses S at each step of a switch. | open (clkmux2gf_1 not built) |
 | 3 | clkmux2gf_1's power-up state (A0 selected) exists only through signoff's `start` in simulation; silicon can power up with neither enable set and no clock at X. Rule for the cell: an asynchronous active-low reset that clears side 1 and selects A0, simulated from every stored combination of enables and synchronisers with A1 stopped. | open (clkmux2gf_1 not built) |
 | 4 | The other side's disable can reach a side's enable latch without passing its synchroniser, and a sweep of S alone does not find that case. Rule for the cell: the other side's enable is gated with S ahead of the synchroniser, so both are sampled; the bench also bisects the A0-to-A1 phase to the decision point. | open (clkmux2gf_1 not built) |
 | 5 | No binding row holds most cells to the delay or energy of the kit's equivalent cells: only dly4_1 and dly8_1 have binding delay rows, and the one energy row is a stretch. | open: to be added as the project's own binding rows when the delay and characterisation benches exist |
+
+## Review of the next issues
+
+From the design review's third table ("Review of the next issues"); the rows that the work so far
+touches.
+
+| id | in short | status |
+|----|----------|--------|
+| T1 | a latch that freezes S in clkmux2gf_1 can leave the mux dead after reset | open (clkmux2gf_1 not built) |
+| T3 | CI on two cores is not planned | open: CPU minutes per stage are printed by .ci/run (R12); a 2-core run is on the pending list (request:budget:two_core_ci) |
+| T4 | the output-stage skew rule equals the duty-cycle bound | open (clkmux2gf_1 not built) |
+| T5 | strikes on write drivers are harmless in the bench's one D level | Shown: since run S2 the qcrit bench strikes every in-cell node with D opposite and equal to the stored value (benches/qcrit.tcl; tests/test_qcrit_procs.py checks the drivers' levels at both D levels against the CDL's table). With D equal, dn at 0.5 V flips the extracted second-pass cell at 110 / held 200 / 29.9 fC and dp at 77.3 / held 200 / 18.6 fC (tt / ss / ff), counted in dlhr_margin_all_0v5 (at least 2.37; docs/reports/qcrit.md, run S2). The drivers stay shared (dn feeds x1 and x3, dp feeds x2 and x4). |

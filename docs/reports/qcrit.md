@@ -13,6 +13,13 @@ least 5). Its own tests are tests/test_qcrit_procs.py and tests/test_qcrit_sim.p
 | A | `signoff run signoff/ixsafe.toml` in /work/main | 2026-12-20, 01:09 to 01:23 | every figure of the clean cells below (spec check, 248 s); logs build/signoff/ixsafe/spec/qcrit/CORNER/command.log, one line a run in runs.csv beside it; and the faults check (544 s), which planted the fault and found it caught |
 | B | `signoff run signoff/ixsafe.toml --only spec` in a scratch copy of the project with tests/faults/dlhr_restorer_gate.patch applied and `$PYTHON_EXE cells/dlhr/draw.py` run, as the [[fault]] entry does | 2026-12-20, 01:00 to 01:09 | the planted fault's figures at every corner and row |
 | C | `signoff run signoff/ixsafe.toml --only lvs,drc` in that copy | 2026-12-20 | LVS and DRC of the faulty layout against the patched schematic: both pass |
+| S2 | `signoff run signoff/ixsafe.toml --only drc,abutment,lvs,pex,lef,original,logic,liberty,arcs,rebuilt,goals,spec,lock,faults` in /work/main, on the second-pass cell as committed (40 devices, 28 sites) | 2026-12-20, from 07:58 | the figures of the section "Every in-cell node, D at both levels" below (spec check, 383 s), and the faults check with the planted restorer fault |
+
+Runs A to C are of the first-pass cell (36 devices, 26 sites), whose storage nodes are the same
+restorer and C-element as the second pass's: run S2 gives the same storage-node margins to the
+printed digits (margin_1v8_fo0 5.76 / 6.30 / 4.82, margin_0v5_fo0 103 / 126 / 85.9 at tt / ss /
+ff), and the same dlxtp_1 figures. The clock-node figures of runs A and B (sections "Clock-node
+strikes" and "The planted fault") are the first pass's.
 
 Earlier runs of the bench while it was written (2026-12-19/20, `signoff sim signoff/ixsafe.toml
 qcrit --corner CORNER` and the bench by hand) are quoted only where they decided a setting of the
@@ -193,12 +200,12 @@ needs (2.0 to 2.6 times at tt and ff; 200 fC at ss).
 ## Every in-cell node, D at both levels (issue 9, item 1; rows dlhr_margin_all_*)
 
 Added to the bench after runs A to C, for the second pass of cells/dlhr/ixsafe__dlhr_1.cdl (40
-devices: two-finger clock inverters, a write driver dc of its own for c, no node t). At fo0 only,
+devices: two-finger clock inverters; the write drivers dn, t and dp as in the first pass). At fo0 only,
 dlhr_1 is struck on every in-cell node, both stored values, at the corner's vdd and at 0.5 V, each
 with D opposite the stored value (as before) and with D equal to it:
 
 - storage nodes x1 x2 x3 x4 c and clock nodes gn gp, toward the other rail as before;
-- write drivers dn dc (= !D) and dp (= D): their level follows D (the CDL's node-value table), so
+- write drivers dn t (= !D) and dp (= D): their level follows D (the CDL's node-value table), so
   with D opposite a strike pushes them toward the value the storage nodes hold, and with D equal
   away from it, past the rail, where the write gate opens backwards;
 - the C-element's inner nodes cp1 cn1 (held by the clock devices) and cp2 cn2 (cp2 floats when Q
@@ -212,7 +219,7 @@ with D opposite the stored value (as before) and with D equal to it:
 
 Every struck or probed node must be a net of the cell in the netlist, under its name or with the
 '#' of an unlabelled net (the kit's dlxtp_1 names a_560_47#; ngspice keeps the '#', so
-xdut.a_560_47 alone would be a new, open net), or the bench stops: the layout must label dn, dc,
+xdut.a_560_47 alone would be a new, open net), or the bench stops: the layout must label dn, t,
 dp, cp1, cp2, cn1 and cn2 besides the nodes of R5. The 0 fC run is made once for each cell, load,
 supply, stored value and D level. The storage-node figures margin_SUPPLY_LOAD (the locked rows)
 and margin_with_clock_SUPPLY_fo0 keep their definition (D opposite).
@@ -225,8 +232,47 @@ _greatest_fc; a # line names the strike and D level that set the least. Rows of
 signoff/ixsafe.toml: dlhr_margin_all_1v8 and dlhr_margin_all_0v5 (at least 1), and their stretch
 rows (at least 5).
 
-Figures and time: to be filled from the sign-off run on the extracted layout. The [[bench]]
-time-out went from 10 to 15 minutes a corner (signoff/ixsafe.toml says which runs it rests on).
+### Figures (run S2, extracted second-pass cell)
+
+| figure (row) | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
+|--------------|--------------|--------------|--------------|
+| margin_all_1v8_fo0 (dlhr_margin_all_1v8, at least 1; stretch 5) | **2.10** (72.9 / 34.7) | **2.16** (68.7 / 31.7) | **1.71** (70.7 / 41.5) |
+| least strike at vdd | gn, stored 1, D opposite | gn, stored 1, D opposite | gn, stored 1, D opposite |
+| margin_all_0v5_fo0 (dlhr_margin_all_0v5, at least 1; stretch 5) | **3.28** (6.39 / 1.95) | **at least 126** (200 / 1.58) | **2.37** (5.51 / 2.33) |
+| least strike at 0.5 V | gn, stored 1, D opposite | none flips within 200 fC | gn, stored 0, D opposite |
+
+In brackets: least / greatest, fC. Both binding rows pass at every corner; both stretch rows are
+missed except 0.5 V at ss (pending list). 112 of the 120 strikes a corner (15 nodes, two stored
+values, two D levels, two supplies) held 200 fC, the bench's top charge, at all three corners:
+every strike on x1, x3, x4, c, Q, t, cp1, cp2, cn1 and cn2. The strikes that flip the cell at some
+corner, least charge in fC (">= 200": held the top charge at that corner):
+
+| node | stored Q | D | supply | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
+|---|---|---|---|---|---|---|
+| gn | 0 | opposite | vdd | 75.1 | 75.1 | 75.1 |
+| gn | 1 | opposite | vdd | 72.9 | 68.7 | 70.7 |
+| gp | 1 | opposite | vdd | 178 | >= 200 | 149 |
+| gn | 0 | opposite | 0.5 V | 6.98 | >= 200 | 5.51 |
+| gn | 1 | opposite | 0.5 V | 6.39 | >= 200 | 5.51 |
+| dn | 0 | equal | 0.5 V | 110 | >= 200 | 29.9 |
+| dp | 1 | equal | 0.5 V | 77.3 | >= 200 | 18.6 |
+| x2 | 1 | equal | 0.5 V | >= 200 | >= 200 | 95.2 |
+
+Against the first pass (run A, section "Clock-node strikes"), gn's least charge at vdd rose from
+25.8 to 35.7 fC to 68.7 to 75.1 fC. With D equal to the stored value, a strike on the shared write
+driver dn (or dp) at 0.5 V pushes it past the rail, where the write gates it feeds open backwards
+and x1 and x3 (x2 and x4) move together: the second review's T5 case, at 18.6 to 110 fC extracted,
+which the binding 0.5 V row clears many times over (dlxtp_1 flips there at 1.6 to 2.3 fC). On the
+schematic of an earlier draft of the second pass (`signoff sim signoff/ixsafe.toml qcrit
+--schematic`, 2026-12-20 04:39 to 04:46 UTC; dc in place of t, no wiring capacitance) the same
+strikes flipped at less: gn 28.2 to 40.2 fC at vdd (margin_all_1v8_fo0 1.06 to 1.23) and dp 4.61
+fC at ss, 0.5 V; the wiring of the extracted cell adds capacitance to every struck node.
+
+Time of run S2 (one ngspice thread a corner, corners in parallel on 8 cores shared with two block
+flows): 5.82 / 4.49 / 6.17 minutes at tt / ss / ff (430 / 372 / 452 runs, none retried or judged
+unsettled), against 3.3 to 4.0 for run A. The [[bench]] time-out went from 10 to 15 minutes a
+corner: on the schematic the planted restorer fault took 10.3 minutes at tt (signoff/ixsafe.toml
+says which runs).
 
 ## The planted fault (R6; run B)
 
@@ -277,10 +323,9 @@ minutes a corner.
 
 - dlhr_1's storage nodes were not struck above 200 fC, so their critical charge, and every margin
   above, is a lower bound; how far above 200 fC they flip is not known.
-- Strikes on Q, on dlhr_1's dn, dp, t and the C-element's inner nodes cp1, cp2, cn1, cn2, and
-  on dlxtp_1's other nets; two-node strikes; other pulse shapes or time constants; strikes while
-  GATE is high or switching.
-- Clock-node strikes with a load (fo4, fo4st); the schematic (--schematic); mismatch samples;
+- Strikes on dlxtp_1's other nets (since run S2 every in-cell node of dlhr_1 is struck at fo0);
+  two-node strikes; other pulse shapes or time constants; strikes while GATE is high or switching.
+- Strikes on other than storage nodes with a load (fo4, fo4st); mismatch samples;
   temperatures and processes other than the three corners; supplies other than each corner's vdd
   and 0.5 V.
 - The race at 0.5 V described above is read from the bench's runs; no run isolates it.
