@@ -69,9 +69,12 @@ Latches side by side in a row: counted for B1 only (2 of 32 share a side with an
 
 ## Sign-off
 
-The routed check of `signoff run signoff/ixsafe.toml` reads build/block/6_final.odb and .gds of
-`make block` in the repository (what CI runs); its result is in the closing run of the issue,
-not repeated here. B1's routed check passed (4 of 4 items, LVS 2676 devices).
+`make block` in /work/main at commit 979e7d1 (2026-12-20 08:08 to 08:14 UTC, NUM_CORES 8: 5.46
+min wall, 8.82 CPU minutes; detailed route 236, 115, 61, 0 violations, as B5), then `signoff run
+signoff/ixsafe.toml --only routed` (08:14, 22 s): routed passes, 4 of 4 items: the block uses
+ixsafe__dlhr_1 as now drawn, LVS matches 2825 devices, and Magic's and KLayout's DRC find no
+violation; signoff counts 392 routed instances. B1's routed check passed too (4 of 4 items, LVS
+2676 devices).
 
 ## Timing (first-pass run B1; not repeated for the second pass)
 
