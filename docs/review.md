@@ -20,7 +20,7 @@ run logs there.
 | R9 | the literal pulse rule cannot hold, and 1% fails at ss by design | none: the rows clkmux_runt, clkmux_dcd (binding) and clkmux_pulse_over_half (stretch) stand in signoff/ixsafe.limits.toml, but no bench makes their figures | open |
 | R10 | critical charge broke the sign-off budget | ends first, then 8 bisection steps; each run ends at its judgement time with a fine step only while the pulse is steep; `minutes = 10`; measured 3.3 to 4.0 minutes a corner on the clean cell and 5.0 to 7.8 on the faulty one (docs/reports/qcrit.md (run A: `signoff run signoff/ixsafe.toml`, 2026-12-20)) | in place on 8 cores; 2 cores not timed (pending list) |
 | R11 | characterisation was 3 to 7 times over budget | char/: one ngspice session a cell, corner and kind of entry, looping over the table points through a pipe; 8-step bisections bracketed from the measured delay; one worker pool by count shared by the corners; CPU minutes printed per stage. `make lib` on 2026-12-19 (8 cores): 13.2 CPU minutes for the three corners (docs/char.md) | in place |
-| R12 | no plan for a 2-core machine | .ci/run: the apt step and each stage under their own `timeout` (apt 5, install 3, tools 1, tests 5, views 10, block 8, sign-off 27 minutes: 59 in all), an overrun fails, and each stage prints its wall and CPU minutes | in place; measured on 8 cores in a clean-clone run of .ci/run on 2026-12-20 (commit 3a0de19): tests 0.43, views 13.3 (characterisation), block 10.6, sign-off 32.3 CPU minutes (12.5 wall, of which the planted fault's qcrit rerun 8.6): about 57 CPU minutes and 18 wall minutes in all; 2 cores not timed |
+| R12 | no plan for a 2-core machine | .ci/run: the apt step and each stage under their own `timeout` (apt 5, install 3, tools 1, tests 5, views 10, block 8, sign-off 27 minutes: 59 in all), an overrun fails, and each stage prints its wall and CPU minutes | in place; measured on 8 cores in a clean-clone run of .ci/run on 2026-12-20 (commit 3a0de19): tests 0.43, views 13.3 (characterisation), block 10.6, sign-off 32.3 CPU minutes (12.5 wall, of which the planted fault's qcrit rerun 8.6): about 57 CPU minutes and 18 wall minutes in all; 2 cores not timed; and of commit 979e7d1 (2026-12-20 08:12 to 08:39, second-pass dlhr_1, 32-latch block, every in-cell node struck): tests 0.23, views 15.18, block 6.40, sign-off 46.78 CPU minutes (2.39, 4.53 and 17.79 wall; the planted fault 720 s of the sign-off), about 68.6 CPU minutes and 26 wall minutes in all; 2 cores not timed |
 | R13 | clkmux2gf_1 does not fit one three-hour issue | none | open (clkmux2gf_1 not started) |
 | R14 | the cut-feedback fault left a floating gate | none: that fault belongs to ixsafe__clkmux2gf_1, not built yet; the one planted fault so far (dlhr_restorer_gate) moves a gate to another driven node, so no gate floats | open (clkmux2gf_1 not built) |
 
