@@ -50,7 +50,8 @@ the charge that flips dlxtp_1 on its most robust flipping node (below).
 
 From the qcrit bench (docs/reports/qcrit.md, run S2: `signoff run signoff/ixsafe.toml --only
 drc,abutment,lvs,pex,lef,original,logic,liberty,arcs,rebuilt,goals,spec,lock,faults` in /work/main,
-2026-12-20 from 07:58 UTC) on signoff's extractions. A
+2026-12-20 from 07:58 UTC, its spec check; the run was stopped during its faults check) on
+signoff's extractions. A
 double-exponential strike (5 ps, 50 ps) toward the other rail; margin = least charge that flips
 dlhr_1 / greatest charge that flips dlxtp_1 among its two loop nodes, Q open.
 

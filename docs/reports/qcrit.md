@@ -13,7 +13,8 @@ least 5). Its own tests are tests/test_qcrit_procs.py and tests/test_qcrit_sim.p
 | A | `signoff run signoff/ixsafe.toml` in /work/main | 2026-12-20, 01:09 to 01:23 | every figure of the clean cells below (spec check, 248 s); logs build/signoff/ixsafe/spec/qcrit/CORNER/command.log, one line a run in runs.csv beside it; and the faults check (544 s), which planted the fault and found it caught |
 | B | `signoff run signoff/ixsafe.toml --only spec` in a scratch copy of the project with tests/faults/dlhr_restorer_gate.patch applied and `$PYTHON_EXE cells/dlhr/draw.py` run, as the [[fault]] entry does | 2026-12-20, 01:00 to 01:09 | the planted fault's figures at every corner and row |
 | C | `signoff run signoff/ixsafe.toml --only lvs,drc` in that copy | 2026-12-20 | LVS and DRC of the faulty layout against the patched schematic: both pass |
-| S2 | `signoff run signoff/ixsafe.toml --only drc,abutment,lvs,pex,lef,original,logic,liberty,arcs,rebuilt,goals,spec,lock,faults` in /work/main, on the second-pass cell as committed (40 devices, 28 sites) | 2026-12-20, from 07:58 | the figures of the section "Every in-cell node, D at both levels" below (spec check, 383 s), and the faults check with the planted restorer fault |
+| S2 | `signoff run signoff/ixsafe.toml --only drc,abutment,lvs,pex,lef,original,logic,liberty,arcs,rebuilt,goals,spec,lock,faults` in /work/main, on the second-pass cell as committed (40 devices, 28 sites) | 2026-12-20, from 07:58 | the figures of the section "Every in-cell node, D at both levels" below (spec check, 383 s); the run was stopped at 08:12 during its faults check, which did not end |
+| CI2 | `bash .ci/run` in a clean clone of commit 979e7d1 with an empty HOME (its sign-off stage runs `signoff run signoff/ixsafe.toml` whole) | 2026-12-20, 08:12 to 08:39 | the faults check with the second-pass cell: the planted restorer fault caught by spec:dlhr_margin_1v8_fo0, 0.476 (at least 1) at ss_100C_1v60, values 0.476 to 0.552 at the three corners, 720 s |
 
 Runs A to C are of the first-pass cell (36 devices, 26 sites), whose storage nodes are the same
 restorer and C-element as the second pass's: run S2 gives the same storage-node margins to the
