@@ -3,7 +3,12 @@
 # project's root, with SIGNOFF_HEADER (models), SIGNOFF_NETLIST (the extracted cells), SIGNOFF_DIR,
 # SIGNOFF_CORNER and SIGNOFF_VDD set:
 #
-#   tclsh benches/qcrit.tcl
+#   tclsh benches/qcrit.tcl [main|vdd]
+#
+# Two parts, two [[bench]] entries (qcrit and qcrit_vdd): main (the default) strikes the storage
+# nodes at every load at both supplies (the locked margin rows) and, at 0.5 V and fo0, every node
+# below; vdd strikes every node at the corner's vdd and fo0 only. A fault that fails a vdd row
+# reruns the vdd part alone.
 #
 # One ngspice session (char/session.tcl, one thread) in $SIGNOFF_DIR holds one circuit at a time:
 # first a kit inv_1 driving four inv_1 inputs, whose slower edge is the gate delay at each supply;
@@ -14,8 +19,8 @@
 # At the corner's vdd (figures _1v8) and at 0.5 V (_0v5), each stored value, each storage node
 # (dlhr_1: x1 x2 x3 x4 c; dlxtp_1: its loop nodes a_560_47 = Q and a_713_21 = !Q): a
 # double-exponential current pulse (5 ps, 50 ps) pulls the node toward the other rail while GATE
-# is low and D holds the other value. At fo0, dlhr_1's other in-cell nodes are struck too, and
-# every dlhr_1 node both with D opposite the stored value and with D equal to it: the clock nodes
+# is low and D holds the other value. At fo0 (at 0.5 V in part main, at vdd in part vdd),
+# dlhr_1's other in-cell nodes are struck too, and every dlhr_1 node both with D opposite the stored value and with D equal to it: the clock nodes
 # gn, gp; the write drivers dn, t, dp (their level follows D: dn = t = !D, dp = D); the
 # C-element's inner nodes cp1, cn1 (held by the clock devices) and cp2, cn2 (each held in one
 # stored value and floating between two off devices in the other); and Q. A node with both n+
@@ -29,14 +34,16 @@
 # state is checked before each strike. Every struck or probed node must be a net of the cell in
 # the netlist (under its name, or with the '#' of an unlabelled net), or the bench stops.
 # Runs at 0 fC (one for each cell, load, supply, stored value and D level: no source is on) and
-# 200 fC, then 8 bisection steps in log space over [0.1, 200] fC (benches/qcrit_procs.tcl says
-# how a flip is judged, when, and how a run is retried).
+# at the supply's top charge (TOPS: 5000 fC at vdd, 200 fC at 0.5 V), then bisection steps in log
+# space over [0.1 fC, top] (9 at vdd, 8 at 0.5 V), or from the bracket of the same strike at fo0
+# (for fo4 and fo4st) or with D opposite (for D equal), to a bracket as narrow (bench::guess,
+# qc::search; benches/qcrit_procs.tcl says how a flip is judged, when, and how a run is retried).
 #
 # Prints "name = number": CELL_NODE_vS[_up|_down][_deq]_SUPPLY_LOAD_fc (the least charge seen to
-# flip; 200 with _lower_bound = 1 where 200 fC did not flip; _deq: D equal to the stored value,
-# none: D opposite; _up, _down: a single-diffusion node's direction), margin_SUPPLY_LOAD (least over
-# dlhr_1's storage nodes and values, D opposite / greatest over dlxtp_1's loop nodes and values
-# that flip within 200 fC), margin_with_clock_SUPPLY_fo0 (dlhr_1's clock nodes counted too, D
+# flip; the top with _lower_bound = 1 where the top did not flip; _deq: D equal to the stored
+# value, none: D opposite; _up, _down: a single-diffusion node's direction), top_SUPPLY_fc,
+# margin_SUPPLY_LOAD (least over dlhr_1's storage nodes and values, D opposite / greatest over
+# dlxtp_1's loop nodes and values that flip within the top), margin_with_clock_SUPPLY_fo0 (dlhr_1's clock nodes counted too, D
 # opposite), margin_all_SUPPLY_fo0 (least over every struck dlhr_1 node, value, D level and
 # direction / the same greatest of dlxtp_1), gate delays, windows, counts and minutes
 # (unsettled_runs: runs judged while a probe still moved, after a window four times as long).
@@ -65,8 +72,22 @@ namespace eval bench {
     # The cell struck at fo0 on every node above with D at both levels.
     variable ALL dlhr
     variable LOADS {fo0 fo4 fo4st}
+    # What one run makes (the command's argument): main, the storage nodes at both supplies and
+    # every load (the locked rows), and at 0.5 V every node at fo0 (margin_all_0v5_fo0); vdd, at
+    # the corner's vdd only and fo0 only, every node (margin_all_1v8_fo0). Two [[bench]] entries
+    # run the two parts, so that a fault that fails a row at vdd reruns the vdd part alone.
+    variable PARTS {main vdd}
+    variable PART main
+    # The top charge (fC) and bisection steps of each supply's searches, about 2% and 3% apart at
+    # the end: at vdd high enough that dlhr_1's storage nodes flip (x4 held 1.96 pC and flipped at
+    # 2 pC at tt_025C_1v80 in run H1 of docs/reports/qcrit.md), while all of dlxtp_1's loop nodes
+    # flip below 50 fC; at 0.5 V 200 fC as before: a top of 2 pC took 12.5 minutes at 0.5 V in
+    # run H1 (over the corner's time-out with the rest), and moved the denominator, dlxtp_1's
+    # greatest flipping node, to 1.65 pC (signoff/pending, request:case:dlhr_qcrit_0v5_top).
+    variable TOPS {1v8 {5000.0 9} 0v5 {200.0 8}}
     variable LOW 0.5
     variable runs 0
+    variable guessed 0
     variable retries 0
     variable unsettled 0
     variable csv ""
@@ -92,16 +113,38 @@ proc bench::circuit {name load nets} {
         strikes $strikes load [dict get $loads $load] nets $nets]
 }
 
-# The strikes of a cell, load and stored value s: {node deq dir ...}. Storage nodes with D
-# opposite at every load (the figures of the locked margin rows), the clock nodes too at fo0;
-# at fo0, the cell of ALL on all its nodes with D opposite and equal (qc::direction).
-proc bench::strikes {name load s} {
+# 1 where a part strikes more than the storage nodes: at fo0, at 0.5 V in part main and at vdd
+# in part vdd.
+proc bench::every {load label} {
+    variable PART
+    return [expr {$load eq "fo0" && (($PART eq "main" && $label eq "0v5") || ($PART eq "vdd" && $label eq "1v8"))}]
+}
+
+# The supplies {label volts ...} and loads of the part: main, vdd and 0.5 V at every load; vdd,
+# the corner's vdd at fo0.
+proc bench::supplies {vdd} {
+    variable PART
+    variable LOW
+    return [expr {$PART eq "vdd" ? [list 1v8 $vdd] : [list 1v8 $vdd 0v5 $LOW]}]
+}
+
+proc bench::loads {} {
+    variable PART
+    variable LOADS
+    return [expr {$PART eq "vdd" ? {fo0} : $LOADS}]
+}
+
+# The strikes of a cell, load, stored value s and supply label: {node deq dir ...}. Storage nodes
+# with D opposite at every load (the figures of the locked margin rows); where bench::every
+# says, the clock nodes too, and the cell of ALL on all its nodes with D opposite and equal
+# (qc::direction).
+proc bench::strikes {name load s label} {
     variable CELLS
     variable ALL
     set spec [dict get $CELLS $name]
     set nodes [dict get $spec nodes]
     set deqs {0}
-    if {$load eq "fo0"} {
+    if {[every $load $label]} {
         set nodes [dict merge $nodes [dict get $spec clocks]]
         if {$name in $ALL} {
             set nodes [dict merge $nodes [dict get $spec inner]]
@@ -116,6 +159,26 @@ proc bench::strikes {name load s} {
         }
     }
     return $list
+}
+
+# The guess of a search (qc::search): the result of the same strike at the same supply at the
+# first load searched before this one (fo0 for fo4 and fo4st), else, for D equal, of D opposite
+# at this load; else none.
+proc bench::guess {results name node s deq way label load} {
+    variable LOADS
+    foreach earlier [lrange $LOADS 0 [expr {[lsearch -exact $LOADS $load] - 1}]] {
+        set key [qc::key $name $node $s $deq $way $label $earlier]
+        if {[dict exists $results $key]} {
+            return [dict get $results $key]
+        }
+    }
+    if {$deq} {
+        set key [qc::key $name $node $s 0 $way $label $load]
+        if {[dict exists $results $key]} {
+            return [dict get $results $key]
+        }
+    }
+    return ""
 }
 
 # Logs each run (a dict from qc::point) to runs.csv, and counts runs and retries.
@@ -134,14 +197,22 @@ proc bench::log {cell load supply s deq dir node q entry} {
     flush $csv
 }
 
-proc bench::main {} {
+proc bench::main {argv} {
+    variable TOPS
     variable CELLS
-    variable LOADS
     variable LOW
     variable INV
     variable PORTS
+    variable PARTS
+    variable PART
     variable csv
     set start [clock milliseconds]
+    if {[llength $argv] > 1 || ([llength $argv] == 1 && [lindex $argv 0] ni $PARTS)} {
+        error "usage: tclsh benches/qcrit.tcl \[[join $PARTS |]\] (default main), not '$argv'"
+    }
+    if {[llength $argv] == 1} {
+        set PART [lindex $argv 0]
+    }
     set header [env SIGNOFF_HEADER]
     set netlist [env SIGNOFF_NETLIST]
     set dir [env SIGNOFF_DIR]
@@ -161,8 +232,9 @@ proc bench::main {} {
         dict set nets $name [qc::check_nodes $netlist [dict get $spec cell] [lsearch -all -inline -not -exact $nodes q]]
     }
     qc::check_ports $netlist $INV "A VGND VNB VPB VPWR Y"
-    set supplies [list 1v8 $vdd 0v5 $LOW]
-    puts "# qcrit at $corner: supplies $vdd V (figures _1v8) and $LOW V (_0v5)"
+    set supplies [supplies $vdd]
+    set loads [loads]
+    puts "# qcrit, part $PART, at $corner: supplies [join [lmap {l v} $supplies {string cat "$v V (figures _$l)"}] { and }]; loads [join $loads {, }]"
     set csv [open [file join $dir runs.csv] w]
     puts $csv "cell,load,supply,stored,d_equal,node,direction,charge_fc,delivered_fc,step_gate_delays,window_scale,flipped,out_of_band"
 
@@ -172,8 +244,11 @@ proc bench::main {} {
         dict set tg $label [qc::gate_delay $session $vs]
     }
     puts "tgate_1v8_ps = [format %.6g [expr {[dict get $tg 1v8] * 1e12}]]"
-    puts "tgate_0v5_ns = [format %.6g [expr {[dict get $tg 0v5] * 1e9}]]"
+    if {[dict exists $tg 0v5]} {
+        puts "tgate_0v5_ns = [format %.6g [expr {[dict get $tg 0v5] * 1e9}]]"
+    }
     foreach {label vs} $supplies {
+        puts "top_${label}_fc = [lindex [dict get $TOPS $label] 0]"
         set tl [qc::timeline $vdd $vs [dict get $tg 1v8] [dict get $tg $label]]
         set after [expr {[dict get $tl end] - [dict get $tl strike]}]
         puts "judged_after_${label}_ns = [format %.6g [expr {$after * 1e9}]]"
@@ -181,7 +256,7 @@ proc bench::main {} {
 
     set results {}
     set minutes {}
-    foreach load $LOADS {
+    foreach load $loads {
         foreach name [dict keys $CELLS] {
             set circuit [circuit $name $load [dict get $nets $name]]
             qc::load $session [file join $dir session $name.$load.sp] \
@@ -190,13 +265,17 @@ proc bench::main {} {
                 set began [clock milliseconds]
                 set tl [qc::timeline $vdd $vs [dict get $tg 1v8] [dict get $tg $label]]
                 foreach s {0 1} {
-                    foreach {node deq way} [strikes $name $load $s] {
+                    foreach {node deq way} [strikes $name $load $s $label] {
                         set test [list bench::trial $session $circuit $tl $s $deq $way $node $load $label]
-                        if {[catch {qc::search $test} found]} {
+                        set guess [guess $results $name $node $s $deq $way $label $load]
+                        if {[catch {qc::search $test {*}[dict get $TOPS $label] $guess} found]} {
                             error "$found: [dict get $circuit cell] $node $way, stored $s, D [expr {$deq ? "equal" : "opposite"}], $label, $load"
                         }
                         set key [qc::key $name $node $s $deq $way $label $load]
                         dict set results $key $found
+                        if {$guess ne ""} {
+                            incr bench::guessed
+                        }
                         report $key $found
                     }
                 }
@@ -208,9 +287,12 @@ proc bench::main {} {
     close $csv
 
     foreach {label vs} $supplies {
-        foreach load $LOADS {
+        foreach load $loads {
             set margin [qc::margin [entries $results dlhr $label $load nodes] [entries $results dlxtp $label $load nodes]]
             figures margin_${label}_$load $margin
+        }
+        if {![every fo0 $label]} {
+            continue
         }
         set plain [entries $results dlxtp $label fo0 nodes]
         set with [concat [entries $results dlhr $label fo0 nodes] [entries $results dlhr $label fo0 clocks]]
@@ -218,6 +300,7 @@ proc bench::main {} {
         figures margin_all_${label}_fo0 [qc::margin [entries $results dlhr $label fo0 all] $plain]
     }
     puts "runs = $bench::runs"
+    puts "searches_from_a_guess = $bench::guessed"
     puts "retried_runs = $bench::retries"
     puts "unsettled_runs = $bench::unsettled"
     foreach {label vs} $supplies {
@@ -276,7 +359,7 @@ proc bench::entries {results name label load part} {
     set list {}
     foreach s {0 1} {
         if {$part eq "all"} {
-            set struck [strikes $name $load $s]
+            set struck [strikes $name $load $s $label]
         } else {
             set struck {}
             foreach node [dict keys [dict get $CELLS $name $part]] {
@@ -303,7 +386,7 @@ proc bench::figures {key margin} {
 
 # Run as a script (not sourced by the tests).
 if {[file normalize $::argv0] eq [file normalize [info script]]} {
-    if {[catch {bench::main} message]} {
+    if {[catch {bench::main $::argv} message]} {
         puts stderr "qcrit failed: $message"
         exit 1
     }

@@ -8,7 +8,8 @@
 source [file join [file dirname [file normalize [info script]]] .. char session.tcl]
 
 namespace eval qc {
-    # The search: a run at 0 and at HI fC, then STEPS bisection steps in log space over [LO, HI].
+    # The search: a run at 0 and at HI fC, then STEPS bisection steps in log space over [LO, HI]
+    # (a caller may give its own top and steps: benches/qcrit.tcl does, for each supply).
     variable LO 0.1
     variable HI 200.0
     variable STEPS 8
@@ -82,25 +83,74 @@ proc qc::area {points} {
 }
 
 # Charges of the search, in the order the runs are made, given the flip results so far: used by
-# qc::search, and by the tests.
-proc qc::search {test} {
+# qc::search, and by the tests. hi and steps default to HI and STEPS; the search ends when its
+# bracket [held, flipped] is no wider, as a ratio, than STEPS halvings of [LO, hi] in log space
+# make it: with no guess, exactly steps steps after the runs at 0 fC and at the top.
+# guess, a result of an earlier search of the same node (another load, or D at the other
+# level), starts from that bracket: its ends are run first, and the search widens to the top or
+# down to LO only where they do not hold and flip; the bracket it returns is as narrow and as
+# much simulated as one of a search without a guess.
+proc qc::search {test {hi ""} {steps ""} {guess ""}} {
     variable LO
     variable HI
     variable STEPS
+    if {$hi eq ""} {
+        set hi $HI
+    }
+    if {$steps eq ""} {
+        set steps $STEPS
+    }
+    if {![string is double -strict $hi] || $hi <= $LO || ![string is integer -strict $steps] || $steps < 1} {
+        error "qcrit: a search needs a top charge above $LO fC and at least one step, not '$hi' and '$steps'"
+    }
+    set top $hi
+    # the widest bracket, as a log ratio, that steps halvings of [LO, top] leave
+    set width [expr {log($top / $LO) / pow(2, $steps) * (1 + 1e-9)}]
+    if {$guess ne ""} {
+        if {[catch {dict get $guess fc} g_hi] || [catch {dict get $guess held_fc} g_lo]
+            || [catch {dict get $guess at_least} g_at]
+            || ![string is double -strict $g_hi] || ![string is double -strict $g_lo] || $g_at ni {0 1}
+            || $g_lo < $LO || $g_hi > $top || ($g_at == 0 && $g_lo >= $g_hi)} {
+            error "qcrit: a search's guess needs fc, held_fc and at_least of a search over \[$LO, $top\] fC, not '$guess'"
+        }
+    }
     set runs 0
     if {[{*}$test 0.0]} {
         error "qcrit: the latch flips with no strike (0 fC)"
     }
     incr runs
-    if {![{*}$test $HI]} {
-        return [dict create fc $HI held_fc $HI at_least 1 runs [incr runs] steps 0]
-    }
-    incr runs
     set lo $LO
-    set hi $HI
-    for {set step 0} {$step < $STEPS} {incr step} {
+    if {$guess ne "" && !$g_at} {
+        incr runs
+        if {[{*}$test $g_hi]} {
+            set hi $g_hi
+            if {$g_lo > $LO} {
+                incr runs
+                if {[{*}$test $g_lo]} {
+                    set hi $g_lo
+                } else {
+                    set lo $g_lo
+                }
+            }
+        } else {
+            set lo $g_hi
+            set hi ""
+        }
+    } else {
+        set hi ""
+    }
+    if {$hi eq ""} {
+        incr runs
+        if {![{*}$test $top]} {
+            return [dict create fc $top held_fc $top at_least 1 runs $runs steps 0]
+        }
+        set hi $top
+    }
+    set made 0
+    while {log($hi / $lo) > $width} {
         set mid [expr {sqrt($lo * $hi)}]
         incr runs
+        incr made
         if {[{*}$test $mid]} {
             set hi $mid
         } else {
@@ -108,7 +158,7 @@ proc qc::search {test} {
         }
     }
     # fc: the least charge seen to flip; held_fc: the most seen to hold (LO if none was).
-    return [dict create fc $hi held_fc $lo at_least 0 runs $runs steps $STEPS]
+    return [dict create fc $hi held_fc $lo at_least 0 runs $runs steps $made]
 }
 
 # Times of one run, from the gate delays tg_vdd at the corner's supply vdd and tg at the supply

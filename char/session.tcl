@@ -43,7 +43,8 @@ proc spice::measures {job text names} {
     check $job $text
     set found {}
     foreach line [split $text \n] {
-        if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s+=\s+(\S+)} $line -> name value]} {
+        # ngspice pads a name to 20 characters before the '=': a longer one has no space there
+        if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s+(\S+)} $line -> name value]} {
             set name [string tolower $name]
             if {$name in $names} {
                 if {[dict exists $found $name]} {

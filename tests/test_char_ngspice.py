@@ -103,6 +103,21 @@ def test_a_session_reads_its_measures(tmp_path):
     assert "> meas tran tq WHEN v(q)=0.5 RISE=1" in log and "tq" in log
 
 
+def test_a_session_reads_a_measure_of_a_long_name(tmp_path):
+    """ngspice 45 pads a measure's name to 20 characters before its '=': a longer name is printed
+    with no space before it ('name_of_twenty_four_chars= 6.9e-10'), and is read all the same."""
+    lines = ngspice_session(tmp_path, RC_DECK, [
+        ('{alter @vd[pwl] = [ 0 0 1e-9 0 1.001e-9 1 ]} {tran 1e-12 5e-9 0 1e-11} '
+         '{meas tran rise_time_of_the_rc_node_q WHEN v(q)=0.5 RISE=1}', "rise_time_of_the_rc_node_q"),
+    ])
+    assert lines[0] == "start|0|ok"
+    status, values = lines[1].split("|")
+    assert status == "0", lines
+    name, value = values.split()
+    assert name == "rise_time_of_the_rc_node_q"
+    assert float(value) - 1.0005e-9 == pytest.approx(0.6931e-9, rel=2e-3)
+
+
 def test_a_session_stops_on_an_unknown_command_and_a_failed_measure(tmp_path):
     lines = ngspice_session(tmp_path, RC_DECK, [
         ("{tran 1e-12 2e-9} {no_such_command}", ""),

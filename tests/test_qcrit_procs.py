@@ -26,16 +26,17 @@ def tcl(tmp_path, body):
     return run_tcl(tmp_path, [PROCS], body, tmp_path).split("\n")
 
 
-def search(tmp_path, rule):
-    """qc::search with a test that flips when the Tcl expression rule (of q) holds; returns the
-    charges tried and the result dict, or the error."""
+def search(tmp_path, rule, top=""):
+    """qc::search with a test that flips when the Tcl expression rule (of q) holds, and the
+    arguments top (the top charge and steps, if any); returns the charges tried and the result
+    dict, or the error."""
     lines = tcl(tmp_path, f"""
         set tried {{}}
         proc flips {{q}} {{
             lappend ::tried $q
             return [expr {{{rule}}}]
         }}
-        set status [catch {{qc::search flips}} result]
+        set status [catch {{qc::search flips {top}}} result]
         puts "tried $tried"
         puts "status $status"
         puts "result $result"
@@ -65,6 +66,69 @@ def test_search_stops_at_its_step_count(tmp_path):
     assert fc / held == pytest.approx(2000 ** (1 / 256), rel=1e-9)
     # every step is the geometric middle of the bracket so far
     assert tried[2] == pytest.approx(math.sqrt(0.1 * 200), rel=1e-12)
+
+
+def test_search_with_its_own_top_and_steps(tmp_path):
+    """The vdd searches of the bench run to 5000 fC in 9 steps: a node at 1900 fC, which held the
+    default top of 200 fC, now gets a figure, bracketed to 50000 ** (1/512)."""
+    tried, status, result = search(tmp_path, "$q >= 1900.0", "5000.0 9")
+    assert status == 0 and tried[:2] == [0.0, 5000.0] and len(tried) == 11
+    found = as_dict(result)
+    assert found["at_least"] == "0" and found["steps"] == "9"
+    fc, held = float(found["fc"]), float(found["held_fc"])
+    assert held < 1900.0 <= fc and fc / held == pytest.approx(50000 ** (1 / 512), rel=1e-9)
+    tried, status, result = search(tmp_path, "$q >= 1900.0")
+    assert status == 0 and as_dict(result)["at_least"] == "1" and as_dict(result)["fc"] == "200.0"
+    tried, status, result = search(tmp_path, "$q >= 6000.0", "5000.0 9")
+    assert status == 0 and tried == [0.0, 5000.0] and as_dict(result)["fc"] == "5000.0"
+
+
+GUESS = "{fc 24.0 held_fc 23.3 at_least 0}"
+
+
+@pytest.mark.parametrize("rule, runs, first", [
+    # the guessed bracket holds: its two ends only
+    ("$q >= 23.4", 3, [0.0, 24.0, 23.3]),
+    # the node is weaker now: both ends flip, the search goes down from the lower end
+    ("$q >= 11.0", 3 + 8, [0.0, 24.0, 23.3]),
+    # stronger now: the upper end holds, the top is run, the search goes up from the upper end
+    ("$q >= 150.0", 3 + 7, [0.0, 24.0, 200.0]),
+])
+def test_search_from_a_guess_ends_as_narrow_as_without(tmp_path, rule, runs, first):
+    """A guess from another load starts the search at its bracket; wherever the node's charge
+    now is, the bracket ends no wider than 8 halvings of [0.1, 200] and holds the node."""
+    tried, status, result = search(tmp_path, rule, f'"" "" {GUESS}')
+    assert status == 0 and tried[:3] == first and len(tried) == runs
+    found = as_dict(result)
+    fc, held = float(found["fc"]), float(found["held_fc"])
+    threshold = float(rule.split()[-1])
+    assert held < threshold <= fc and found["at_least"] == "0" and found["runs"] == str(runs)
+    assert math.log(fc / held) <= math.log(2000) / 256 * (1 + 1e-9)
+    # the same node with no guess: 10 runs, and a bracket no narrower
+    plain_tried, _, plain = search(tmp_path, rule)
+    assert len(plain_tried) == 10 and float(as_dict(plain)["fc"]) / float(as_dict(plain)["held_fc"]) >= fc / held * (1 - 1e-9)
+
+
+def test_search_from_a_guess_that_held_the_top(tmp_path):
+    tried, status, result = search(tmp_path, "0", '"" "" {fc 200.0 held_fc 200.0 at_least 1}')
+    assert status == 0 and tried == [0.0, 200.0] and as_dict(result)["at_least"] == "1"
+    tried, status, result = search(tmp_path, "$q >= 50.0", '"" "" {fc 200.0 held_fc 200.0 at_least 1}')
+    assert status == 0 and tried[:2] == [0.0, 200.0] and len(tried) == 10
+    assert as_dict(result)["at_least"] == "0"
+
+
+@pytest.mark.parametrize("guess", ["{fc 24.0 held_fc 23.3}", "{fc 24.0 held_fc 30.0 at_least 0}",
+                                   "{fc 300.0 held_fc 23.3 at_least 0}", "{fc x held_fc 23.3 at_least 0}",
+                                   "{fc 24.0 held_fc 23.3 at_least maybe}", "{fc 24.0 held_fc 0.01 at_least 0}"])
+def test_search_with_a_garbled_guess_fails(tmp_path, guess):
+    tried, status, result = search(tmp_path, "$q >= 23.4", f'"" "" {guess}')
+    assert status == 1 and tried == [] and "a search's guess needs fc, held_fc and at_least" in result
+
+
+@pytest.mark.parametrize("top", ["0.05 8", "2e3 0", "2e3 x", "lots 8"])
+def test_search_with_a_garbled_top_fails(tmp_path, top):
+    tried, status, result = search(tmp_path, "$q >= 23.4", top)
+    assert status == 1 and tried == [] and "a search needs a top charge above 0.1 fC" in result
 
 
 def test_search_that_holds_at_the_top_gives_a_lower_bound(tmp_path):
@@ -391,7 +455,7 @@ def test_strike_direction_of_held_and_floating_nodes(tmp_path):
 def test_strikes_of_each_cell_and_load(tmp_path):
     lines = bench_tcl(tmp_path, """
         foreach {name load s} {dlhr fo0 0 dlhr fo0 1 dlhr fo4 0 dlhr fo4st 1 dlxtp fo0 0 dlxtp fo4 1} {
-            puts [join [bench::strikes $name $load $s] ,]
+            puts [join [bench::strikes $name $load $s 0v5] ,]
         }
         puts [qc::key dlhr dn 1 1 {} 0v5 fo0]|[qc::key dlhr dn 1 0 {} 0v5 fo0]|[qc::key dlhr cn2 0 1 down 1v8 fo0]
     """)
@@ -413,15 +477,60 @@ def test_strikes_of_each_cell_and_load(tmp_path):
     assert lines[6] == "dlhr_dn_v1_deq_0v5_fo0|dlhr_dn_v1_0v5_fo0|dlhr_cn2_v0_down_deq_1v8_fo0"
 
 
+def test_a_search_guesses_from_an_earlier_load_then_from_d_opposite(tmp_path):
+    lines = bench_tcl(tmp_path, """
+        set r {}
+        dict set r [qc::key dlhr x1 1 0 {} 1v8 fo0] {fc 30.0 held_fc 29.0 at_least 0}
+        dict set r [qc::key dlhr x1 1 1 {} 1v8 fo0] {fc 40.0 held_fc 39.0 at_least 0}
+        dict set r [qc::key dlhr x1 1 0 {} 1v8 fo4] {fc 50.0 held_fc 49.0 at_least 0}
+        dict set r [qc::key dlhr cn2 0 0 down 0v5 fo0] {fc 9.0 held_fc 8.8 at_least 0}
+        puts [dict get [bench::guess $r dlhr x1 1 0 {} 1v8 fo4st] fc]
+        puts [dict get [bench::guess $r dlhr x1 1 1 {} 1v8 fo4] fc]
+        puts [dict get [bench::guess $r dlhr x1 1 1 {} 1v8 fo0] fc]
+        puts [dict get [bench::guess $r dlhr cn2 0 1 down 0v5 fo0] fc]
+        puts <[bench::guess $r dlhr x1 1 0 {} 1v8 fo0]>
+        puts <[bench::guess $r dlhr x1 1 0 {} 0v5 fo4]>
+        puts <[bench::guess $r dlhr x1 0 0 {} 1v8 fo4]>
+        puts <[bench::guess $r dlhr cn2 0 1 up 0v5 fo0]>
+        puts <[bench::guess $r dlxtp x1 1 0 {} 1v8 fo4]>
+    """)
+    # fo4st takes fo0's (the first load), not fo4's; D equal takes its own at fo0 before D opposite
+    assert lines[:4] == ["30.0", "40.0", "30.0", "9.0"]
+    # the first search, another supply, stored value, direction or cell: none
+    assert lines[4:9] == ["<>"] * 5
+
+
+def test_parts_split_the_strikes_by_supply(tmp_path):
+    """Part main strikes every node at fo0 at 0.5 V only, part vdd at vdd only (and runs fo0 at
+    vdd alone); storage nodes, D opposite, everywhere else; a third part is a usage error."""
+    lines = bench_tcl(tmp_path, """
+        proc count {name load s label} { llength [bench::strikes $name $load $s $label] }
+        foreach part {main vdd} {
+            set bench::PART $part
+            set n [lmap {l s label} {fo0 0 1v8 fo0 0 0v5 fo4 1 1v8 fo4 1 0v5} {count dlhr $l $s $label}]
+            set e [lmap {l label} {fo0 1v8 fo0 0v5 fo4 1v8} {bench::every $l $label}]
+            puts "$part $n $e|[bench::supplies 1.8]|[bench::loads]"
+        }
+        puts [catch {bench::main {all}} m]|$m
+        puts [catch {bench::main {main vdd}} m]|$m
+    """)
+    # 15 nodes at both D levels is 30 strikes (90 words); the storage nodes are 5 (15 words)
+    assert lines[0] == "main 15 90 15 15 0 1 0|1v8 1.8 0v5 0.5|fo0 fo4 fo4st"
+    assert lines[1] == "vdd 90 15 15 15 1 0 0|1v8 1.8|fo0"
+    assert lines[2].startswith("1|usage: tclsh benches/qcrit.tcl [main|vdd]") and "'all'" in lines[2]
+    assert lines[3].startswith("1|usage:") and "'main vdd'" in lines[3]
+
+
 @pytest.mark.parametrize("low, high", [("dlhr_dn_v1_deq", "dlhr_gn_v0"), ("dlhr_gn_v0", "dlhr_dn_v1_deq")])
 def test_margin_all_takes_the_least_over_every_strike(tmp_path, low, high):
     """Every strike of dlhr_1 at fo0 held 200 fC but two; the least of those two, whichever it is
     and whatever the order, sets margin_all; margin (storage nodes, D opposite) does not see it."""
     lines = bench_tcl(tmp_path, f"""
+        set bench::PART vdd
         set results {{}}
         foreach name {{dlhr dlxtp}} {{
             foreach s {{0 1}} {{
-                foreach {{node deq dir}} [bench::strikes $name fo0 $s] {{
+                foreach {{node deq dir}} [bench::strikes $name fo0 $s 1v8] {{
                     dict set results [qc::key $name $node $s $deq $dir 1v8 fo0] {{fc 200.0 at_least 1}}
                 }}
             }}

@@ -1,0 +1,657 @@
+# benches/kit_procs.tcl: the procedures of benches/kit.tcl, which compares the library's cells
+# with the kit's on the same input ramps and load: a comparison's deck (its designs side by side,
+# one supply each), the timeline of a kind of cell (its input edges, one a step, and the output
+# level after each), the measures of a design and the reading of them (delays with their edge's
+# sense, held levels, energies), the hold runs for leakage, the greater of two, ratios, and a
+# reader of the kit's Liberty tables. tests/test_kit_procs.py runs them with tclsh (and a tiny ngspice run).
+
+source [file join [file dirname [file normalize [info script]]] .. char session.tcl]
+
+namespace eval kit {
+    # An output level is right when within BAND of the swing of its rail (before and after an
+    # edge, and all through a step that holds it).
+    variable BAND 0.1
+    # Leakage: a hold run of HOLD s (its input edges at HOLD_EDGE, 2 HOLD_EDGE ...), the
+    # supply's mean current over its last half, whose two quarters must agree within SETTLED
+    # (share) or SETTLED_A (A), or the state had not settled. The tail of a node that creeps to
+    # its rail through an off device falls as 1/t: in a one-off run on the extracted dlxtp_1 at
+    # tt (2026-12-20) 3.4 nA 4 to 6 ns after GATE fell, 5.5 pA after 1 ms; hence a long hold,
+    # not the end of a 10 ns step. GMIN (S) for these runs, as in char/jobs.tcl's leakage: the
+    # default 1e-12 S across each junction adds pA.
+    variable HOLD 1e-3
+    variable HOLD_EDGE 1e-9
+    variable SETTLED 0.05
+    variable SETTLED_A 0.05e-12
+    variable GMIN 1e-15
+    # The options of every deck (as char/jobs.tcl's) and the longest time step.
+    variable OPTIONS ".option noinit klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15"
+    variable TMAX 50e-12
+    # Kinds of cell: the input pins (driven by straight ramps), the output pin, the levels at
+    # time 0, and the steps, in order. Each step turns one input (in) to a level (to); q is the
+    # output's level at the step's end; delay names the output's edge (the step must switch it,
+    # any other step must hold it). energy: windows of whole steps {first last} (kit::energy);
+    # hold: leakage figures, each a hold run from levels start through edges {pin level ...} to
+    # a state that holds the output at q; greater: figures that are the greater of two
+    # (kit::greater).
+    variable KINDS {
+        latch {
+            inputs {D GATE}
+            output Q
+            start {D 0 GATE 1 Q 0}
+            steps {
+                {in GATE to 0 q 0}
+                {in D to 1 q 0}
+                {in GATE to 1 q 1 delay gate_q_rise}
+                {in GATE to 0 q 1}
+                {in GATE to 1 q 1}
+                {in GATE to 0 q 1}
+                {in D to 0 q 1}
+                {in GATE to 1 q 0 delay gate_q_fall}
+                {in GATE to 0 q 0}
+                {in GATE to 1 q 0}
+                {in GATE to 0 q 0}
+                {in GATE to 1 q 0}
+                {in D to 1 q 1 delay d_q_rise}
+                {in D to 0 q 0 delay d_q_fall}
+            }
+            energy {
+                write_rise {3 4}
+                write_fall {8 9}
+                write_rise_with_d {2 4}
+                write_fall_with_d {7 9}
+                gate_pulse_q1 {5 6}
+                gate_pulse_q0 {10 11}
+            }
+            hold {
+                leakage_q0 {start {D 0 GATE 1} edges {GATE 0} q 0}
+                leakage_q1 {start {D 1 GATE 1} edges {GATE 0} q 1}
+            }
+            greater {
+                write_energy {write_rise write_fall}
+                write_energy_with_d {write_rise_with_d write_fall_with_d}
+                gate_pulse_energy {gate_pulse_q0 gate_pulse_q1}
+                leakage {leakage_q0 leakage_q1}
+            }
+        }
+    }
+}
+
+proc kit::fmt {values} {
+    return [join [lmap v $values {format %.12g $v}]]
+}
+
+proc kit::kind {name} {
+    variable KINDS
+    if {![dict exists $KINDS $name]} {
+        error "kit: no kind of cell '$name'"
+    }
+    return [dict get $KINDS $name]
+}
+
+# ---- netlists ----------------------------------------------------------------------------------
+
+# The ports of cell's .subckt line in the netlist file, which must be these (case aside).
+proc kit::check_ports {netlist cell ports} {
+    if {![file exists $netlist]} {
+        error "kit: there is no netlist $netlist"
+    }
+    set stream [open $netlist]
+    set text [read $stream]
+    close $stream
+    if {![regexp -nocase -line "^\\.subckt\\s+[string map {. \\.} $cell]\\s+(.*)$" $text -> found]} {
+        error "kit: $netlist holds no subcircuit $cell"
+    }
+    if {[string tolower [join [regexp -all -inline {\S+} $found]]] ne [string tolower [join $ports]]} {
+        error "kit: $cell in $netlist has the ports '[string trim $found]', not '[join $ports]'"
+    }
+}
+
+# ---- the timeline ------------------------------------------------------------------------------
+
+# The timeline of kind (its steps each slot s long) with input edges of 20-80% time slew: a dict of
+# t50 (the 50% time of step k's edge, k = 1 ..), from (where step k's ramp starts, and step k
+# with it; from of the last step + 1 is the end of the run), end, ramp (0-100% time).
+proc kit::timeline {kind slot slew} {
+    set steps [dict get [kit::kind $kind] steps]
+    set ramp [ch::ramp $slew]
+    if {!($slot > 2 * $ramp)} {
+        error "kit: a slot of $slot s is too short for ramps of [format %.4g $ramp] s"
+    }
+    set t50 {}
+    set from {}
+    for {set k 1} {$k <= [llength $steps] + 1} {incr k} {
+        lappend t50 [expr {$k * $slot}]
+        lappend from [expr {$k * $slot - $ramp / 2.0}]
+    }
+    return [dict create t50 [lrange $t50 0 end-1] from $from end [lindex $from end] ramp $ramp slot $slot]
+}
+
+# The PWL points of each input of kind: {pin {t v ...} ...} at supply vdd.
+proc kit::sources {kind tl vdd slew} {
+    set spec [kit::kind $kind]
+    set result {}
+    foreach pin [dict get $spec inputs] {
+        set level [dict get $spec start $pin]
+        set edges {}
+        set k 0
+        foreach step [dict get $spec steps] {
+            if {[dict get $step in] eq $pin} {
+                if {[dict get $step to] == $level} {
+                    error "kit: step [expr {$k + 1}] of kind $kind turns $pin to the level it holds"
+                }
+                set level [dict get $step to]
+                lappend edges [list [lindex [dict get $tl t50] $k] $slew]
+            }
+            incr k
+        }
+        dict set result $pin [ch::pwl [dict get $spec start $pin] $vdd $edges]
+    }
+    return $result
+}
+
+# ---- the deck ----------------------------------------------------------------------------------
+
+# The deck of a comparison (a dict: kind, designs {name {lines {...} load {...}} ...}): every
+# design side by side on the same input nodes, each from its own supply vpwr_NAME (with a sense
+# integrator s_NAME of its current, as in char/jobs.tcl), its output q_NAME loaded by its load:
+# {inv CELL COUNT} (COUNT inputs of CELL, ports A VGND VNB VPB VPWR Y, fed from their own supply
+# vload, outputs open) or {cap F}. A design's lines are instances with %IN% for each input pin
+# (upper case, as %D%, %GATE%), %OUT% for the output, %VPWR% for its supply and %N% for its name
+# (for its inner nodes).
+proc kit::deck {title header netlist comparison vdd sources} {
+    variable OPTIONS
+    set spec [kit::kind [dict get $comparison kind]]
+    set lines [list "* $title (written by benches/kit.tcl)" ".include \"$header\"" ".include \"$netlist\"" $OPTIONS]
+    foreach pin [dict get $spec inputs] {
+        lappend lines "v_[string tolower $pin] [string tolower $pin] 0 pwl([fmt [dict get $sources $pin]])"
+    }
+    lappend lines "vload vload 0 $vdd"
+    dict for {name design} [dict get $comparison designs] {
+        if {![regexp {^[a-z][a-z0-9_]*$} $name]} {
+            error "kit: a design's name must be lower case letters, digits and _, not '$name'"
+        }
+        set map [list %OUT% q_$name %VPWR% vpwr_$name %N% $name]
+        foreach pin [dict get $spec inputs] {
+            lappend map %[string toupper $pin]% [string tolower $pin]
+        }
+        lappend lines "vpwr_$name vpwr_$name 0 $vdd" "fs_$name 0 s_$name vpwr_$name 1" "cs_$name s_$name 0 1" "rs_$name s_$name 0 1"
+        foreach line [dict get $design lines] {
+            lappend lines [string map $map $line]
+        }
+        set load [dict get $design load]
+        switch -- [lindex $load 0] {
+            inv {
+                lassign $load - cell count
+                for {set k 1} {$k <= $count} {incr k} {
+                    lappend lines "xload_${name}_$k q_$name 0 0 vload vload lo_${name}_$k $cell"
+                }
+            }
+            cap {
+                lappend lines "cload_$name q_$name 0 [format %.9g [lindex $load 1]]"
+            }
+            default {
+                error "kit: design $name has the load '$load', neither {inv CELL COUNT} nor {cap F}"
+            }
+        }
+    }
+    lappend lines ".end"
+    return [join $lines \n]
+}
+
+# ---- measures ----------------------------------------------------------------------------------
+
+# The meas arguments of design name's run, their names prefixed p (ngspice prints a name of 20
+# characters or more with no space before its "=", which spice::measures does not read):
+# {name text ...}. For every step k (1 ..): the sense integrator where it starts (P_bK); for a
+# step that switches the output, from the input's 50% to the output's first crossing of the
+# middle after the step starts, in either sense (P_dK_x) and in the wanted one (P_dK_m), the
+# output's 20%-80% time (P_dK_s) and the output where the step starts and ends (P_dK_b,
+# P_dK_e); for any other step the least and greatest output over it (P_hK_min, P_hK_max). The
+# end of the run: P_bN+1.
+proc kit::measures {kind name p tl vdd} {
+    set spec [kit::kind $kind]
+    set out "v(q_$name)"
+    set from [dict get $tl from]
+    set level [dict get $spec start [dict get $spec output]]
+    set list {}
+    set k 0
+    foreach step [dict get $spec steps] {
+        set a [lindex $from $k]
+        set b [lindex $from [expr {$k + 1}]]
+        incr k
+        lappend list ${p}_b$k "FIND v(s_$name) AT=[fmt $a]"
+        set q [dict get $step q]
+        if {[dict exists $step delay]} {
+            if {$q == $level} {
+                error "kit: step $k of kind $kind names the delay [dict get $step delay] but holds the output"
+            }
+            set sense [expr {$q ? "RISE" : "FALL"}]
+            set trig "TRIG v([string tolower [dict get $step in]]) VAL=[fmt [expr {$vdd / 2}]]\
+                [expr {[dict get $step to] ? "RISE" : "FALL"}]=1 TD=[fmt $a]"
+            set lo [fmt [expr {($q ? 0.2 : 0.8) * $vdd}]]
+            set hi [fmt [expr {($q ? 0.8 : 0.2) * $vdd}]]
+            lappend list ${p}_d${k}_x "$trig TARG $out VAL=[fmt [expr {$vdd / 2}]] CROSS=1 TD=[fmt $a]" \
+                ${p}_d${k}_m "$trig TARG $out VAL=[fmt [expr {$vdd / 2}]] $sense=1 TD=[fmt $a]" \
+                ${p}_d${k}_s "TRIG $out VAL=$lo $sense=1 TD=[fmt $a] TARG $out VAL=$hi $sense=1 TD=[fmt $a]" \
+                ${p}_d${k}_b "FIND $out AT=[fmt $a]" \
+                ${p}_d${k}_e "FIND $out AT=[fmt $b]"
+        } else {
+            if {$q != $level} {
+                error "kit: step $k of kind $kind switches the output but names no delay"
+            }
+            lappend list ${p}_h${k}_min "MIN $out FROM=[fmt $a] TO=[fmt $b]" \
+                ${p}_h${k}_max "MAX $out FROM=[fmt $a] TO=[fmt $b]"
+        }
+        set level $q
+    }
+    lappend list ${p}_b[expr {$k + 1}] "FIND v(s_$name) AT=[fmt [lindex $from $k]]"
+    return $list
+}
+
+# The measures' prefix of each design of a comparison: {name p ...}, p = m1, m2 ... in order.
+proc kit::prefixes {comparison} {
+    set k 0
+    set result {}
+    foreach name [dict keys [dict get $comparison designs]] {
+        dict set result $name m[incr k]
+    }
+    return $result
+}
+
+# The commands of a comparison's run: the transient, then every design's measures. Returns
+# {lines names}.
+proc kit::run_lines {comparison tl vdd} {
+    variable TMAX
+    set lines [list "tran [fmt [list 1e-12 [expr {[dict get $tl end] + 10e-12}] 0 $TMAX]]"]
+    set names {}
+    dict for {name p} [prefixes $comparison] {
+        foreach {m text} [measures [dict get $comparison kind] $name $p $tl $vdd] {
+            lappend lines "meas tran $m $text"
+            lappend names $m
+        }
+    }
+    return [list $lines $names]
+}
+
+# The commands of hold run j (1 ..) of a comparison (state: a dict of kit::KINDS hold), at supply
+# vdd: the inputs' sources altered, the transient, and for each design (measures' prefix p) the
+# mean current over the third and the fourth quarter of the run (P_lJ_i1, P_lJ_i2) and the output
+# at its end (P_lJ_q). Returns {lines names}.
+proc kit::hold_lines {comparison j state vdd slew} {
+    variable HOLD
+    variable HOLD_EDGE
+    variable GMIN
+    set spec [kit::kind [dict get $comparison kind]]
+    set edges {}
+    set k 0
+    foreach {pin level} [dict get $state edges] {
+        if {![dict exists $state start $pin] || [dict get $state start $pin] == $level} {
+            error "kit: hold run $j turns $pin to the level it holds, or has no start level for it"
+        }
+        dict lappend edges $pin [list [expr {[incr k] * $HOLD_EDGE}] $slew]
+    }
+    set lines [list "option gmin=[fmt $GMIN]"]
+    foreach pin [dict get $spec inputs] {
+        set points [ch::pwl [dict get $state start $pin] $vdd [expr {[dict exists $edges $pin] ? [dict get $edges $pin] : {}}]]
+        lappend lines "alter @v_[string tolower $pin]\[pwl\] = \[ [fmt $points] \]"
+    }
+    lappend lines "tran [fmt [list [expr {$HOLD / 100}] $HOLD 0 [expr {$HOLD / 100}]]]"
+    set names {}
+    dict for {name p} [prefixes $comparison] {
+        set p ${p}_l$j
+        lappend lines "meas tran ${p}_i1 AVG i(vpwr_$name) FROM=[fmt [expr {$HOLD / 2}]] TO=[fmt [expr {0.75 * $HOLD}]]" \
+            "meas tran ${p}_i2 AVG i(vpwr_$name) FROM=[fmt [expr {0.75 * $HOLD}]] TO=[fmt $HOLD]" \
+            "meas tran ${p}_q FIND v(q_$name) AT=[fmt $HOLD]"
+        lappend names ${p}_i1 ${p}_i2 ${p}_q
+    }
+    return [list $lines $names]
+}
+
+# ---- reading the measures ----------------------------------------------------------------------
+
+proc kit::value {values name} {
+    if {![dict exists $values $name]} {
+        error "kit: no value for measure $name"
+    }
+    set v [dict get $values $name]
+    if {![ch::is_number $v]} {
+        error "kit: measure $name is '$v', not a number"
+    }
+    return $v
+}
+
+# The delay of the output edge that step k of a design (measures' prefix p) makes, the output's
+# level after it q (1 rising, 0 falling). The output must start within BAND of the other rail
+# and end within BAND of its own; its first crossing of the middle in the step must be the
+# wanted edge (else the first edge had the wrong sense). Returns a dict of delay (s, 50% to 50%)
+# and slew (s, 20% to 80% of the output).
+proc kit::delay {values p k q vdd} {
+    variable BAND
+    set where "kit: $p, step $k ([expr {$q ? "rising" : "falling"}] output)"
+    set p ${p}_d$k
+    set before [value $values ${p}_b]
+    set after [value $values ${p}_e]
+    if {abs($before - (1 - $q) * $vdd) > $BAND * $vdd} {
+        error "$where: the output stood at [format %.4g $before] V before the edge, not at the other rail"
+    }
+    if {abs($after - $q * $vdd) > $BAND * $vdd} {
+        error "$where: the output did not switch (it ended at [format %.4g $after] V)"
+    }
+    set first [value $values ${p}_x]
+    set wanted [value $values ${p}_m]
+    if {abs($first - $wanted) > 1e-15} {
+        error "$where: the output's first edge was the wrong one (it crossed the middle [format %.6g $first] s after the input, the wanted edge [format %.6g $wanted] s after it)"
+    }
+    set slew [value $values ${p}_s]
+    if {!($slew > 0)} {
+        error "$where: the output's 20%-80% time came out as $slew s"
+    }
+    return [dict create delay $wanted slew $slew]
+}
+
+# Whether a design's output (measures' prefix p) held level q all through step k (within BAND
+# of its rail).
+proc kit::held {values p k q vdd} {
+    variable BAND
+    set low [value $values ${p}_h${k}_min]
+    set high [value $values ${p}_h${k}_max]
+    set far [expr {$q ? $vdd - $low : $high}]
+    if {$far > $BAND * $vdd} {
+        error "kit: $p, step $k: the output should hold $q but went [format %.4g $far] V from its rail"
+    }
+}
+
+# The standing current of measures p_i1 and p_i2 (A, as ngspice gives a source's branch current:
+# negative when it delivers): their mean, if they agree (kit::SETTLED).
+proc kit::standing {values p} {
+    variable SETTLED
+    variable SETTLED_A
+    set one [value $values ${p}_i1]
+    set two [value $values ${p}_i2]
+    if {abs($one - $two) > max($SETTLED * max(abs($one), abs($two)), $SETTLED_A)} {
+        error "kit: $p: the supply's current had not settled ([format %.4g $one] A, then [format %.4g $two] A)"
+    }
+    return [expr {($one + $two) / 2.0}]
+}
+
+# Leakage power (W) of a design (measures' prefix p) in hold run j: vdd times the standing
+# current that its supply delivers, with the output held within BAND of level q.
+proc kit::leakage {values p j q vdd} {
+    variable BAND
+    set p ${p}_l$j
+    set out [value $values ${p}_q]
+    if {abs($out - $q * $vdd) > $BAND * $vdd} {
+        error "kit: $p: the output should hold $q but ended at [format %.4g $out] V"
+    }
+    set power [expr {-$vdd * [standing $values $p]}]
+    if {$power < 0} {
+        error "kit: $p: the supply takes in [format %.4g [expr {-$power}]] W while standing"
+    }
+    return $power
+}
+
+# Energy (J) from a design's supply (measures' prefix p) over steps first .. last (from where the first's ramp
+# starts to where the next step's would): vdd times the charge delivered, less leakage power
+# leak (W) over the window.
+proc kit::energy {values p first last tl vdd leak} {
+    set from [dict get $tl from]
+    if {$first < 1 || $last < $first || $last >= [llength $from]} {
+        error "kit: an energy window of steps $first to $last"
+    }
+    set t1 [lindex $from [expr {$first - 1}]]
+    set t2 [lindex $from $last]
+    return [ch::delivered $vdd [value $values ${p}_b$first] [value $values ${p}_b[expr {$last + 1}]] \
+        [expr {-$leak / double($vdd)}] $t1 $t2]
+}
+
+# Every figure of a design (measures' prefix p) from the values of a comparison's run and of its hold runs:
+# {figure value ...} in SI units (delays and slews in s, energies in J, leakage in W), checked
+# on the way. An energy is less the mean of the hold runs' leakage over its window.
+proc kit::figures {kind p values holds tl vdd} {
+    set spec [kit::kind $kind]
+    set figures {}
+    set k 0
+    foreach step [dict get $spec steps] {
+        incr k
+        set q [dict get $step q]
+        if {[dict exists $step delay]} {
+            set d [delay $values $p $k $q $vdd]
+            dict set figures [dict get $step delay] [dict get $d delay]
+            dict set figures [dict get $step delay]_slew [dict get $d slew]
+        } else {
+            held $values $p $k $q $vdd
+        }
+    }
+    set leaks {}
+    if {![dict size [dict get $spec hold]]} {
+        error "kit: kind $kind has no hold run, so its energies have no leakage to subtract"
+    }
+    set j 0
+    dict for {figure state} [dict get $spec hold] {
+        dict set figures $figure [leakage $holds $p [incr j] [dict get $state q] $vdd]
+        lappend leaks [dict get $figures $figure]
+    }
+    set leak [expr {[tcl::mathop::+ {*}$leaks] / double([llength $leaks])}]
+    dict for {figure window} [dict get $spec energy] {
+        dict set figures $figure [energy $values $p {*}$window $tl $vdd $leak]
+    }
+    dict for {figure pair} [dict get $spec greater] {
+        dict set figures $figure [lindex [greater [dict get $figures [lindex $pair 0]] [dict get $figures [lindex $pair 1]]] 0]
+    }
+    return $figures
+}
+
+# The greater of two values and which it is (0 the first, 1 the second): {value which}.
+proc kit::greater {a b} {
+    foreach v [list $a $b] {
+        if {![ch::is_number $v]} {
+            error "kit: '$v' is not a number"
+        }
+    }
+    return [expr {$b > $a ? [list $b 1] : [list $a 0]}]
+}
+
+# a over b, both positive.
+proc kit::ratio {a b what} {
+    if {!($a > 0) || !($b > 0)} {
+        error "kit: the ratio $what has a value that is not positive ($a over $b)"
+    }
+    return [expr {double($a) / $b}]
+}
+
+# ---- the kit's Liberty -------------------------------------------------------------------------
+
+# The text of cell's group in a Liberty file, from "cell (NAME)" to its closing brace, comments
+# left out.
+proc kit::lib_cell {path cell} {
+    if {![file exists $path]} {
+        error "kit: there is no Liberty file $path"
+    }
+    set stream [open $path]
+    set text [read $stream]
+    close $stream
+    regsub -all {/\*.*?\*/} $text " " text
+    set pattern {\mcell\s*\(\s*"?}
+    append pattern [string map {. \\.} $cell] {"?\s*\)\s*\{}
+    if {![regexp -indices $pattern $text at]} {
+        error "kit: $path has no cell $cell"
+    }
+    set depth 0
+    set start [lindex $at 0]
+    for {set i [lindex $at 1]} {$i < [string length $text]} {incr i} {
+        set c [string index $text $i]
+        if {$c eq "\{"} {
+            incr depth
+        } elseif {$c eq "\}"} {
+            incr depth -1
+            if {$depth == 0} {
+                return [string range $text $start $i]
+            }
+        }
+    }
+    error "kit: cell $cell in $path is not closed"
+}
+
+# The library's units: {time s cap F power W}, from time_unit ("1ns", "1ps"),
+# capacitive_load_unit (1, pf or ff) and leakage_power_unit (1nW, 1pW).
+proc kit::lib_units {path} {
+    set stream [open $path]
+    set head [read $stream 20000]
+    close $stream
+    if {![regexp {time_unit\s*:\s*"?1(ns|ps)"?\s*;} $head -> time]} {
+        error "kit: $path has no time_unit of 1ns or 1ps"
+    }
+    if {![regexp -nocase {capacitive_load_unit\s*\(\s*1(\.0*)?\s*,\s*"?(pf|ff)"?\s*\)} $head -> - cap]} {
+        error "kit: $path has no capacitive_load_unit of 1 pf or 1 ff"
+    }
+    if {![regexp {leakage_power_unit\s*:\s*"?1(nW|pW)"?\s*;} $head -> power]} {
+        error "kit: $path has no leakage_power_unit of 1nW or 1pW"
+    }
+    return [dict create time [expr {$time eq "ns" ? 1e-9 : 1e-12}] cap [expr {[string tolower $cap] eq "pf" ? 1e-12 : 1e-15}] \
+        power [expr {$power eq "nW" ? 1e-9 : 1e-12}]]
+}
+
+# The groups of a Liberty text at its top level, as a list of {type args body start end}: body
+# the text inside the braces, start and end the indices of the whole group in the text.
+proc kit::lib_groups {text} {
+    set groups {}
+    set at 0
+    while {[regexp -indices -start $at {([A-Za-z_][A-Za-z0-9_]*)\s*\(([^()]*)\)\s*\{} $text all type args]} {
+        set depth 0
+        set end -1
+        for {set i [lindex $all 1]} {$i < [string length $text]} {incr i} {
+            set c [string index $text $i]
+            if {$c eq "\{"} {
+                incr depth
+            } elseif {$c eq "\}"} {
+                incr depth -1
+                if {$depth == 0} {
+                    set end $i
+                    break
+                }
+            }
+        }
+        if {$end < 0} {
+            error "kit: a Liberty group [string range $text {*}$type] is not closed"
+        }
+        lappend groups [list [string range $text {*}$type] [string trim [string range $text {*}$args] " \""] \
+            [string range $text [expr {[lindex $all 1] + 1}] [expr {$end - 1}]] [lindex $all 0] $end]
+        set at [expr {$end + 1}]
+    }
+    return $groups
+}
+
+# The text of a Liberty body with its inner groups removed (its own attributes only).
+proc kit::lib_own {body} {
+    set own ""
+    set at 0
+    foreach group [lib_groups $body] {
+        append own [string range $body $at [expr {[lindex $group 3] - 1}]]
+        set at [expr {[lindex $group 4] + 1}]
+    }
+    return "$own[string range $body $at end]"
+}
+
+# The numbers of a Liberty complex attribute (index_1, values ...) in a body's own text.
+proc kit::lib_numbers {body name} {
+    if {![regexp "(?:^|\[\\s;\])$name\\s*\\((\[^()\]*)\\)" [lib_own $body] -> inside]} {
+        error "kit: a Liberty table has no $name"
+    }
+    set numbers {}
+    foreach word [regexp -all -inline {[^\s",\\]+} $inside] {
+        if {![ch::is_number $word]} {
+            error "kit: the Liberty table's $name holds '$word', not a number"
+        }
+        lappend numbers [expr {double($word)}]
+    }
+    if {![llength $numbers]} {
+        error "kit: the Liberty table's $name holds no number"
+    }
+    return $numbers
+}
+
+# A delay or transition table of cell text (kit::lib_cell): pin's timing group whose related_pin
+# is related, table type (cell_rise, cell_fall, rise_transition, fall_transition). Returns
+# {index_1 {...} index_2 {...} values {...}} with values in rows of index_1. Exactly one timing
+# group of pin may relate to that pin.
+proc kit::lib_table {celltext pin related type} {
+    set body [lindex [lib_groups $celltext] 0 2]
+    set pins [lmap g [lib_groups $body] {expr {[lindex $g 0] eq "pin" && [lindex $g 1] eq $pin ? [lindex $g 2] : [continue]}}]
+    if {[llength $pins] != 1} {
+        error "kit: the Liberty cell has [llength $pins] pins $pin"
+    }
+    set found {}
+    foreach g [lib_groups [lindex $pins 0]] {
+        lassign $g gtype - gbody
+        if {$gtype eq "timing" && [regexp "related_pin\\s*:\\s*\"?$related\"?\\s*;" [lib_own $gbody]]} {
+            lappend found $gbody
+        }
+    }
+    if {[llength $found] != 1} {
+        error "kit: pin $pin of the Liberty cell has [llength $found] timing groups related to $related"
+    }
+    set tables [lmap g [lib_groups [lindex $found 0]] {expr {[lindex $g 0] eq $type ? [lindex $g 2] : [continue]}}]
+    if {[llength $tables] != 1} {
+        error "kit: the timing group of $pin related to $related has [llength $tables] tables $type"
+    }
+    set table [lindex $tables 0]
+    set i1 [lib_numbers $table index_1]
+    set i2 [lib_numbers $table index_2]
+    set values [lib_numbers $table values]
+    if {[llength $values] != [llength $i1] * [llength $i2]} {
+        error "kit: $type of $pin related to $related has [llength $values] values for [llength $i1] by [llength $i2] indices"
+    }
+    return [dict create index_1 $i1 index_2 $i2 values $values]
+}
+
+# Point k (1 ..) of a table's index axis (index_1 or index_2).
+proc kit::lib_index {table axis k} {
+    set points [dict get $table $axis]
+    if {$k < 1 || $k > [llength $points]} {
+        error "kit: the table's $axis has no point $k ([llength $points] points)"
+    }
+    return [lindex $points [expr {$k - 1}]]
+}
+
+# The entry of a table at index_1 = x and index_2 = y, each equal to a point of its index
+# (within 1e-4 of it): no interpolation.
+proc kit::lib_point {table x y} {
+    set at {}
+    foreach axis {index_1 index_2} want [list $x $y] {
+        set found -1
+        set k 0
+        foreach point [dict get $table $axis] {
+            if {abs($point - $want) <= 1e-4 * abs($want)} {
+                set found $k
+            }
+            incr k
+        }
+        if {$found < 0} {
+            error "kit: [format %.6g $want] is not a point of the table's $axis ([dict get $table $axis])"
+        }
+        lappend at $found
+    }
+    lassign $at i j
+    return [lindex [dict get $table values] [expr {$i * [llength [dict get $table index_2]] + $j}]]
+}
+
+# The leakage_power value of cell text (kit::lib_cell) whose when is the condition given (as
+# the Liberty writes it, spaces aside); exactly one must match.
+proc kit::lib_leakage {celltext when} {
+    set body [lindex [lib_groups $celltext] 0 2]
+    set found {}
+    foreach g [lib_groups $body] {
+        set own [lib_own [lindex $g 2]]
+        if {[lindex $g 0] eq "leakage_power" && [regexp {when\s*:\s*"([^"]*)"} $own -> cond]
+            && [string map {" " ""} $cond] eq [string map {" " ""} $when]} {
+            if {![regexp {value\s*:\s*([^;\s]+)\s*;} $own -> value] || ![ch::is_number $value]} {
+                error "kit: the Liberty cell's leakage_power when \"$when\" has no number for its value"
+            }
+            lappend found $value
+        }
+    }
+    if {[llength $found] != 1} {
+        error "kit: the Liberty cell has [llength $found] leakage_power groups when \"$when\""
+    }
+    return [lindex $found 0]
+}
