@@ -78,20 +78,27 @@ test:
 	PYTHONDONTWRITEBYTECODE=1 $(PYTHON) -m pytest -p no:cacheprovider -q \
 	  --ignore=tests/fixtures --ignore=tests/faults tests
 
-# The routed block (block/): OpenROAD-flow-scripts on sky130hd with the views just built; it is
-# made afresh whenever a view or a block source changes, since signoff's routed check wants the
-# cells as now drawn. Flow files under build/block/flow, the final database and GDS beside it.
+# The routed block (block/): OpenROAD-flow-scripts on sky130hd with the GDS and LEF just built
+# and the committed tt Liberty (lib/, which signoff's rebuilt check holds equal to the one that
+# `make lib` makes), as a block team takes the library; it is made afresh whenever a view or a
+# block source changes, since signoff's routed check wants the cells as now drawn. It does not
+# wait for characterisation, so `make -j2 build block` runs the two side by side (CI does, giving
+# the flow FLOW_CORES threads, default nproc, beside char/'s workers). Flow files under
+# build/block/flow, the final database and GDS beside it.
 BLOCK_FLOW := build/block/flow
 BLOCK_RESULTS := $(BLOCK_FLOW)/results/sky130hd/ixsafe_block/base
+BLOCK_LIB := lib/ixsafe__tt_025C_1v80.lib
+FLOW_CORES ?= $(shell nproc)
 block: build/block/6_final.odb build/block/6_final.gds
 
-build/block/6_final.odb build/block/6_final.gds &: block/ixsafe_block.v block/ixsafe_block.sdc block/config.mk $(GDS) $(LEF) $(LIBS)
+build/block/6_final.odb build/block/6_final.gds &: block/ixsafe_block.v block/ixsafe_block.sdc block/config.mk $(GDS) $(LEF) $(BLOCK_LIB)
 	@test -n "$(FLOW_HOME)" || { echo "FLOW_HOME is not set (OpenROAD-flow-scripts)" >&2; exit 1; }
 	rm -rf $(BLOCK_FLOW) build/block/6_final.odb build/block/6_final.gds
 	mkdir -p $(BLOCK_FLOW)
-	$(MAKE) --no-print-directory -C $(BLOCK_FLOW) -f $(FLOW_HOME)/Makefile \
+	@# -j1: the flow's Makefile runs its steps one after the other (under make -j2 it raced)
+	$(MAKE) -j1 --no-print-directory -C $(BLOCK_FLOW) -f $(FLOW_HOME)/Makefile \
 	  DESIGN_CONFIG=$(CURDIR)/block/config.mk IXSAFE_ROOT=$(CURDIR) WORK_HOME=$(CURDIR)/$(BLOCK_FLOW) \
-	  NUM_CORES=$$(nproc) > build/block/flow.log 2>&1 || { tail -n 40 build/block/flow.log; exit 1; }
+	  NUM_CORES=$(FLOW_CORES) > build/block/flow.log 2>&1 || { tail -n 40 build/block/flow.log; exit 1; }
 	cp $(BLOCK_RESULTS)/6_final.odb build/block/6_final.odb
 	cp $(BLOCK_RESULTS)/6_final.gds build/block/6_final.gds
 

@@ -1,5 +1,6 @@
-# ixsafe_block on OpenROAD-flow-scripts' sky130hd, with the library's LEF, tt Liberty and GDS
-# (the views that `make build` writes under build/). Run from the project's root: `make block`.
+# ixsafe_block on OpenROAD-flow-scripts' sky130hd, with the library's LEF and GDS as `make build`
+# writes them under build/, and its committed tt Liberty in lib/ (which signoff's rebuilt check
+# holds equal to the one made afresh). Run from the project's root: `make block`.
 export DESIGN_NAME     = ixsafe_block
 export DESIGN_NICKNAME = ixsafe_block
 export PLATFORM        = sky130hd
@@ -8,7 +9,7 @@ export VERILOG_FILES   = $(IXSAFE_ROOT)/block/ixsafe_block.v
 export SDC_FILE        = $(IXSAFE_ROOT)/block/ixsafe_block.sdc
 
 export ADDITIONAL_LEFS = $(wildcard $(IXSAFE_ROOT)/build/lef/ixsafe__*.lef)
-export ADDITIONAL_LIBS = $(wildcard $(IXSAFE_ROOT)/build/lib/ixsafe__tt_025C_1v80.lib)
+export ADDITIONAL_LIBS = $(wildcard $(IXSAFE_ROOT)/lib/ixsafe__tt_025C_1v80.lib)
 export ADDITIONAL_GDS  = $(wildcard $(IXSAFE_ROOT)/build/gds/ixsafe__*.gds)
 
 # Sized by utilisation at sky130hd's default PLACE_DENSITY (0.60; not set here, so not lowered).

@@ -13,7 +13,9 @@ glitch-free clock mux, a clock divider, delay cells and more.
 Verilog models' specify blocks into cells/FUNC/CELL.v); `make lib` characterises the cells into
 build/lib (char/, docs/char.md) and `make verilog` fills the specify blocks from the tt Liberty;
 `make signoff` builds and runs the sign-off; `make clean` removes build/. `.ci/run` is CI:
-it installs what it uses, runs `make test` then `make`, and prints signoff/pending.
+it installs what it uses, runs `make test`, then `make -j2 build block` (characterisation beside
+the routed block's flow, which takes the committed tt Liberty), then `make`, and prints
+signoff/pending; docs/reports/ci.md has its minutes on 2 and 8 cores.
 
 The project needs `signoff`, a tool installed on the machine and not part of this project
 (`signoff help`). Only its last line `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that

@@ -2,7 +2,8 @@
 
 Study 1 of the request (architecture section 6.1; design review rows R4, R6, R7, R10). The bench
 is benches/qcrit.tcl with its procedures in benches/qcrit_procs.tcl, run by signoff as
-`[[bench]] qcrit` of signoff/ixsafe.toml; its margins are the figures of the locked rows
+`[[bench]] qcrit` and, since issue 10, `[[bench]] qcrit_vdd` (its part at vdd) of
+signoff/ixsafe.toml; its margins are the figures of the locked rows
 dlhr_margin_1v8_fo0, _1v8_fo4, _0v5_fo0 and _0v5_fo4 (at least 1) and the two stretch rows (at
 least 5). Its own tests are tests/test_qcrit_procs.py and tests/test_qcrit_sim.py.
 
@@ -15,6 +16,10 @@ least 5). Its own tests are tests/test_qcrit_procs.py and tests/test_qcrit_sim.p
 | C | `signoff run signoff/ixsafe.toml --only lvs,drc` in that copy | 2026-12-20 | LVS and DRC of the faulty layout against the patched schematic: both pass |
 | S2 | `signoff run signoff/ixsafe.toml --only drc,abutment,lvs,pex,lef,original,logic,liberty,arcs,rebuilt,goals,spec,lock,faults` in /work/main, on the second-pass cell as committed (40 devices, 28 sites) | 2026-12-20, from 07:58 | the figures of the section "Every in-cell node, D at both levels" below (spec check, 383 s); the run was stopped at 08:12 during its faults check, which did not end |
 | CI2 | `bash .ci/run` in a clean clone of commit 979e7d1 with an empty HOME (its sign-off stage runs `signoff run signoff/ixsafe.toml` whole) | 2026-12-20, 08:12 to 08:39 | the faults check with the second-pass cell: the planted restorer fault caught by spec:dlhr_margin_1v8_fo0, 0.476 (at least 1) at ss_100C_1v60, values 0.476 to 0.552 at the three corners, 720 s |
+| H1 | `signoff sim signoff/ixsafe.toml qcrit --corner tt_025C_1v80` in a scratch copy of commit e7044ab with the bench's top charge at 2000 fC and 9 steps at both supplies (one part, as before issue 10) | 2026-12-20, 09:52 to 10:08 | section "Top charge" below: 15.3 minutes, 810 runs; margins with that top |
+| Q1 | `signoff sim signoff/ixsafe.toml qcrit` and `... qcrit_vdd` in /work/main, the two parts with the top of 5000 fC at vdd, no guesses | 2026-12-20, from 10:03 | minutes and runs of each part (section "Time, issue 10") |
+| Q2 | the same as Q1 with searches from a guess (commit 354343b) | 2026-12-20, from 10:16 | every figure of section "Two parts, the top at vdd and searches from a guess" |
+| S3 | `make` in /work/main on commit 354343b (build, block, then `signoff run signoff/ixsafe.toml` whole), on 6 of 8 cores (`taskset -c 2-7`) | 2026-12-20, 10:23 to 10:56 | spec check: the same qcrit figures as Q2 (368 s); faults check: the planted restorer fault caught by spec:dlhr_margin_all_1v8, 0.487 (at least 1) at ss_100C_1v60, values 0.487 to 0.565, 118 s |
 
 Runs A to C are of the first-pass cell (36 devices, 26 sites), whose storage nodes are the same
 restorer and C-element as the second pass's: run S2 gives the same storage-node margins to the
@@ -304,6 +309,76 @@ several of these end with only x1 and x4 out of band and Q unchanged, which the 
 flip. Run B judged 27 runs at tt after the longer window (unsettled_runs = 27): the faulty cell's
 contention at 0.5 V moves for milliseconds.
 
+## Two parts, the top at vdd and searches from a guess (issue 10)
+
+**Two parts.** The bench runs as two [[bench]] entries: qcrit (`tclsh benches/qcrit.tcl main`)
+strikes the storage nodes at every load at both supplies (the figures of the locked rows) and, at
+0.5 V and fo0, every in-cell node with D at both levels (margin_all_0v5_fo0); qcrit_vdd (`... vdd`)
+strikes every in-cell node at the corner's vdd, fo0 only (margin_all_1v8_fo0, and
+margin_with_clock_1v8_fo0). The planted restorer fault now names the row dlhr_margin_all_1v8,
+whose bench is qcrit_vdd, so its rerun is that part alone: about 2 minutes a corner of one
+ngspice thread in place of 5 to 10 for the whole bench with the fault (run B above; CI2 took 720 s
+for it). The faulty x1 and x4 are among that row's nodes. dlxtp_1's four fo0 searches at vdd run
+in both parts.
+
+**Top charge.** At vdd the top is 5000 fC, with 9 bisection steps (a bracket 2.1% wide at the
+end); at 0.5 V it stays 200 fC with 8 steps (3.0%). Run H1 (tt only, one part, 2000 fC at both
+supplies) showed why both:
+
+- at vdd dlhr_1's storage nodes flip, from 1.82 pC (x1, stored 1) and 2.0 pC (x4, stored 0), so
+  margin_1v8_fo0 becomes a figure, 52.7 there; dlxtp_1's loop nodes all flip below 35 fC at vdd,
+  so the denominator does not move with the top;
+- at 0.5 V the top costs what the bench cannot spend: 12.5 of H1's 15.3 minutes were the 0.5 V
+  searches (810 runs against 430 with 200 fC), and it moves the denominator. dlxtp_1's a_713_21,
+  which within 200 fC only glitches Q at 0.5 V, flips at 806 fC (stored 1) and 1648 fC (stored 0),
+  and becomes the greatest flipping node: margin_0v5_fo0 fell to 0.528 (dlhr_1's x4 and x1 flip
+  from 871 fC) and margin_all_0v5_fo0 to 0.0038 (gn at 6.3 fC over 1648 fC). With the 200 fC top
+  these rows pass; at 0.5 V they compare dlhr_1 with what flips dlxtp_1 within 200 fC, and say
+  nothing of strikes above it. The pending list holds this as request:case:dlhr_qcrit_0v5_top.
+
+**Searches from a guess.** A search at fo4 or fo4st starts from the bracket that the same strike
+found at fo0, and a strike with D equal from the one with D opposite (bench::guess): its ends are
+run first, and the search widens to the top or down to 0.1 fC only where they do not hold and
+flip; it ends with a bracket no wider than a search without a guess, each end simulated at this
+load (qc::search; tests/test_qcrit_procs.py). 86 searches a corner in qcrit and 30 in qcrit_vdd
+start from a guess.
+
+### Figures (run Q2)
+
+| figure | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
+|--------|--------------|--------------|--------------|
+| margin_1v8_fo0 (locked row, at least 1; stretch 5) | **53.1** (1813 / 34.1) | **44.9** (1407 / 31.4) | **55.4** (2337 / 42.2) |
+| margin_1v8_fo4 | 54.3 | 42.3 | 57.3 |
+| margin_1v8_fo4st (reported) | 36.6 | 33.2 | 41.6 |
+| least storage strike at vdd | x1, stored 1 | x1, stored 1 | x1, stored 1 |
+| margin_0v5_fo0 and _fo4 | at least 103 | at least 126 | at least 85.9 |
+| margin_all_1v8_fo0 (qcrit_vdd; row, at least 1) | 2.14 (gn, 73.0 fC) | 2.19 (gn, 68.5 fC) | 1.66 (gn, 70.0 fC) |
+| margin_all_0v5_fo0 (row, at least 1) | 3.28 (gn, 6.39 fC) | at least 126 | 2.37 (gn, 5.51 fC) |
+
+In brackets: least dlhr_1 / greatest flipping dlxtp_1, fC. Every margin at vdd is now a figure
+(lower_bound = 0); at 0.5 V no storage node of dlhr_1 flips within 200 fC, and the margins there
+stay lower bounds. The locked stretch row dlhr_margin_1v8_fo0_stretch (at least 5), missed at ff
+as a lower bound of 4.82 before, is met at every corner. The clock node gn still sets both
+every-node margins, as in run S2.
+
+## Time, issue 10
+
+Minutes of one ngspice thread a corner, from the bench's own minutes figures, the corners and both
+parts in parallel on 6 of 8 cores (the other two ran a CI timing run):
+
+| run | part | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
+|-----|------|--------------|--------------|--------------|
+| S2 (before, one part, 200 fC) | all | 5.82 (430 runs) | 4.49 (372) | 6.17 (452) |
+| H1 (one part, 2000 fC) | all | 15.30 (810) | | |
+| Q1 | qcrit (main) | 6.80 (476) | 6.02 (442) | 7.03 (496) |
+| Q1 | qcrit_vdd | 2.01 (234) | 2.32 (243) | 2.24 (232) |
+| Q2 | qcrit (main) | 5.40 (403) | 4.68 (365) | 5.62 (416) |
+| Q2 | qcrit_vdd | 1.71 (206) | 2.08 (232) | 1.76 (214) |
+
+The top of 5000 fC at vdd adds bisections where the storage nodes now flip (about a minute a
+corner); the guesses take back most of it. The clean bench costs 6.4 to 7.4 minutes a corner in
+its two parts, against 4.5 to 6.2 before; the planted fault's rerun is the vdd part alone.
+
 ## Time (R10)
 
 | | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
@@ -322,8 +397,8 @@ minutes a corner.
 
 ## Not run
 
-- dlhr_1's storage nodes were not struck above 200 fC, so their critical charge, and every margin
-  above, is a lower bound; how far above 200 fC they flip is not known.
+- At 0.5 V dlhr_1's storage nodes are not struck above 200 fC (since issue 10 they are at vdd, to
+  5000 fC), so margin_0v5 is a lower bound; run H1 (tt only) struck them to 2000 fC.
 - Strikes on dlxtp_1's other nets (since run S2 every in-cell node of dlhr_1 is struck at fo0);
   two-node strikes; other pulse shapes or time constants; strikes while GATE is high or switching.
 - Strikes on other than storage nodes with a load (fo4, fo4st); mismatch samples;
