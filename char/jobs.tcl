@@ -286,13 +286,15 @@ proc jobs::constraint {job dir kind} {
                 set d0 [dict get $undisturbed $data_slew]
                 set reach [expr {2 * $d0 + [ch::ramp $enable_slew] + [ch::ramp $data_slew]}]
                 set where "[dict get $job name] $key, enable slew [format %.4g $enable_slew] s, data slew [format %.4g $data_slew] s"
-                # race takes a gap and a room: ch::widen passes both, the bisection the gap alone
+                # race takes a gap and a room: ch::widen passes both, the bisection the gap alone;
+                # widen has run both ends of the bracket it returns, with that room, so the
+                # bisection does not run them again (tried 1)
                 set race [list jobs::race $session $job $kind $e $enable_slew $data_slew $d0]
                 if {[catch {ch::widen $reach $jobs::WIDEN $race} reach]} {
                     error "$where: $reach"
                 }
                 if {[catch {ch::bisect $reach [expr {-$reach}] $ch::STEPS \
-                        [list apply {{race room gap} {{*}$race $gap $room}} $race $reach]} found]} {
+                        [list apply {{race room gap} {{*}$race $gap $room}} $race $reach] 1} found]} {
                     error "$where: $found"
                 }
                 lappend row [ch::sane constraint [lindex $found 0] $where]

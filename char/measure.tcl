@@ -64,12 +64,17 @@ proc ch::pwl {v0 vdd edges} {
 # Bisection with a fixed step count between an end where test passes and one where it fails.
 # test is a command prefix called with one value, returning 1 (passes) or 0. Both ends are tried
 # first; an end that does not do as stated stops the run. Returns the passing end of the last
-# bracket (the limit, on the safe side) and the failing end: {pass fail}.
-proc ch::bisect {pass fail steps test} {
-    if {![{*}$test $pass]} {
+# bracket (the limit, on the safe side) and the failing end: {pass fail}. With tried 1 the
+# caller has just run this very test at both ends and seen them pass and fail (ch::widen), and
+# they are not run again.
+proc ch::bisect {pass fail steps test {tried 0}} {
+    if {$tried ni {0 1}} {
+        error "bisection: tried is 0 or 1, not '$tried'"
+    }
+    if {!$tried && ![{*}$test $pass]} {
         error "bisection: the end [format %.4g $pass] that should pass fails"
     }
-    if {[{*}$test $fail]} {
+    if {!$tried && [{*}$test $fail]} {
         error "bisection: the end [format %.4g $fail] that should fail passes"
     }
     for {set step 0} {$step < $steps} {incr step} {

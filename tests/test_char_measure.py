@@ -37,6 +37,24 @@ def test_bisection_stops_at_its_step_count(tmp_path):
     assert passing - failing == pytest.approx(2.0 / 2 ** 8)
 
 
+@pytest.mark.parametrize("tried, calls", [(0, 2 + 8), (1, 8)])
+def test_bisection_after_its_ends_were_tried(tmp_path, tried, calls):
+    """With tried 1 (ch::widen has just run both ends) the bisection makes its steps only, and ends
+    on the same bracket as with both ends run again."""
+    lines = tcl(tmp_path, f"""
+        set calls 0
+        proc passes {{x}} {{ incr ::calls; return [expr {{$x >= 0.3137}}] }}
+        lassign [ch::bisect 1.0 -1.0 $ch::STEPS passes {tried}] pass fail
+        puts "$calls $pass $fail"
+        puts [catch {{ch::bisect 1.0 -1.0 $ch::STEPS passes yes}} message]|$message
+    """)
+    got, passing, failing = lines[0].split()
+    assert int(got) == calls
+    assert float(failing) < 0.3137 <= float(passing)
+    assert float(passing) - float(failing) == pytest.approx(2.0 / 2 ** 8)
+    assert lines[1] == "1|bisection: tried is 0 or 1, not 'yes'"
+
+
 def test_bisection_with_other_step_counts(tmp_path):
     lines = tcl(tmp_path, """
         foreach steps {0 1 3} {

@@ -34,8 +34,12 @@ Three stages, each printing its CPU minutes (its own and its children's, from /p
      to Q.
    - `setup_D`, `hold_D`: setup_falling and hold_falling of D, 3x3 (GATE slew by D slew, 0.01,
      0.5, 1.5 ns), rise and fall, at load 0.0005 pF, each by bisection of 8 steps between ends
-     set from the undisturbed D->Q delay d0 (+-(2 d0 + both ramps)); both ends are simulated
-     first and must pass and fail. Setup: the earliest D edge before GATE falls at which Q's
+     set from the undisturbed D->Q delay d0 (+-(2 d0 + both ramps), doubled up to three times
+     until they bracket: ch::widen); both ends are simulated first and must pass and fail, once
+     (the bisection does not run again the two ends that ch::widen has just run; this left the
+     Liberty of all three corners the same to the byte and took char/'s simulate stage from 16.3
+     CPU minutes, `make build` in /work/main ending 09:41, to 12.0, `make lib` there ending 10:58, both
+     on 2026-12-20). Setup: the earliest D edge before GATE falls at which Q's
      delay has pushed out by at most 10% and Q ends right. Hold: the earliest D edge after GATE
      falls at which Q holds and moves by at most 10% of the swing.
    - `pulse_GATE`: min_pulse_width of GATE high at each slew, the worst of writing 0 and 1, each

@@ -20,7 +20,7 @@ run logs there.
 | R9 | the literal pulse rule cannot hold, and 1% fails at ss by design | none: the rows clkmux_runt, clkmux_dcd (binding) and clkmux_pulse_over_half (stretch) stand in signoff/ixsafe.limits.toml, but no bench makes their figures | open |
 | R10 | critical charge broke the sign-off budget | ends first, then 8 bisection steps; each run ends at its judgement time with a fine step only while the pulse is steep; `minutes = 10`; measured 3.3 to 4.0 minutes a corner on the clean cell and 5.0 to 7.8 on the faulty one (docs/reports/qcrit.md (run A: `signoff run signoff/ixsafe.toml`, 2026-12-20)) | in place on 8 cores; 2 cores not timed (pending list) |
 | R11 | characterisation was 3 to 7 times over budget | char/: one ngspice session a cell, corner and kind of entry, looping over the table points through a pipe; 8-step bisections bracketed from the measured delay; one worker pool by count shared by the corners; CPU minutes printed per stage. `make lib` on 2026-12-19 (8 cores): 13.2 CPU minutes for the three corners (docs/char.md) | in place |
-| R12 | no plan for a 2-core machine | .ci/run: the apt step and each stage under their own `timeout` (apt 5, install 3, tools 1, tests 5, views 10, block 8, sign-off 27 minutes: 59 in all), an overrun fails, and each stage prints its wall and CPU minutes | in place; measured on 8 cores in a clean-clone run of .ci/run on 2026-12-20 (commit 3a0de19): tests 0.43, views 13.3 (characterisation), block 10.6, sign-off 32.3 CPU minutes (12.5 wall, of which the planted fault's qcrit rerun 8.6): about 57 CPU minutes and 18 wall minutes in all; 2 cores not timed; and of commit 979e7d1 (2026-12-20 08:12 to 08:39, second-pass dlhr_1, 32-latch block, every in-cell node struck): tests 0.23, views 15.18, block 6.40, sign-off 46.78 CPU minutes (2.39, 4.53 and 17.79 wall; the planted fault 720 s of the sign-off), about 68.6 CPU minutes and 26 wall minutes in all; 2 cores not timed |
+| R12 | no plan for a 2-core machine | .ci/run: the apt step and each stage under their own `timeout` (apt 5, install 3, tools 1, tests 5, views 10, block 8, sign-off 27 minutes: 59 in all), an overrun fails, and each stage prints its wall and CPU minutes | in place; measured on 8 cores in a clean-clone run of .ci/run on 2026-12-20 (commit 3a0de19): tests 0.43, views 13.3 (characterisation), block 10.6, sign-off 32.3 CPU minutes (12.5 wall, of which the planted fault's qcrit rerun 8.6): about 57 CPU minutes and 18 wall minutes in all; 2 cores not timed; and of commit 979e7d1 (2026-12-20 08:12 to 08:39, second-pass dlhr_1, 32-latch block, every in-cell node struck): tests 0.23, views 15.18, block 6.40, sign-off 46.78 CPU minutes (2.39, 4.53 and 17.79 wall; the planted fault 720 s of the sign-off), about 68.6 CPU minutes and 26 wall minutes in all; 2 cores not timed; on 2 cores (taskset -c 0,1, clean clone, empty HOME), docs/reports/ci.md: commit e7044ab ran over the sign-off stage's 27 minutes (run C2B), commit 0625272 passed in 29 min 20 s (run C2A: views 7.89, block 5.47, sign-off 15.60 wall minutes) after issue 10 split the qcrit bench so that the planted fault reruns its vdd part alone |
 | R13 | clkmux2gf_1 does not fit one three-hour issue | none | open (clkmux2gf_1 not started) |
 | R14 | the cut-feedback fault left a floating gate | none: that fault belongs to ixsafe__clkmux2gf_1, not built yet; the one planted fault so far (dlhr_restorer_gate) moves a gate to another driven node, so no gate floats | open (clkmux2gf_1 not built) |
 
@@ -34,7 +34,7 @@ From the issue "Cases from a second review of the plan".
 | 2 | In clkmux2gf_1, S reversed in the middle of a switch can enable both clocks and put a runt on X. Rule for the cell: S passes through an internal latch that is frozen while both enables are off, and the glitch bench reverses S at each step of a switch. | open (clkmux2gf_1 not built) |
 | 3 | clkmux2gf_1's power-up state (A0 selected) exists only through signoff's `start` in simulation; silicon can power up with neither enable set and no clock at X. Rule for the cell: an asynchronous active-low reset that clears side 1 and selects A0, simulated from every stored combination of enables and synchronisers with A1 stopped. | open (clkmux2gf_1 not built) |
 | 4 | The other side's disable can reach a side's enable latch without passing its synchroniser, and a sweep of S alone does not find that case. Rule for the cell: the other side's enable is gated with S ahead of the synchroniser, so both are sampled; the bench also bisects the A0-to-A1 phase to the decision point. | open (clkmux2gf_1 not built) |
-| 5 | No binding row holds most cells to the delay or energy of the kit's equivalent cells: only dly4_1 and dly8_1 have binding delay rows, and the one energy row is a stretch. | open: to be added as the project's own binding rows when the delay and characterisation benches exist |
+| 5 | No binding row holds most cells to the delay or energy of the kit's equivalent cells: only dly4_1 and dly8_1 have binding delay rows, and the one energy row is a stretch. | for dlhr_1: bench kit (benches/kit.tcl, tests/test_kit_procs.py) and five binding rows of signoff/ixsafe.toml (GATE to Q and D to Q, both edges, and the write energy, each at most the triple-redundant latch's); docs/reports/kit.md (runs K1 to K3, 2026-12-20): both rising edges met, both falling edges and the write energy at ff missed, on the pending list; the other cells add theirs with their cells (request:case:kit_delay_energy_rows) |
 
 ## Review of the next issues
 
@@ -44,6 +44,6 @@ touches.
 | id | in short | status |
 |----|----------|--------|
 | T1 | a latch that freezes S in clkmux2gf_1 can leave the mux dead after reset | open (clkmux2gf_1 not built) |
-| T3 | CI on two cores is not planned | open: CPU minutes per stage are printed by .ci/run (R12); a 2-core run is on the pending list (request:budget:two_core_ci) |
+| T3 | CI on two cores is not planned | shown: docs/reports/ci.md times .ci/run on 2 cores (runs C2B, C2A, C2F) and on 8, and gives each later cell its share of the 2-core hour |
 | T4 | the output-stage skew rule equals the duty-cycle bound | open (clkmux2gf_1 not built) |
 | T5 | strikes on write drivers are harmless in the bench's one D level | Shown: since run S2 the qcrit bench strikes every in-cell node with D opposite and equal to the stored value (benches/qcrit.tcl; tests/test_qcrit_procs.py checks the drivers' levels at both D levels against the CDL's table). With D equal, dn at 0.5 V flips the extracted second-pass cell at 110 / held 200 / 29.9 fC and dp at 77.3 / held 200 / 18.6 fC (tt / ss / ff), counted in dlhr_margin_all_0v5 (at least 2.37; docs/reports/qcrit.md, run S2). The drivers stay shared (dn feeds x1 and x3, dp feeds x2 and x4). |

@@ -48,25 +48,27 @@ the charge that flips dlxtp_1 on its most robust flipping node (below).
 
 ## Critical charge against sky130_fd_sc_hd__dlxtp_1
 
-From the qcrit bench (docs/reports/qcrit.md, run S2: `signoff run signoff/ixsafe.toml --only
-drc,abutment,lvs,pex,lef,original,logic,liberty,arcs,rebuilt,goals,spec,lock,faults` in /work/main,
-2026-12-20 from 07:58 UTC, its spec check; the run was stopped during its faults check) on
-signoff's extractions. A
-double-exponential strike (5 ps, 50 ps) toward the other rail; margin = least charge that flips
-dlhr_1 / greatest charge that flips dlxtp_1 among its two loop nodes, Q open.
+From the qcrit bench (docs/reports/qcrit.md, run Q2 of 2026-12-20, `signoff sim
+signoff/ixsafe.toml qcrit` and `... qcrit_vdd`, whose figures run S3, a whole `signoff run`,
+gave again to the digit) on signoff's extractions. A double-exponential strike (5 ps, 50 ps)
+toward the other rail, up to 5000 fC at the corner's vdd and 200 fC at 0.5 V; margin = least
+charge that flips dlhr_1 / greatest charge that flips dlxtp_1 among its two loop nodes, Q open.
 
 | figure (row) | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |--------------|--------------|--------------|--------------|
-| margin over every in-cell node, both D levels, each corner's vdd (dlhr_margin_all_1v8, at least 1) | 2.10 | 2.16 | 1.71 |
+| margin over every in-cell node, both D levels, each corner's vdd (dlhr_margin_all_1v8, at least 1) | 2.14 | 2.19 | 1.66 |
 | the same at 0.5 V (dlhr_margin_all_0v5, at least 1) | 3.28 | at least 126 | 2.37 |
-| margin over storage nodes, D opposite, vdd (locked dlhr_margin_1v8_fo0) | at least 5.76 | at least 6.30 | at least 4.82 |
+| margin over storage nodes, D opposite, vdd (locked dlhr_margin_1v8_fo0) | 53.1 | 44.9 | 55.4 |
 | margin over storage nodes, D opposite, 0.5 V (locked dlhr_margin_0v5_fo0) | at least 103 | at least 126 | at least 85.9 |
 
-The least over every node is the clock node gn with D opposite the stored value (68.7 to 75.1 fC
-at each corner's vdd, against 25.8 to 35.7 fC in the first pass); at 0.5 V it is gn at tt and ff,
-and no strike flips the cell within 200 fC at ss. The binding rows pass at every corner; the
-stretch rows (at least 5) do not (pending list). No storage node flips at 200 fC, the bench's top
-charge, with D opposite, so the storage-node margins are lower bounds.
+The least over every node is the clock node gn with D opposite the stored value (68.5 to 73.0 fC
+at each corner's vdd); at 0.5 V it is gn at tt and ff, and no strike flips the cell within 200 fC
+at ss. At vdd the least storage node is x1 holding 1, which flips at 1.41 to 2.34 pC. The binding
+rows pass at every corner; the every-node stretch rows (at least 5) do not (pending list). At
+0.5 V no storage node flips within 200 fC, so those margins are lower bounds; a top of 2000 fC
+there (run H1, tt only) flipped dlhr_1's storage nodes from 871 fC but also dlxtp_1's node
+driving Q, which within 200 fC only glitches Q, at 806 and 1648 fC (pending list,
+request:case:dlhr_qcrit_0v5_top).
 
 ## Liberty (lib/ixsafe__CORNER.lib)
 
@@ -85,29 +87,34 @@ sky130_fd_sc_hd__tt_025C_1v80.lib at the same point:
 | D capacitance / GATE capacitance | 3.44 / 4.16 fF | 1.77 / 1.75 fF |
 | cell leakage (mean of states) | 36.2 pW | 7.9 pW |
 
-## The write against the triple-redundant latch
+## Against the kit: the triple-redundant latch and dlxtp_1
 
-The issue's bench (extracted netlists, 50 ps input slew, four kit inv_1 on the output, measured at
-review) gave the triple-redundant latch of three dlxtp_1 and a maj3_1 GATE-to-Q falling 454 ps at
-tt and 772 ps at ss, and D-to-Q falling 406 ps at tt. The same point read from the new Liberty
-(50 ps input slew, load 9.2 fF at tt and 9.0 fF at ss: four times inv_1's A capacitance in the kit's
-Liberty of that corner), by bilinear interpolation in the 7x7 tables (a one-off computation of
-2026-12-20, not committed; the kit bench of the next issue measures it on one bench):
+Bench kit (benches/kit.tcl; docs/reports/kit.md, runs K1 to K3 of 2026-12-20), on the netlists
+that `signoff extract` writes: dlhr_1 beside three sky130_fd_sc_hd__dlxtp_1 voted by a maj3_1
+(the triple-redundant latch, tmr) and beside one dlxtp_1, the same straight input ramps (20-80%
+time 53.1 ps at tt and ff, 79.4 ps at ss: a point of the kit table's slew index) and four kit
+inv_1 inputs on each output; delays 50% to 50%. dlhr_1 / tmr / dlxtp_1:
 
-| path, edge | dlhr_1, tt | dlhr_1, ss | triple latch, tt (review bench) | triple latch, ss (review bench) | triple latch, tt / ss (kit Liberty, dlxtp_1 into maj3_1 A) |
-|------------|------------|------------|------------------------|------------------------|------------------------|
-| GATE to Q, rise | 446 ps | 709 ps | not given | not given | 496 / 987 ps |
-| GATE to Q, fall | **564 ps** | **878 ps** | 454 ps | 772 ps | 646 / 1344 ps |
-| D to Q, rise | 370 ps | 590 ps | not given | not given | 514 / 1017 ps |
-| D to Q, fall | **585 ps** | **934 ps** | 406 ps | not given | 603 / 1255 ps |
+| figure | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
+|--------|--------------|--------------|--------------|
+| GATE to Q, Q rising (ps) | 449 / 463 / 367 | 718 / 751 / 593 | 325 / 342 / 270 |
+| GATE to Q, Q falling (ps) | **557** / 461 / 309 | **878** / 791 / 527 | **387** / 319 / 218 |
+| D to Q, Q rising (ps) | 372 / 487 / 392 | 599 / 777 / 621 | 271 / 361 / 291 |
+| D to Q, Q falling (ps) | **578** / 414 / 263 | **937** / 703 / 441 | **399** / 293 / 193 |
+| write energy, the greater (fJ) | 203.2 / 204.1 / 79.6 | 146.8 / 161.9 / 62.8 | **247.0** / 237.1 / 93.0 |
+| GATE pulse, Q unchanged (fJ) | 68.1 / 83.5 / 27.8 | 53.9 / 66.7 / 22.2 | 79.2 / 96.3 / 32.1 |
+| leakage, the greater (pW) | 49.9 / 37.0 / 9.8 | 44.8 / 78.5 / 21.9 | 113.5 / 100.5 / 26.4 |
 
-The falling edges are slower than the triple latch on the review bench (pending list): Q falls
-when c rises, and c is written from dn, the driver that x1 and x3 load while they fight their
-restorers. A driver of c's own (dc = !D, two more devices) gave GATE to Q 357 / 337 ps and D to Q
-315 / 224 ps (fall / rise, tt, same point) in the characterisation of a layout of 2026-12-20
-05:00 UTC that was not kept: its wire from dc across the cell left D's pin no way in for a
-block's router (the dense block below did not route with it). Against the kit's own Liberty the
-triple latch is slower still, and dlhr_1 is faster on every edge there.
+Bold: a binding row of signoff/ixsafe.toml missed (dlhr_1 over the triple latch at most 1; on
+the pending list). Both rising edges are faster than the triple latch's at every corner; both
+falling edges are 11 to 40% slower: Q falls when c rises, and c is written from dn, the driver
+that x1 and x3 load while they fight their restorers. A driver of c's own (dc = !D, two more
+devices) gave GATE to Q 357 / 337 ps and D to Q 315 / 224 ps (fall / rise, tt) in the
+characterisation of a layout of 2026-12-20 05:00 UTC that was not kept: its wire from dc across
+the cell left D's pin no way in for a block's router (the dense block below did not route with
+it). The write energy is within 0.4% of the triple latch's at tt and 4% over it at ff. Against
+one dlxtp_1, dlhr_1 takes 1.2 times its GATE-to-Q rise, 1.7 to 1.8 times its fall, and 2.3 to 2.7
+times its write energy.
 
 ## Layout
 
@@ -123,7 +130,5 @@ rounded down) and the redraw with li1 and met1 only: the cell still uses met2 in
 
 ## Not measured yet
 
-- Strikes above 200 fC on the storage nodes; two-node strikes; strikes while GATE is high;
-  mismatch.
-- Delay and energy against the triple-redundant latch on the project's own bench, and its binding
-  rows (next issue).
+- Strikes above 200 fC on the storage nodes at 0.5 V (at vdd they are struck to 5000 fC since
+  issue 10: docs/reports/qcrit.md); two-node strikes; strikes while GATE is high; mismatch.

@@ -1,0 +1,94 @@
+# CI minutes on 2 and 8 cores, and what each later cell may spend
+
+Issue 10, item 4 (design review, R12; review of the next issues, T3). CI is `.ci/run`: it installs
+what it uses, runs the own tests, builds every view and the routed block, and runs
+`signoff run signoff/ixsafe.toml` whole. Each stage runs under its own time-out (an overrun
+fails) and prints its wall and CPU minutes (user and system of the stage and its children, from
+GNU time; the apt step from bash's time); the script ends with its total wall time. Every run
+below is a clean clone (`git clone`) with an empty HOME, `HOME=$(mktemp -d) bash .ci/run`; the
+2-core runs under `taskset -c 0,1` (nproc then says 2, and char/, the flow and signoff size
+their pools by it).
+
+## Runs
+
+| run | commit | cores | date (UTC) | result |
+|-----|--------|-------|------------|--------|
+| C8a | 979e7d1 (before this issue) | 8 | 2026-12-20, 08:12 to 08:39 | passed, about 26 minutes |
+| C2B | e7044ab (before this issue) | 2 (`taskset -c 0,1`; the other 6 cores ran other work) | 2026-12-20, 09:41 to 10:22 | **failed**: the sign-off stage ran over its 27-minute time-out, in the faults check |
+| C2A | 0625272 (qcrit in two parts, the fault on the vdd part, kit bench) | 2 (as C2B) | 2026-12-20, 10:23 to 10:53 | passed, 29 min 20 s |
+| C2F | e285e82 (C2A, and characterisation beside the block's flow) | 2 (as C2B) | 2026-12-20, from 10:55 | see below |
+
+Wall / CPU minutes per stage:
+
+| stage | C8a (8 cores) | C2B (2 cores) | C2A (2 cores) | C2F (2 cores) |
+|-------|---------------|---------------|---------------|---------------|
+| apt | not timed | not timed | 0.08 / 0.08 | |
+| install | not printed | 0.09 / 0.08 | 0.04 / 0.04 | |
+| tests | 0.23 / 0.23 | 0.23 / 0.22 | 0.26 / 0.25 | |
+| views (char/ inside) | 2.39 / 15.18 | 7.56 / 14.79 | 7.89 / 15.44 | |
+| block | 4.53 / 6.40 | 5.58 / 6.66 | 5.47 / 6.53 | |
+| views+block (side by side) | | | | |
+| signoff | 17.79 / 46.78 | over 27 (time-out) / 19.18 counted | 15.60 / 29.53 | |
+| total wall | about 26 | over 41 (stopped) | 29.3 | |
+
+C2B's CPU figure for the sign-off stage counts only what had ended when the time-out killed it.
+In C8a the planted fault's qcrit rerun took 720 s of the sign-off; in C2A the faults check took
+200 s, and in run S3 of docs/reports/qcrit.md (6 cores) 118 s.
+
+## What made it fit
+
+- **The planted fault reruns only what its row needs.** The qcrit bench is two [[bench]] entries:
+  qcrit (the locked rows' storage-node searches at both supplies, and every node at 0.5 V) and
+  qcrit_vdd (every node at the corner's vdd). The restorer fault fails at vdd, and now names the
+  row dlhr_margin_all_1v8 of qcrit_vdd, so its rerun leaves out every 0.5 V search: 1.6 to 1.9
+  minutes a corner of one ngspice thread (S3), against 5 to 10 for the whole bench. No check or
+  fault was dropped: the fault is planted as before and caught (0.487 against at least 1).
+- **Searches start from a guess** (qc::search): a strike at fo4 or fo4st from the bracket found at
+  fo0, a strike with D equal from the one with D opposite, ending as narrow as before. That took
+  back the minute a corner that the higher top charge at vdd added (docs/reports/qcrit.md, "Time,
+  issue 10").
+- **Characterisation and the block's flow side by side** (C2F): the block takes the committed tt
+  Liberty (which signoff's rebuilt check holds equal to the fresh one), so it no longer waits for
+  char/; `make -j2 build block` runs both, char/ with a worker a core and the flow with half the
+  cores for its threaded steps. Most of the flow runs one thread (C2A's block stage: 6.5 CPU
+  minutes in 5.5 wall on 2 cores), so char/'s workers fill the other core.
+- Two cores give about 1.9 CPU minutes a wall minute in the stages that run pools (views 1.96,
+  signoff 1.89 in C2A).
+
+## Time-outs
+
+apt 5, install 3, tools 1, tests 5, views+block 18 (10 and 8 before), sign-off 27: 59 minutes.
+The apt and install steps took under a tenth of a minute here; their time-outs are for a slow
+mirror.
+
+## What each later cell may spend
+
+On 2 cores CI has 60 minutes; C2A used 29.3, so about 30 wall minutes, some 55 CPU minutes, are
+left for the cells still to come (signoff/pending lists them). Within the stage time-outs:
+views+block has about 7 minutes of room and sign-off about 11 (C2F's figures will say how much the
+side-by-side stage gained). Shares, in CPU minutes on the CI machine, characterisation at the three
+corners included:
+
+| cell | characterisation | own benches (all corners) | planted faults | in all |
+|------|------------------|---------------------------|----------------|--------|
+| ixsafe__dlhr_1 (now, C2A) | 15.4 | 21.5 (qcrit 16.4, qcrit_vdd 5.7, kit 1.2) | 5.3 | about 42 |
+| ixsafe__clkmux2gf_1 | 8 | 8 (clkmux_glitch, its kit comparison) | 2 (two faults, each rerunning its one row or check) | 18 |
+| ixsafe__clkdiv2_1 | 6 | 2 | 1 | 9 |
+| ixsafe__dly4_1 | 3 | 2 (delay bench) | 0 | 5 |
+| ixsafe__dlsc_1, ixsafe__celem2_1, ixsafe__dly8_1 | 4 each | 2 each | 0 | 18 |
+| drive-2 versions (2) | 3 each | 1 each | 0 | 8 |
+| in all, later cells | | | | 58 |
+
+That fills the 2-core hour. A cell that needs more makes something cheaper first, or moves a
+corner or study to a second configuration run at release, named on the pending list (architecture,
+section 9); the later cells of the request (double- and triple-node-upset latches, dividers by 3
+and 4, the near-threshold corners) do not fit in this hour and will need that second
+configuration. Each cell's issue times .ci/run on 2 cores before it closes.
+
+## Not done
+
+- Only one 2-core machine kind was timed, by `taskset` on an 8-core machine whose other cores ran
+  other work (a full `make`, qcrit runs and this issue's other runs); memory and cache were shared.
+- char/'s setup and hold searches (55% of its CPU minutes: about 90 s a corner each for setup_D
+  and hold_D) run both ends of each bracket twice, once while widening and once at the start of the
+  bisection; that was not changed here.
