@@ -18,7 +18,7 @@ run logs there.
 | R7 | the bisection never checked its ends; struck nodes unnamed; clock-node strikes not measured | benches/qcrit.tcl runs each node at 0 and 200 fC before 8 bisection steps in log space (a flip at 0 stops the bench; no flip at 200 fC gives an 'at least' figure, allowed on dlhr_1 only), strikes dlxtp_1's loop nodes a_560_47 and a_713_21, retries a failed point with a smaller step, and measures gn and gp; tests/test_qcrit_procs.py; docs/reports/qcrit.md (run A: `signoff run signoff/ixsafe.toml`, 2026-12-20) | in place; the clock-node figures are a design finding (second section, case 1) |
 | R8 | the glitch sweep misses the synchroniser's decision point | none | open (clkmux2gf_1 and benches/clkmux_glitch not started) |
 | R9 | the literal pulse rule cannot hold, and 1% fails at ss by design | none: the rows clkmux_runt, clkmux_dcd (binding) and clkmux_pulse_over_half (stretch) stand in signoff/ixsafe.limits.toml, but no bench makes their figures | open |
-| R10 | critical charge broke the sign-off budget | ends first, then 8 bisection steps; each run ends at its judgement time with a fine step only while the pulse is steep; `minutes = 10`; measured 3.3 to 4.0 minutes a corner on the clean cell and 5.0 to 7.8 on the faulty one (docs/reports/qcrit.md (run A: `signoff run signoff/ixsafe.toml`, 2026-12-20)) | in place on 8 cores; 2 cores not timed (pending list) |
+| R10 | critical charge broke the sign-off budget | ends first, then 8 bisection steps; each run ends at its judgement time with a fine step only while the pulse is steep; `minutes = 10`; measured 3.3 to 4.0 minutes a corner on the clean cell and 5.0 to 7.8 on the faulty one (docs/reports/qcrit.md (run A: `signoff run signoff/ixsafe.toml`, 2026-12-20)) | in place on 8 cores; since issue 10 the bench runs in two parts (qcrit, qcrit_vdd) and the planted fault reruns the vdd part alone (118 s for the faults check in run S3 of docs/reports/qcrit.md, 720 s before); on 2 cores CI passed in 29 min 20 s (docs/reports/ci.md, run C2A) |
 | R11 | characterisation was 3 to 7 times over budget | char/: one ngspice session a cell, corner and kind of entry, looping over the table points through a pipe; 8-step bisections bracketed from the measured delay; one worker pool by count shared by the corners; CPU minutes printed per stage. `make lib` on 2026-12-19 (8 cores): 13.2 CPU minutes for the three corners (docs/char.md) | in place |
 | R12 | no plan for a 2-core machine | .ci/run: the apt step and each stage under their own `timeout` (apt 5, install 3, tools 1, tests 5, views 10, block 8, sign-off 27 minutes: 59 in all), an overrun fails, and each stage prints its wall and CPU minutes | in place; measured on 8 cores in a clean-clone run of .ci/run on 2026-12-20 (commit 3a0de19): tests 0.43, views 13.3 (characterisation), block 10.6, sign-off 32.3 CPU minutes (12.5 wall, of which the planted fault's qcrit rerun 8.6): about 57 CPU minutes and 18 wall minutes in all; 2 cores not timed; and of commit 979e7d1 (2026-12-20 08:12 to 08:39, second-pass dlhr_1, 32-latch block, every in-cell node struck): tests 0.23, views 15.18, block 6.40, sign-off 46.78 CPU minutes (2.39, 4.53 and 17.79 wall; the planted fault 720 s of the sign-off), about 68.6 CPU minutes and 26 wall minutes in all; 2 cores not timed; on 2 cores (taskset -c 0,1, clean clone, empty HOME), docs/reports/ci.md: commit e7044ab ran over the sign-off stage's 27 minutes (run C2B), commit 0625272 passed in 29 min 20 s (run C2A: views 7.89, block 5.47, sign-off 15.60 wall minutes) after issue 10 split the qcrit bench so that the planted fault reruns its vdd part alone |
 | R13 | clkmux2gf_1 does not fit one three-hour issue | none | open (clkmux2gf_1 not started) |
