@@ -1,11 +1,17 @@
 # Makefile for ixsafeclock. Build products go under build/ only.
-#   make / make all  build every view from source into build/, then signoff run signoff/ixsafe.toml
-#   make build       only the views in build/ (build/gds, build/lef, build/verilog)
-#   make views       build, then copy the built views to their committed folders (lef/, cells/FUNC/CELL.v)
+#   make / make all  every view, the routed block, then signoff run signoff/ixsafe.toml
+#   make build       every view in build/: GDS and LEF from each layout (Magic), Liberty at every
+#                    corner (characterisation by char/, minutes of ngspice) and the Verilog models
+#                    (build/gds, build/lef, build/lib, build/verilog)
+#   make build/gds/CELL.gds build/lef/CELL.lef   one cell's GDS and LEF alone, no characterisation
+#   make views       build, then copy the built views to their committed folders (lef/, lib/,
+#                    cells/FUNC/CELL.v)
 #   make lib         build/lib/ixsafe__CORNER.lib: Liberty at each corner, by char/ (char/char.tcl)
 #   make verilog     build/verilog/CELL.v: each model with its specify block filled from the tt Liberty
+#   make block       the routed block of block/ (OpenROAD-flow-scripts in $FLOW_HOME), with the
+#                    built GDS and LEF and the committed tt Liberty
 #   make test        the project's own tests (pytest on tests/)
-#   make signoff     build, then signoff run signoff/ixsafe.toml
+#   make signoff     build and block, then signoff run signoff/ixsafe.toml
 #   make clean       remove build/
 # Nothing but `make views` writes into lef/, lib/ or the models cells/FUNC/CELL.v: signoff's rebuilt
 # check compares the committed copies with build/.
@@ -82,13 +88,16 @@ test:
 # and the committed tt Liberty (lib/, which signoff's rebuilt check holds equal to the one that
 # `make lib` makes), as a block team takes the library; it is made afresh whenever a view or a
 # block source changes, since signoff's routed check wants the cells as now drawn. It does not
-# wait for characterisation, so `make -j2 build block` runs the two side by side (CI does, giving
-# the flow FLOW_CORES threads, default nproc, beside char/'s workers). Flow files under
-# build/block/flow, the final database and GDS beside it.
+# wait for characterisation, so `make -j2 build block` runs the two side by side (CI does). Flow
+# files under build/block/flow, the final database and GDS beside it. block/config.mk stops the
+# flow by name on a missing view of any cell of IXSAFE_CELLS.
 BLOCK_FLOW := build/block/flow
 BLOCK_RESULTS := $(BLOCK_FLOW)/results/sky130hd/ixsafe_block/base
 BLOCK_LIB := lib/ixsafe__tt_025C_1v80.lib
-FLOW_CORES ?= $(shell nproc)
+# The flow's threads (NUM_CORES): half the cores, rounded up, the share that char/'s workers leave
+# when both run (`make -j2 build block`, as CI does; the flow's steps are mostly one thread, so
+# char/'s workers, one a core, keep the rest busy). One run folder, build/block/flow.
+FLOW_CORES ?= $(shell echo $$(( ($$(nproc) + 1) / 2 )))
 block: build/block/6_final.odb build/block/6_final.gds
 
 build/block/6_final.odb build/block/6_final.gds &: block/ixsafe_block.v block/ixsafe_block.sdc block/config.mk $(GDS) $(LEF) $(BLOCK_LIB)
@@ -97,8 +106,9 @@ build/block/6_final.odb build/block/6_final.gds &: block/ixsafe_block.v block/ix
 	mkdir -p $(BLOCK_FLOW)
 	@# -j1: the flow's Makefile runs its steps one after the other (under make -j2 it raced)
 	$(MAKE) -j1 --no-print-directory -C $(BLOCK_FLOW) -f $(FLOW_HOME)/Makefile \
-	  DESIGN_CONFIG=$(CURDIR)/block/config.mk IXSAFE_ROOT=$(CURDIR) WORK_HOME=$(CURDIR)/$(BLOCK_FLOW) \
-	  NUM_CORES=$(FLOW_CORES) > build/block/flow.log 2>&1 || { tail -n 40 build/block/flow.log; exit 1; }
+	  DESIGN_CONFIG=$(CURDIR)/block/config.mk IXSAFE_ROOT=$(CURDIR) IXSAFE_CELLS="$(CELLS)" \
+	  WORK_HOME=$(CURDIR)/$(BLOCK_FLOW) NUM_CORES=$(FLOW_CORES) \
+	  > build/block/flow.log 2>&1 || { tail -n 40 build/block/flow.log; exit 1; }
 	cp $(BLOCK_RESULTS)/6_final.odb build/block/6_final.odb
 	cp $(BLOCK_RESULTS)/6_final.gds build/block/6_final.gds
 

@@ -540,14 +540,16 @@ proc qc::gate_delay {session vs} {
     error "qcrit: the gate-delay circuit did not settle within [format %.3g [expr {$half / 10}]] s at $vs V"
 }
 
-# Makes the session's current circuit the one in deck (text), written to path.
+# Makes the session's current circuit the one in deck (text), written to path. A deck that
+# ngspice does not read stops the bench with a message that names the session's job.
 proc qc::load {session path deck} {
+    upvar #0 $session state
     set stream [open $path w]
     puts $stream $deck
     close $stream
     set text [spice::batch $session [list "destroy all" "remcirc" "source [file normalize $path]"]]
     if {![regexp -line {^Circuit: } $text]} {
-        error "qcrit: ngspice did not read the deck $path"
+        error "$state(job): ngspice did not read the deck $path"
     }
 }
 

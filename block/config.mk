@@ -8,9 +8,20 @@ export PLATFORM        = sky130hd
 export VERILOG_FILES   = $(IXSAFE_ROOT)/block/ixsafe_block.v
 export SDC_FILE        = $(IXSAFE_ROOT)/block/ixsafe_block.sdc
 
-export ADDITIONAL_LEFS = $(wildcard $(IXSAFE_ROOT)/build/lef/ixsafe__*.lef)
-export ADDITIONAL_LIBS = $(wildcard $(IXSAFE_ROOT)/lib/ixsafe__tt_025C_1v80.lib)
-export ADDITIONAL_GDS  = $(wildcard $(IXSAFE_ROOT)/build/gds/ixsafe__*.gds)
+# The library's views, one of each kind a cell of IXSAFE_CELLS (which `make block` passes from
+# signoff/ixsafe.toml) and the tt Liberty; a missing one stops the flow here, by name, before it
+# could be left out of the flow unseen.
+ifeq ($(strip $(IXSAFE_ROOT)),)
+$(error block/config.mk: IXSAFE_ROOT is not set (make block sets it to the project's root))
+endif
+ifeq ($(strip $(IXSAFE_CELLS)),)
+$(error block/config.mk: IXSAFE_CELLS is not set (make block sets it to the library's cells))
+endif
+export ADDITIONAL_LEFS = $(foreach cell,$(IXSAFE_CELLS),$(IXSAFE_ROOT)/build/lef/$(cell).lef)
+export ADDITIONAL_LIBS = $(IXSAFE_ROOT)/lib/ixsafe__tt_025C_1v80.lib
+export ADDITIONAL_GDS  = $(foreach cell,$(IXSAFE_CELLS),$(IXSAFE_ROOT)/build/gds/$(cell).gds)
+$(foreach view,$(ADDITIONAL_LEFS) $(ADDITIONAL_LIBS) $(ADDITIONAL_GDS),\
+  $(if $(wildcard $(view)),,$(error block/config.mk: no view $(view); make block builds the GDS and LEF, lib/ holds the Liberty)))
 
 # Sized by utilisation at sky130hd's default PLACE_DENSITY (0.60; not set here, so not lowered).
 # The die comes out about 60 um square, which still holds two met4 and two met5 stripes of each

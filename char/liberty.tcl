@@ -13,7 +13,11 @@ namespace eval liberty {
     variable NW 1e9
 }
 
+# A figure as the file gives it; anything but a finite number (NaN, Inf, garbled) stops the writer.
 proc liberty::number {value} {
+    if {![ch::is_number $value]} {
+        error "'$value' is not a number"
+    }
     return [format %.10f $value]
 }
 
@@ -25,16 +29,25 @@ proc liberty::list_of {values scale} {
     return [join $words ", "]
 }
 
-# index_N("...") lines and values(...) of a table; rows are a list of lists (or one list).
+# index_N("...") lines and values(...) of a table; rows are a list of lists (or one list), one
+# row for each value of index_1 and one value in a row for each of index_2 (of index_1, with one
+# index); a table of another shape stops the writer.
 proc liberty::table {indent name template indexes rows scale} {
     set pad [string repeat " " $indent]
     set lines [list "$pad$name (\"$template\") \{"]
     set n 0
+    set sizes {}
     foreach {values unit} $indexes {
         lappend lines "$pad    index_[incr n](\"[list_of $values $unit]\");"
+        lappend sizes [llength $values]
     }
     if {[llength $indexes] == 2} {
         set rows [list $rows]
+        set sizes [list 1 {*}$sizes]
+    }
+    set lengths [lmap row $rows {llength $row}]
+    if {[llength $rows] != [lindex $sizes 0] || [lsearch -exact -not $lengths [lindex $sizes 1]] >= 0} {
+        error "$name ($template) has rows of [join $lengths {, }] values, not [lindex $sizes 0] of [lindex $sizes 1]"
     }
     set texts {}
     foreach row $rows {
@@ -89,6 +102,10 @@ proc liberty::latch {name cell area results} {
     set loads $jobs::LOADS
     set vio $jobs::CONSTRAINT_SLEWS
     set lines [list "    cell (\"$name\") \{"]
+    set states [lmap entry [dict get $results leakage states] {lindex $entry 0}]
+    if {[lsort $states] ne [lsort [jobs::states]]} {
+        error "the leakage is of the states {[join $states {, }]}, not the [llength [jobs::states]] of a latch, each once"
+    }
     set total {}
     foreach entry [dict get $results leakage states] {
         lassign $entry levels watts
@@ -260,7 +277,10 @@ proc liberty::text {corner cells command} {
         [header $library $corner]]
     foreach {name entry} $cells {
         lassign $entry cell area results
-        lappend lines "" [latch $name $cell $area $results]
+        if {[catch {latch $name $cell $area $results} group]} {
+            error "liberty: $name at [dict get $corner name]: $group"
+        }
+        lappend lines "" $group
     }
     lappend lines "\}"
     return [join $lines \n]

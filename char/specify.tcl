@@ -1,6 +1,6 @@
 # char/specify.tcl: fills the specify region of each cell's Verilog model from a Liberty file.
 #
-#   tclsh char/specify.tcl LIB CELL ...    (no CELL: the [library] cells of signoff/ixsafe.toml)
+#   tclsh char/specify.tcl LIB.lib CELL ...    (no CELL: the [library] cells of signoff/ixsafe.toml)
 #   make verilog runs: tclsh char/specify.tcl build/lib/ixsafe__tt_025C_1v80.lib CELL ...
 #
 # Run from the project's root. For each cell it reads cells/*/CELL.v (exactly one must match),
@@ -22,7 +22,7 @@
 #                            negedge D; $setup or $hold alone where the Liberty has only one
 #   min_pulse_width          $width ( posedge GATE &&& awake , W , 0 , notifier ) from
 #                            rise_constraint, negedge from fall_constraint; also from a pin's
-#                            min_pulse_width_high and min_pulse_width_low
+#                            min_pulse_width_high (posedge) and min_pulse_width_low (negedge)
 # With any check, the block declares notifier and awake (VPWR is 1) as the kit does.
 # Unlike the kit, paths have no +=> or -=> and no -: data source: Yosys 0.69's read_verilog
 # (without -specify) stops on them, and the models are read by Yosys (tests/test_dlhr_model.py).
@@ -33,12 +33,19 @@
 # entry. Values are converted to the model's `timescale unit and written as they are, negative
 # limits too; one value each, not min:typ:max. Each is checked to lie within its table's range.
 #
+# Pin names: a pin or related_pin must be a plain Verilog name ([A-Za-z_][A-Za-z0-9_]*) and a
+# port of the model, that is a name in one of its input, output or inout declarations (comments
+# left out), compared as a string: a related_pin "GAT." is refused by name, never taken for GATE.
+#
 # Exits 1, after a line starting "specify.tcl: ERROR" that names the file and the cell, when a
 # file is missing, the Liberty cannot be parsed, the cell is not in it, a table cannot be read,
-# a timing type or template variable is not one of those above, a pin is not a port of the model,
-# the model has no `timescale, not exactly one pair of markers, or (with checks) no VPWR, or the
-# cell gives no path delay. Stops at the first such cell; build/verilog/CELL.v of a failed cell
-# is removed, never left empty.
+# a timing type or template variable is not one of those above, a pin name is not a plain
+# Verilog name or not a port of the model, the model has no `timescale, not exactly one pair of
+# markers, or (with checks) no VPWR or a declaration of notifier or awake outside the markers,
+# or the cell gives no path delay. Stops at the first such cell; build/verilog/CELL.v of a failed
+# cell is removed, never left empty. A usage error (no LIB, a LIB not named *.lib, a CELL that is
+# not a name of letters, digits and _) exits 1 after "specify.tcl: ERROR: usage: ..." before
+# anything is deleted.
 
 set begin_marker {// ---- BEGIN specify (generated) ----}
 set end_marker   {// ---- END specify (generated) ----}
@@ -371,15 +378,21 @@ proc specify_lines {libfile library cell model source unit} {
         }
     }
 
-    # Every pin named must be a port of the model.
+    # Every pin named must be a port of the model: a name in one of its input, output or inout
+    # declarations (comments left out), compared as a string, never as a pattern.
+    set code [regsub -all {//[^\n]*} [regsub -all {/\*.*?\*/} $source { }] { }]
+    set ports {}
+    foreach decl [regexp -all -inline {\m(?:input|output|inout)\M[^;]*} $code] {
+        foreach w [regexp -all -inline {\m[A-Za-z_][A-Za-z0-9_]*\M} $decl] {
+            if {$w ni {input output inout wire reg signed}} { lappend ports $w }
+        }
+    }
     set used {}
     foreach key [dict keys $paths] { lappend used {*}[lrange $key 0 1] }
     foreach key [dict keys $checks] { lappend used [lindex $key 0] [lindex $key 2] }
     foreach key [dict keys $widths] { lappend used [lindex $key 0] }
     foreach p [lsort -unique $used] {
-        if {![regexp "\\m(input|output|inout)\\M\[^;\]*\\m$p\\M" $source]} {
-            error "$where: pin $p is not a port of $model"
-        }
+        if {$p ni $ports} { error "$where: pin $p is not a port of $model" }
     }
     if {![dict size $paths]} { error "$where: no combinational or edge timing group, so no path delay" }
 
@@ -538,15 +551,18 @@ proc configured_cells {} {
 
 proc main {argv} {
     global templates lib_seconds config
-    if {![llength $argv]} { error "usage: tclsh char/specify.tcl LIB \[CELL ...\]" }
+    # A usage error stops the script before it deletes anything.
+    set usage "usage: tclsh char/specify.tcl LIB.lib \[CELL ...\]"
+    if {![llength $argv]} { error "$usage (no LIB given)" }
     set libfile [lindex $argv 0]
+    if {![string match *.lib $libfile]} { error "$usage ('$libfile' is not a .lib file)" }
+    foreach cell [lrange $argv 1 end] {
+        if {![regexp {^[A-Za-z0-9_]+$} $cell]} { error "$usage ('$cell' is not a cell name)" }
+    }
     set cells [lrange $argv 1 end]
     if {![llength $cells]} { set cells [configured_cells] }
     if {![llength $cells]} { error "no cell named: give cells after LIB or in $config" }
-    foreach cell $cells {
-        if {![regexp {^[A-Za-z0-9_]+$} $cell]} { error "bad cell name '$cell'" }
-        file delete -force build/verilog/$cell.v
-    }
+    foreach cell $cells { file delete -force build/verilog/$cell.v }
     if {![file isfile $libfile]} { error "$libfile: no such Liberty file (cells: [join $cells { }])" }
     if {[catch { lib::parse $libfile } library]} { error "$library (cells: [join $cells { }])" }
     set templates [dict create]

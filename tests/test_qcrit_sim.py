@@ -7,6 +7,10 @@ C * vdd / 2 (18 fC at 1.8 V), and doubles with C. The search must find it from e
 a charge just past it must flip and one just under must not, and each pulse must deliver its
 charge. toyflip.spice upsets itself after the strike time, so its search must stop at 0 fC.
 toyinv.spice stands in for the kit inverter in the gate-delay circuit.
+qc::load is run as benches/qcrit.tcl runs it: a session started on the gate-delay circuit takes the
+latch decks one after the other, each then the session's only circuit; a deck that ngspice cannot
+read (a subcircuit or an include file that is not there) stops it with a message naming the job,
+and so does a load whose output holds no circuit (load_no_circuit.out, ngspice 45's format).
 tclsh or ngspice missing makes the tests fail, not skip.
 """
 
@@ -15,6 +19,8 @@ import subprocess
 from pathlib import Path
 
 import pytest
+
+from tclrun import run_tcl
 
 ROOT = Path(__file__).resolve().parent.parent
 PROCS = ROOT / "benches" / "qcrit_procs.tcl"
@@ -144,3 +150,73 @@ def test_a_run_that_never_settles_is_judged_after_the_longer_window(tmp_path):
     assert (flipped, unsettled) == ("0", "n1")
     assert float(after) == pytest.approx(4 * 200 * 0.5e-9)
     assert lines[1:3] == ["scale 1", "scale 4"]
+
+
+def test_load_makes_each_deck_the_sessions_only_circuit(tmp_path):
+    """The latch with n1 at 20 fF, then at 40 fF, loaded into a session that began on the
+    gate-delay circuit: 27 fC flips the first (critical charge near 18 fC), not the second (near
+    36 fC), so each run is of the deck just loaded; each load leaves one circuit and no plot."""
+    decks = {}
+    for farads in (20, 40):
+        decks[farads] = tmp_path / f"toylatch_{farads}f.spice"
+        decks[farads].write_text((CASES / "toylatch.spice").read_text().replace("c1 n1 VGND 20f", f"c1 n1 VGND {farads}f"))
+        assert f"c1 n1 VGND {farads}f" in decks[farads].read_text()
+    lines = tcl(tmp_path, f"""
+        set bench [spice::start "qcrit toy" [file join [pwd] bench] [qc::delay_deck {{{CASES / 'level1.spice'}}} {{{CASES / 'toyinv.spice'}}} toyinv]]
+        puts "gate [qc::gate_delay $bench 1.8]"
+        foreach farads {{20 40}} netlist {{{{{decks[20]}}} {{{decks[40]}}}}} {{
+            set path [file join [pwd] bench toy_$farads.sp]
+            qc::load $bench $path [qc::latch_deck "toy $farads fF" {{{CASES / 'level1.spice'}}} $netlist $circuit]
+            set stream [open $path]
+            puts "file $farads [string match "*$netlist*" [read $stream]]"
+            close $stream
+            puts "circuits $farads [regexp -all -line {{^(Current)?\\t[0-9]+\\t}} [spice::batch $bench setcirc]]"
+            puts "plots $farads [regexp -all -line {{^(Current)?\\s*tran[0-9]*\\t}} [spice::batch $bench setplot]]"
+            set r [qc::point $bench $circuit $tl 1 n1 27.0 keep]
+            puts "flipped $farads [dict get $r flipped] [dict get $r charge_ok]"
+        }}
+        spice::stop $bench
+    """)
+    assert float(lines[0].split()[1]) > 0
+    assert lines[1:9] == ["file 20 1", "circuits 20 1", "plots 20 0", "flipped 20 1 1",
+                          "file 40 1", "circuits 40 1", "plots 40 0", "flipped 40 0 1"]
+
+
+@pytest.mark.parametrize("broken, words", [
+    ("cell", ["unknown subckt", "nokit"]),
+    ("header", ["nokit.spice"]),
+])
+def test_a_deck_that_ngspice_cannot_read_stops_the_load(tmp_path, broken, words):
+    """A latch deck of a subcircuit that the netlist does not hold (nokit), or whose header
+    include is not there: the load stops with a message that names the job (toy)."""
+    header = tmp_path / "nokit.spice" if broken == "header" else CASES / "level1.spice"
+    cell = "nokit" if broken == "cell" else "toylatch"
+    lines = tcl(tmp_path, f"""
+        set bad [dict replace $circuit cell {cell}]
+        puts "[catch {{qc::load $session [file join [pwd] bad.sp] [qc::latch_deck bad {{{header}}} {{{CASES / 'toylatch.spice'}}} $bad]}} message]|$message"
+        if {{"{broken}" eq "header"}} {{
+            exit 0
+        }}
+    """)
+    status, message = lines[0].split("|", 1)
+    assert status == "1" and message.startswith("toy: "), message
+    for word in words:
+        assert word in message, message
+
+
+def test_a_load_that_reads_no_circuit_stops_with_the_job(tmp_path):
+    """ngspice's output of the load holds no error line and no circuit (load_no_circuit.out):
+    qc::load's own check stops it, naming the job and the deck."""
+    out = run_tcl(tmp_path, [PROCS], f"""
+        array set ::fake {{job {{qcrit tt_025C_1v80}}}}
+        proc spice::batch {{session lines}} {{
+            set stream [open {{{CASES / 'load_no_circuit.out'}}}]
+            set text [read $stream]
+            close $stream
+            return $text
+        }}
+        puts "[catch {{qc::load ::fake [file join [pwd] toy.fo0.sp] {{* toy}}}} message]|$message"
+    """, tmp_path)
+    status, message = out.strip().split("|", 1)
+    assert status == "1", message
+    assert message.startswith("qcrit tt_025C_1v80: ngspice did not read the deck ") and message.endswith("toy.fo0.sp")

@@ -311,3 +311,225 @@ def test_project_models_have_the_markers():
     assert models
     for model in models:
         split(model.read_text())
+
+
+# ---- Pin names, notifier outside the markers, pin-level pulse widths, usage errors
+
+def with_lib(tmp_path, *edits):
+    """TMP/case.lib: the case Liberty passed through edits."""
+    text = LIB.read_text()
+    for edit in edits:
+        text = edit(text)
+    lib = tmp_path / "case.lib"
+    lib.write_text(text)
+    return lib
+
+
+def refused(tmp_path, lib, cell, message, named):
+    """Runs on cell, which must fail with message, naming named and the cell, and leave no model."""
+    stale = tmp_path / "build" / "verilog" / f"{cell}.v"
+    stale.parent.mkdir(parents=True, exist_ok=True)
+    stale.write_text("stale\n")
+    result = run(tmp_path, lib, cell)
+    assert result.returncode == 1, result.stdout + result.stderr
+    assert result.stderr.startswith("specify.tcl: ERROR: "), result.stderr
+    assert message in result.stderr, result.stderr
+    assert named in result.stderr and cell in result.stderr, result.stderr
+    assert not stale.exists(), "a failed cell left a model in build/verilog"
+
+
+def filled_lines(tmp_path, lib, cell):
+    result = run(tmp_path, lib, cell)
+    assert result.returncode == 0, result.stdout + result.stderr
+    return specify_lines(built(tmp_path, cell))
+
+
+# The first related_pin "GATE" of the case Liberty is that of D's setup_falling group; its pin Q.
+SETUP_RELATED = 'related_pin : "GATE";'
+PIN_Q = 'pin ("Q") {'
+
+
+@pytest.mark.parametrize("old, new, message", [
+    # One character past GATE, and a regular expression that matches GATE.
+    (SETUP_RELATED, 'related_pin : "GAT.";', f"cell {LATCH}: pin D: pin 'GAT.' is not a plain Verilog name"),
+    (SETUP_RELATED, 'related_pin : "GATE[0]";', "pin 'GATE[0]' is not a plain Verilog name"),
+    (SETUP_RELATED, 'related_pin : "1GATE";', "pin '1GATE' is not a plain Verilog name"),
+    (PIN_Q, 'pin ("Q.") {', f"cell {LATCH}: pin 'Q.' is not a plain Verilog name"),
+], ids=["related_GAT.", "related_bus_bit", "related_leading_digit", "pin_Q."])
+def test_pin_name_not_plain_verilog_is_refused(tmp_path, old, new, message):
+    scratch(tmp_path)
+    lib = with_lib(tmp_path, garble(old, new))
+    refused(tmp_path, lib, LATCH, message, str(lib))
+
+
+# A comment outside the markers that reads like a declaration of GATE2.
+COMMENTED_PORT = garble("    // Module ports\n", "    // input GATE2 of the two-gate variant;\n    // Module ports\n")
+
+
+@pytest.mark.parametrize("related, model", [
+    ("GAT", None),        # a prefix of the port GATE
+    ("ATE", None),        # a suffix of it
+    ("GATE_N", None),     # GATE and more
+    ("buf_Q", None),      # a reg of the model, not a port
+    ("GATE2", COMMENTED_PORT),  # only in a comment
+], ids=["prefix", "suffix", "longer", "reg_not_port", "in_comment_only"])
+def test_pin_that_is_not_a_port_is_refused(tmp_path, related, model):
+    scratch(tmp_path, model or (lambda text: text))
+    lib = with_lib(tmp_path, garble(SETUP_RELATED, f'related_pin : "{related}";'))
+    refused(tmp_path, lib, LATCH, f"cell {LATCH}: pin {related} is not a port of cells/scratch/{LATCH}.v",
+            str(lib))
+
+
+@pytest.mark.parametrize("declarations", [
+    "    output Q   ;\n    input  D, GATE;\n",
+    "    output Q   ;\n    input  D,\n           GATE;  // two inputs\n",
+    "    output Q   ;\n    input  /* data */ D ; input GATE;\n",
+], ids=["one_list", "over_two_lines", "block_comment"])
+def test_ports_are_read_from_each_declaration(tmp_path, declarations):
+    scratch(tmp_path, garble("    output Q   ;\n    input  D   ;\n    input  GATE;\n", declarations))
+    lines = filled_lines(tmp_path, LIB, LATCH)
+    assert [re.sub(NUMBER, "{}", line) for line in lines] == [form for form, _ in LATCH_BLOCK], lines
+
+
+@pytest.mark.parametrize("declaration, name", [
+    ("    reg  notifier ;\n", "notifier"),
+    ("    wire awake ;\n", "awake"),
+    ("    reg  buf_Q, notifier ;\n", "notifier"),
+], ids=["reg_notifier", "wire_awake", "notifier_in_a_list"])
+def test_notifier_or_awake_declared_outside_the_markers_is_refused(tmp_path, declaration, name):
+    keep = "" if "buf_Q" in declaration else "    reg  buf_Q  ;\n"
+    model = garble("    reg  buf_Q  ;\n", keep + declaration)
+    scratch(tmp_path, model)
+    refused(tmp_path, LIB, LATCH,
+            f"cells/scratch/{LATCH}.v: cell {LATCH}: declares {name} outside the markers, where the block declares it",
+            f"cells/scratch/{LATCH}.v")
+
+
+def test_a_longer_name_than_notifier_outside_the_markers_is_kept(tmp_path):
+    scratch(tmp_path, garble("    reg  buf_Q  ;\n", "    reg  buf_Q  ;\n    reg  notifier_q ;\n    wire awake_n ;\n"))
+    lines = filled_lines(tmp_path, LIB, LATCH)
+    assert [re.sub(NUMBER, "{}", line) for line in lines] == [form for form, _ in LATCH_BLOCK], lines
+    region = "\n".join(split(built(tmp_path, LATCH))[1])
+    assert re.search(r"^\s*reg  notifier\s*;$", region, re.M), region
+
+
+def test_notifier_outside_the_markers_of_a_cell_without_checks_is_kept(tmp_path):
+    scratch(tmp_path)
+    inverter = tmp_path / "cells" / "scratch" / f"{INV}.v"
+    declared = garble("    not not0 (Y, A);\n", "    reg  notifier ;\n    not not0 (Y, A);\n")
+    inverter.write_text(declared(inverter.read_text()))
+    assert filled_lines(tmp_path, LIB, INV) == ["( A => Y ) = ( 0.0561 , 0.0389 ) ;  // delays are tris , tfall"]
+
+
+def pin_widths(pin, head, high, low):
+    """Adds min_pulse_width_high and _low (None: left out) to pin, after its first line head."""
+    lines = [f"            min_pulse_width_{side} : {value};\n" for side, value in (("high", high), ("low", low))
+             if value is not None]
+    return garble(f'pin ("{pin}") {{\n            {head}\n', f'pin ("{pin}") {{\n            {head}\n' + "".join(lines))
+
+
+INV_A = "capacitance : 0.0024000000;"
+LATCH_GATE = "capacitance : 0.0018000000;"
+INV_DELAY = "( A => Y ) = ( 0.0561 , 0.0389 ) ;  // delays are tris , tfall"
+
+
+@pytest.mark.parametrize("high, low", [("0.2500000000", "0.3100000000"), ("0.3100000000", "0.2500000000")],
+                         ids=["low_larger", "high_larger"])
+def test_pin_pulse_widths_give_width_lines(tmp_path, high, low):
+    """min_pulse_width_high gives the posedge $width, _low the negedge one."""
+    scratch(tmp_path)
+    lib = with_lib(tmp_path, pin_widths("A", INV_A, high, low))
+    assert filled_lines(tmp_path, lib, INV) == [
+        INV_DELAY,
+        f"$width ( posedge A &&& awake , {float(high)} , 0 , notifier ) ;",
+        f"$width ( negedge A &&& awake , {float(low)} , 0 , notifier ) ;",
+    ]
+    region = "\n".join(split(built(tmp_path, INV))[1])
+    assert re.search(r"^\s*wire awake\s*;$", region, re.M) and re.search(r"^\s*reg  notifier\s*;$", region, re.M)
+
+
+@pytest.mark.parametrize("high, low, line", [
+    ("0.2500000000", None, "$width ( posedge A &&& awake , 0.25 , 0 , notifier ) ;"),
+    (None, "0.3100000000", "$width ( negedge A &&& awake , 0.31 , 0 , notifier ) ;"),
+], ids=["high_alone", "low_alone"])
+def test_pin_pulse_width_alone(tmp_path, high, low, line):
+    scratch(tmp_path)
+    lib = with_lib(tmp_path, pin_widths("A", INV_A, high, low))
+    assert filled_lines(tmp_path, lib, INV) == [INV_DELAY, line]
+
+
+def test_pin_pulse_widths_are_converted_to_the_model_unit(tmp_path):
+    """A Liberty in ps: 250 ps and 310 ps are 0.25 and 0.31 in the model's ns."""
+    scratch(tmp_path)
+    lib = with_lib(tmp_path, garble('time_unit : "1ns"', 'time_unit : "1ps"'),
+                   pin_widths("A", INV_A, "250.00", "310.00"))
+    lines = filled_lines(tmp_path, lib, INV)
+    assert [re.sub(NUMBER, "{}", line) for line in lines[1:]] == [
+        "$width ( posedge A &&& awake , {} , 0 , notifier ) ;", "$width ( negedge A &&& awake , {} , 0 , notifier ) ;"]
+    assert [float(re.findall(NUMBER, line)[0]) for line in lines[1:]] == pytest.approx([0.25, 0.31], rel=1e-12)
+
+
+@pytest.mark.parametrize("high, posedge", [("0.3000000000", 0.3), ("0.2000000000", 0.2216)],
+                         ids=["pin_larger", "table_larger"])
+def test_pin_pulse_width_and_table_give_the_larger(tmp_path, high, posedge):
+    """GATE's min_pulse_width group gives posedge 0.2216; with min_pulse_width_high the larger is written."""
+    scratch(tmp_path)
+    lib = with_lib(tmp_path, pin_widths("GATE", LATCH_GATE, high, "0.1500000000"))
+    lines = filled_lines(tmp_path, lib, LATCH)
+    widths = [line for line in lines if line.startswith("$width")]
+    assert widths == [f"$width ( posedge GATE &&& awake , {posedge} , 0 , notifier ) ;",
+                      "$width ( negedge GATE &&& awake , 0.15 , 0 , notifier ) ;"], lines
+
+
+@pytest.mark.parametrize("value, message", [
+    ("0.2x50000000", "cell ixsafe__tinv_1: pin A: cannot read min_pulse_width_high: '0.2x50000000' is not a number"),
+    ("", "min_pulse_width_high has no value"),
+], ids=["garbled", "empty"])
+def test_pin_pulse_width_unreadable_is_refused(tmp_path, value, message):
+    scratch(tmp_path)
+    lib = with_lib(tmp_path, garble(f"            {INV_A}\n",
+                                    f"            {INV_A}\n            min_pulse_width_high : {value};\n"))
+    refused(tmp_path, lib, INV, message, str(lib))
+
+
+USAGE = "specify.tcl: ERROR: usage: tclsh char/specify.tcl LIB.lib [CELL ...]"
+
+
+def configured_and_built(tmp_path):
+    """The scratch models, a configuration naming both cells and a built model of each; the models' folder."""
+    scratch(tmp_path)
+    (tmp_path / "signoff").mkdir()
+    (tmp_path / "signoff" / "ixsafe.toml").write_text(f'[library]\ncells = ["{LATCH}", "{INV}"]\n')
+    out = tmp_path / "build" / "verilog"
+    out.mkdir(parents=True)
+    for cell in (LATCH, INV):
+        (out / f"{cell}.v").write_text(f"built {cell}\n")
+    return out
+
+
+@pytest.mark.parametrize("args, why", [
+    ([], "no LIB given"),
+    (["--help"], "'--help' is not a .lib file"),
+    ([LATCH], f"'{LATCH}' is not a .lib file"),                # the cell where LIB goes
+    ([LATCH, "LIB"], f"'{LATCH}' is not a .lib file"),         # the two swapped
+    (["LIB", LATCH, f"{INV}.v"], f"'{INV}.v' is not a cell name"),  # a good cell, then a file name
+    (["LIB", f"{LATCH}-", INV], f"'{LATCH}-' is not a cell name"),
+], ids=["none", "option", "cell_only", "swapped", "bad_second_cell", "bad_first_cell"])
+def test_usage_error_deletes_nothing(tmp_path, args, why):
+    out = configured_and_built(tmp_path)
+    result = subprocess.run([tool("tclsh"), str(SCRIPT), *[str(LIB) if a == "LIB" else a for a in args]],
+                            cwd=tmp_path, capture_output=True, text=True, timeout=60)
+    assert result.returncode == 1, result.stdout + result.stderr
+    assert result.stderr == f"{USAGE} ({why})\n", result.stderr
+    assert {p.name: p.read_text() for p in out.iterdir()} == {f"{c}.v": f"built {c}\n" for c in (LATCH, INV)}
+
+
+def test_liberty_named_but_missing_is_no_usage_error(tmp_path):
+    """Just past the usage rules: a LIB named *.lib that is not there fails after removing the models
+    of the cells (here those of the configuration), as for any failed cell."""
+    out = configured_and_built(tmp_path)
+    result = run(tmp_path, tmp_path / "nowhere.lib")
+    assert result.returncode == 1, result.stdout + result.stderr
+    assert result.stderr == (f"specify.tcl: ERROR: {tmp_path / 'nowhere.lib'}: no such Liberty file"
+                             f" (cells: {LATCH} {INV})\n"), result.stderr
+    assert not list(out.iterdir())

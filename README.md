@@ -6,24 +6,40 @@ glitch-free clock mux, a clock divider, delay cells and more.
 
 ## On a fresh machine
 
-    make         # builds every view from source into build/, then runs signoff run signoff/ixsafe.toml
-    make test    # the project's own tests (pytest on tests/)
+    make test    # the project's own tests (pytest on tests/), a few seconds
+    make         # every view from source into build/, the routed block, then signoff run
+                 # signoff/ixsafe.toml (CI, which runs it, takes minutes: docs/reports/ci.md)
+
+`make` runs these in turn, each also on its own:
+
+- `make build` builds every view into build/: each cell's GDS and LEF from its layout (Magic),
+  its Liberty at every corner (characterisation by char/, some minutes of ngspice: `make lib`,
+  docs/char.md) and its Verilog model with the specify block filled from the tt Liberty
+  (`make verilog`).
+- `make block` places and routes the block of block/ with OpenROAD-flow-scripts, which must be
+  installed with `$FLOW_HOME` naming its flow folder (the one holding its Makefile); it takes the
+  GDS and LEF just built and the committed tt Liberty in lib/, and stops by name on a missing one.
+  The flow gets half the cores (`FLOW_CORES=N` gives it N), since `make -j2 build block` runs
+  characterisation beside it, as CI does.
+- `make signoff` is `make build block`, then `signoff run signoff/ixsafe.toml`.
+
+One cell's GDS and LEF alone, with no characterisation (a minute or less):
+
+    make build/gds/ixsafe__dlhr_1.gds build/lef/ixsafe__dlhr_1.lef
 
 `make views` builds and copies the built views to their committed folders (lef/, lib/, and the
-Verilog models' specify blocks into cells/FUNC/CELL.v); `make lib` characterises the cells into
-build/lib (char/, docs/char.md) and `make verilog` fills the specify blocks from the tt Liberty;
-`make signoff` builds and runs the sign-off; `make clean` removes build/. `.ci/run` is CI:
-it installs what it uses, runs `make test`, then `make -j2 build block` (characterisation beside
-the routed block's flow, which takes the committed tt Liberty), then `make`, and prints
-signoff/pending; docs/reports/ci.md has its minutes on 2 and 8 cores.
+Verilog models' specify blocks into cells/FUNC/CELL.v); `make clean` removes build/. `.ci/run` is
+CI: it installs what it uses, runs `make test`, then `make -j2 build block`, then `make`, and
+prints signoff/pending; docs/reports/ci.md has its minutes on 2 and 8 cores.
 
 The project needs `signoff`, a tool installed on the machine and not part of this project
 (`signoff help`). Only its last line `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
 everything failing stands on signoff/pending.
 
-Also needed, from the machine: Magic, Netgen, ngspice, the sky130A kit in `$PDK_ROOT`, Python 3.11
-or newer, and `$PYTHON_EXE` with the klayout module; `.ci/run` installs pytest, klayout, GNU time,
-Icarus Verilog and Yosys, and checks for the rest by name.
+Also needed, from the machine: Magic, Netgen, ngspice, the sky130A kit in `$PDK_ROOT`,
+OpenROAD-flow-scripts in `$FLOW_HOME` (for `make block`, and so for `make` and `make signoff`),
+Python 3.11 or newer, and `$PYTHON_EXE` with the klayout module; `.ci/run` installs pytest,
+klayout, GNU time, Icarus Verilog and Yosys, and checks for the rest by name.
 
 Layouts: cells/dlhr/ixsafe__dlhr_1.mag is written by its placement script cells/dlhr/draw.py
 (`$PYTHON_EXE cells/dlhr/draw.py`), which places every device, contact and pad by coordinate and

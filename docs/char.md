@@ -66,7 +66,12 @@ Three stages, each printing its CPU minutes (its own and its children's, from /p
    and result, and writes the Liberty (`char/liberty.tcl`): the kit's units (ns, pF, V, mA, nW;
    energy in pJ) and thresholds, header and templates, `latch ("IQ","IQ_N")`, Q's function, the
    area from FIXED_BBOX of the layout. No date: two runs give the same bytes. The header comment
-   names the command and that char/ wrote it.
+   names the command and that char/ wrote it. A figure that is not a finite number, a table whose
+   rows and values do not match its index lists, or a latch without each of its six leakage
+   states once stops the writer with the cell and corner named, and no file is written (since
+   issue 11; tests/test_char_liberty_writer.py). From the results of a run of char/ on
+   2026-12-20 (build/char/*/result.tcl), the writer with these checks gave the same bytes at all
+   three corners as lib/.
 
 A failure stops the run with a message that names the job: an ngspice error line, a failed,
 missing or NaN measure, ngspice ending in a batch, Q not at its rails where a table point

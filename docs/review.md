@@ -47,3 +47,13 @@ touches.
 | T3 | CI on two cores is not planned | shown: docs/reports/ci.md times .ci/run on 2 cores (runs C2B, C2A, C2F) and on 8, and gives each later cell its share of the 2-core hour |
 | T4 | the output-stage skew rule equals the duty-cycle bound | open (clkmux2gf_1 not built) |
 | T5 | strikes on write drivers are harmless in the bench's one D level | Shown: since run S2 the qcrit bench strikes every in-cell node with D opposite and equal to the stored value (benches/qcrit.tcl; tests/test_qcrit_procs.py checks the drivers' levels at both D levels against the CDL's table). With D equal, dn at 0.5 V flips the extracted second-pass cell at 110 / held 200 / 29.9 fC and dp at 77.3 / held 200 / 18.6 fC (tt / ss / ff), counted in dlhr_margin_all_0v5 (at least 2.37; docs/reports/qcrit.md, run S2). The drivers stay shared (dn feeds x1 and x3, dp feeds x2 and x4). |
+
+## Repairs from the review of e3c127b (issue 11)
+
+| item | in short | shown by |
+|------|----------|----------|
+| 1 | five one-line wrong edits of the measurement code that no test caught (a seeded draw of 30) | tests of qc::load (tests/test_qcrit_sim.py), of char/specify.tcl's pin names (now matched literally: a related_pin "GAT." is refused), notifier outside the markers, pin-level pulse widths and usage error (which now deletes nothing), tests/test_specify.py; char/liberty.tcl's own tests, tests/test_char_liberty_writer.py (which found that it wrote a file from a misshapen table, a non-number or a missing leakage state; it now stops). Each test was seen to fail on a one-line wrong edit of the product in a scratch copy (25 edits of char/specify.tcl, 41 of char/liberty.tcl and qc::load) and passes on the product |
+| 2 | the README did not say that `make` builds the block with OpenROAD-flow-scripts, nor how to build one cell's GDS and LEF; the Makefile's comment said `make build` writes only GDS, LEF and Verilog | README ("On a fresh machine"), the Makefile's header; .ci/run's tools stage checks $FLOW_HOME by name |
+| 3 | `make block` gave the flow every core | Makefile: FLOW_CORES, half the cores rounded up, the share that char/'s workers leave in `make -j2 build block` (docs/reports/ci.md) |
+| 4 | block/config.mk took the views with a wildcard, so a missing one dropped out unseen | block/config.mk lists each cell's LEF and GDS from IXSAFE_CELLS and the tt Liberty, and stops by name on a missing one; tests/test_block_config.py |
+

@@ -93,3 +93,20 @@ of each corner, the flow's 6_final.v, 6_final.sdc (clk at 10 ns, propagated) and
 A latch path that borrows shows zero slack by construction; the borrowed time is well inside the
 largest that the strobe's phase allows.
 
+
+## How CI builds it (issues 10 and 11)
+
+Since issue 10 the flow takes the committed tt Liberty (lib/ixsafe__tt_025C_1v80.lib, which
+signoff's rebuilt check holds equal to the one that `make lib` makes) with the GDS and LEF just
+built, so it no longer waits for characterisation: CI runs `make -j2 build block`, char/'s workers
+beside the flow, and the flow's own make with -j1 (under -j2 it raced on its floorplan files). The
+flow gets FLOW_CORES threads, half the cores rounded up (the Makefile's default since issue 11;
+NUM_CORES was every core before). block/config.mk lists each cell's LEF and GDS by name from
+IXSAFE_CELLS, which `make block` passes from signoff/ixsafe.toml, and stops the flow by name on a
+missing view (tests/test_block_config.py); before, a wildcard let a missing view drop out unseen.
+The side-by-side stage took 10.00 minutes wall on 2 cores (run C2F of docs/reports/ci.md, against
+7.89 and 5.47 apart in run C2A) and 4.48 on 8 (run C8F); the flow's own log of C8F gives 221 s for
+its steps. A `make block` in a scratch copy with the block/config.mk and Makefile of issue 11
+(2026-12-20, about 11:50 UTC, 6 cores, NUM_CORES 3) ran the flow to its final GDS again; its
+log shows the flow reading lib/ixsafe__tt_025C_1v80.lib and build/lef/ixsafe__dlhr_1.lef. Its
+routed check is CI's (signoff's [routed], on the block that CI builds).

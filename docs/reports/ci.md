@@ -16,20 +16,22 @@ their pools by it).
 | C8a | 979e7d1 (before this issue) | 8 | 2026-12-20, 08:12 to 08:39 | passed, about 26 minutes |
 | C2B | e7044ab (before this issue) | 2 (`taskset -c 0,1`; the other 6 cores ran other work) | 2026-12-20, 09:41 to 10:22 | **failed**: the sign-off stage ran over its 27-minute time-out, in the faults check |
 | C2A | 0625272 (qcrit in two parts, the fault on the vdd part, kit bench) | 2 (as C2B) | 2026-12-20, 10:23 to 10:53 | passed, 29 min 20 s |
-| C2F | e285e82 (C2A, and characterisation beside the block's flow) | 2 (as C2B) | 2026-12-20, from 10:55 | see below |
+| C2F | e285e82 (C2A, and characterisation beside the block's flow) | 2 (as C2B) | 2026-12-20, 10:55 to 11:19 | passed, 24 min 31 s |
+| C8F | c9d60e1 (C2F, and char/'s bisection without its ends run twice) | 8 | 2026-12-20, 11:21 to 11:34 | passed, 12 min 41 s |
+| C2G | c9d60e1 | 2 (as C2B) | 2026-12-20 | see below |
 
 Wall / CPU minutes per stage:
 
-| stage | C8a (8 cores) | C2B (2 cores) | C2A (2 cores) | C2F (2 cores) |
-|-------|---------------|---------------|---------------|---------------|
-| apt | not timed | not timed | 0.08 / 0.08 | |
-| install | not printed | 0.09 / 0.08 | 0.04 / 0.04 | |
-| tests | 0.23 / 0.23 | 0.23 / 0.22 | 0.26 / 0.25 | |
-| views (char/ inside) | 2.39 / 15.18 | 7.56 / 14.79 | 7.89 / 15.44 | |
-| block | 4.53 / 6.40 | 5.58 / 6.66 | 5.47 / 6.53 | |
-| views+block (side by side) | | | | |
-| signoff | 17.79 / 46.78 | over 27 (time-out) / 19.18 counted | 15.60 / 29.53 | |
-| total wall | about 26 | over 41 (stopped) | 29.3 | |
+| stage | C8a (8 cores) | C2B (2 cores) | C2A (2 cores) | C2F (2 cores) | C8F (8 cores) | C2G (2 cores) |
+|-------|---------------|---------------|---------------|---------------|---------------|---------------|
+| apt | not timed | not timed | 0.08 / 0.08 | 0.07 / 0.07 | 0.07 / 0.07 | |
+| install | not printed | 0.09 / 0.08 | 0.04 / 0.04 | 0.04 / 0.04 | 0.04 / 0.04 | |
+| tests | 0.23 / 0.23 | 0.23 / 0.22 | 0.26 / 0.25 | 0.23 / 0.23 | 0.23 / 0.23 | |
+| views (char/ inside) | 2.39 / 15.18 | 7.56 / 14.79 | 7.89 / 15.44 | | | |
+| block | 4.53 / 6.40 | 5.58 / 6.66 | 5.47 / 6.53 | | | |
+| views+block (side by side) | | | | 10.00 / 19.85 | 4.48 / 17.98 | |
+| signoff | 17.79 / 46.78 | over 27 (time-out) / 19.18 counted | 15.60 / 29.53 | 14.16 / 26.80 | 7.86 / 29.36 | |
+| total wall | about 26 | over 41 (stopped) | 29.3 | 24.5 | 12.7 | |
 
 C2B's CPU figure for the sign-off stage counts only what had ended when the time-out killed it.
 In C8a the planted fault's qcrit rerun took 720 s of the sign-off; in C2A the faults check took
@@ -54,6 +56,10 @@ In C8a the planted fault's qcrit rerun took 720 s of the sign-off; in C2A the fa
   minutes in 5.5 wall on 2 cores), so char/'s workers fill the other core.
 - Two cores give about 1.9 CPU minutes a wall minute in the stages that run pools (views 1.96,
   signoff 1.89 in C2A).
+
+Since issue 11 the flow's share is the Makefile's default (FLOW_CORES, half the cores rounded
+up), so .ci/run no longer passes it; C2F, C8F and C2G passed it on the command line with the same
+value.
 
 ## Time-outs
 
