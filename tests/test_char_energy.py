@@ -2,7 +2,7 @@
 against the first-order response.
 
 The job (jobs::delay of char/jobs.tcl, as char/char.tcl runs it, at the kit's 7 slews and 7 loads)
-runs on a stand-in cell whose answer is known by hand (tests/cases/char/standin.spice, with
+runs on a stand-in cell whose answer is known from a hand calculation (tests/cases/char/standin.spice, with
 tests/cases/char/standin_models.spice in place of the kit's models): Q follows D through 5 kOhm into
 its load C, charged from VPWR while D is above Q and discharged into VGND while it is below, never
 both. So the supply gives exactly C*V^2 when Q rises and nothing when it falls, and the internal

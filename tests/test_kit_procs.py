@@ -1,12 +1,12 @@
 """Tests of benches/kit_procs.tcl and benches/kit.tcl (the kit comparison bench), without signoff.
 
-Cases in tests/cases/kit/ (written by hand for these tests):
+Cases in tests/cases/kit/ (written for these tests):
 - delay_*.out: ngspice 45's output for the measures of one output edge (design m1, step 3, Q
   rising at 1.8 V): a good one, and one whose first edge had the wrong sense, one that did not
   switch, one that did not start low, a failed, a missing, a garbled and a NaN measure;
 - small.lib: a small Liberty file whose every table entry says where it stands;
 - toycells.spice (with toyheader.spice): a latch of ideal switches and a capacitor, whose energy,
-  leakage and delays are known by hand, and one whose output never moves, for tiny ngspice runs.
+  leakage and delays are known from a hand calculation, and one whose output never moves, for tiny ngspice runs.
 tclsh or ngspice missing makes the tests fail, not skip. Every pytest.approx here has abs=0 and its
 own rel: the default absolute tolerance (1e-12) would pass any figure in seconds, joules or watts.
 """

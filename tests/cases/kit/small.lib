@@ -1,5 +1,5 @@
 /* tests/cases/kit/small.lib: a small Liberty file for the table reader of benches/kit_procs.tcl,
-   written by hand for tests/test_kit_procs.py. Its cells are no kit cells. Every entry says where
+   written for tests/test_kit_procs.py. Its cells are no kit cells. Every entry says where
    it stands: 1RC is the row of index_1 point R, column of index_2 point C, 1 for GATE cell_rise,
    2 for GATE cell_fall, 3 for D cell_rise; toy_latch_2 (a name that toy_latch begins) holds 9s
    where toy_latch holds 1s. A comment with a brace { must not upset the reader. */

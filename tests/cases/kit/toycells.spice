@@ -1,5 +1,5 @@
 * tests/cases/kit/toycells.spice: a latch of ideal switches with the ports of the kit's latches,
-* for the energy, leakage and delay checks of tests/test_kit_procs.py (written by hand; no kit
+* for the energy, leakage and delay checks of tests/test_kit_procs.py (written for these tests; no kit
 * cell). At vdd = 1.8 V: while GATE is high, Q is pulled to VPWR through two 5 kOhm switches when
 * D is high (s1, s2) and to VGND through two when D is low (s3, s4); while GATE is low it holds.
 * Q has 10 fF. rleak (1 GOhm, VPWR to VGND) draws vdd/R = 1.8 nA: a leakage of 3.24 nW.

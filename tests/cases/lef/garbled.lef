@@ -1,4 +1,4 @@
-# Written by hand for tests/test_dlhr_layout.py: a RECT with three numbers.
+# Written for tests/test_dlhr_layout.py: a RECT with three numbers.
 MACRO ixsafe__case_1
   SIZE 0.920 BY 2.720 ;
   OBS

@@ -1,4 +1,4 @@
-# Written by hand for tests/test_dlhr_layout.py: a 2-site cell whose only internal met1 (OBS, y
+# Written for tests/test_dlhr_layout.py: a 2-site cell whose only internal met1 (OBS, y
 # 0.60 to 0.98) cuts the tracks at 0.51 and 0.85 and ends exactly 0.21 um under the one at 1.19,
 # which stays open; the test moves that edge 0.005 um up to cut it too.
 VERSION 5.7 ;

@@ -1,5 +1,5 @@
 * tests/cases/qcrit/stubcells.spice: stand-ins with the ports of the three cells of the qcrit
-* bench, for tests that stop before any simulation (written by hand for tests/test_qcrit_procs.py).
+* bench, for tests that stop before any simulation (written for tests/test_qcrit_procs.py).
 * The dlhr_1 stand-in has every net that the bench strikes but t; the dlxtp_1 one names its loop
 * nodes with the '#' of unlabelled nets, as the kit's netlist does. Resistors only: nothing here
 * is a cell's circuit.

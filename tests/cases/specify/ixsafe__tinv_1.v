@@ -1,4 +1,4 @@
-// ixsafe__tinv_1: a made-up inverter, written by hand as a test input of char/specify.tcl
+// ixsafe__tinv_1: a made-up inverter, written as a test input of char/specify.tcl
 // (tests/test_specify.py), with the specify markers of the project's models. Not a cell.
 
 `timescale 1ns / 1ps

@@ -1,4 +1,4 @@
-/* tests/cases/specify/specify_case.lib: a made-up Liberty, written by hand as the test input of
+/* tests/cases/specify/specify_case.lib: a made-up Liberty, written as the test input of
    char/specify.tcl (tests/test_specify.py). Its cell ixsafe__tlat_1 has the groups of the kit's
    sky130_fd_sc_hd__dlxtp_1 (the structure only); every number is made up, nothing is measured.
    ixsafe__tinv_1 is a made-up inverter whose delay template puts the load first. */

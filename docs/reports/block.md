@@ -23,7 +23,7 @@ flow's default 30 stopped with 3 overflows on met3, below), the rest as the flow
 
 | run | what | date (UTC) |
 |-----|------|------------|
-| B1 | the block of block/ with the FIRST-pass dlhr_1 layout (commit e3c127b's .mag; its LEF obstructs li1, met1 and met2) and the committed tt Liberty copied to build/lib, in a scratch clone, the Makefile's `block` recipe by hand with NUM_CORES=3, under /usr/bin/time | 2026-12-20, morning |
+| B1 | the block of block/ with the FIRST-pass dlhr_1 layout (commit e3c127b's .mag; its LEF obstructs li1, met1 and met2) and the committed tt Liberty copied to build/lib, in a scratch clone, the Makefile's `block` recipe run directly with NUM_CORES=3, under /usr/bin/time | 2026-12-20, morning |
 | B2 | the same Verilog with sky130_fd_sc_hd__dlxtp_1 in place of ixsafe__dlhr_1 (a scratch edit, not committed), NUM_CORES=2 | 2026-12-20, morning |
 | B3 | second-pass drafts of dlhr_1 whose D pin had internal metal over it (the layout of commit 03469dd, and one with D's two gates in the middle of the cell): the 8-latch block of commit e3c127b still had 20 to 56 detailed-route violations after 5 to 46 iterations, all on the D nets against the latch; this block (32 latches) had 165 after 11 | 2026-12-20, 05:10 to 06:10 |
 | B4 | the block of block/ with the second-pass dlhr_1 as committed, in a scratch copy (/work/dense), the flow's default global-route arguments: global routing stopped with 3 overflows on met3 (GRT-0116) | 2026-12-20, 07:55 |

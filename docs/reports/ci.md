@@ -18,20 +18,22 @@ their pools by it).
 | C2A | 0625272 (qcrit in two parts, the fault on the vdd part, kit bench) | 2 (as C2B) | 2026-12-20, 10:23 to 10:53 | passed, 29 min 20 s |
 | C2F | e285e82 (C2A, and characterisation beside the block's flow) | 2 (as C2B) | 2026-12-20, 10:55 to 11:19 | passed, 24 min 31 s |
 | C8F | c9d60e1 (C2F, and char/'s bisection without its ends run twice) | 8 | 2026-12-20, 11:21 to 11:34 | passed, 12 min 41 s |
-| C2G | c9d60e1 | 2 (as C2B) | 2026-12-20 | see below |
+| C2G | c9d60e1 | 2 (as C2B) | 2026-12-20, 11:38 to 12:02 | passed, 23 min 48 s |
+| C8G | 926f1cc (C8F, and issue 11: the flow's share is the Makefile's default, block/config.mk stops on a missing view, char/liberty.tcl checks what it writes) | 8 | 2026-12-20, 12:03 to 12:15 | passed, 12 min 7 s |
+| C2H | 926f1cc | 2 (as C2B) | 2026-12-20, from 12:16 | see below |
 
 Wall / CPU minutes per stage:
 
-| stage | C8a (8 cores) | C2B (2 cores) | C2A (2 cores) | C2F (2 cores) | C8F (8 cores) | C2G (2 cores) |
-|-------|---------------|---------------|---------------|---------------|---------------|---------------|
-| apt | not timed | not timed | 0.08 / 0.08 | 0.07 / 0.07 | 0.07 / 0.07 | |
-| install | not printed | 0.09 / 0.08 | 0.04 / 0.04 | 0.04 / 0.04 | 0.04 / 0.04 | |
-| tests | 0.23 / 0.23 | 0.23 / 0.22 | 0.26 / 0.25 | 0.23 / 0.23 | 0.23 / 0.23 | |
-| views (char/ inside) | 2.39 / 15.18 | 7.56 / 14.79 | 7.89 / 15.44 | | | |
-| block | 4.53 / 6.40 | 5.58 / 6.66 | 5.47 / 6.53 | | | |
-| views+block (side by side) | | | | 10.00 / 19.85 | 4.48 / 17.98 | |
-| signoff | 17.79 / 46.78 | over 27 (time-out) / 19.18 counted | 15.60 / 29.53 | 14.16 / 26.80 | 7.86 / 29.36 | |
-| total wall | about 26 | over 41 (stopped) | 29.3 | 24.5 | 12.7 | |
+| stage | C8a (8 cores) | C2B (2 cores) | C2A (2 cores) | C2F (2 cores) | C8F (8 cores) | C2G (2 cores) | C8G (8 cores) | C2H (2 cores) |
+|-------|---------------|---------------|---------------|---------------|---------------|---------------|---------------|---------------|
+| apt | not timed | not timed | 0.08 / 0.08 | 0.07 / 0.07 | 0.07 / 0.07 | 0.05 / 0.05 | 0.08 / 0.08 | |
+| install | not printed | 0.09 / 0.08 | 0.04 / 0.04 | 0.04 / 0.04 | 0.04 / 0.04 | 0.04 / 0.03 | 0.06 / 0.05 | |
+| tests | 0.23 / 0.23 | 0.23 / 0.22 | 0.26 / 0.25 | 0.23 / 0.23 | 0.23 / 0.23 | 0.25 / 0.25 | 0.33 / 0.31 | |
+| views (char/ inside) | 2.39 / 15.18 | 7.56 / 14.79 | 7.89 / 15.44 | | | | | |
+| block | 4.53 / 6.40 | 5.58 / 6.66 | 5.47 / 6.53 | | | | | |
+| views+block (side by side) | | | | 10.00 / 19.85 | 4.48 / 17.98 | 10.47 / 20.68 | 4.69 / 20.27 | |
+| signoff | 17.79 / 46.78 | over 27 (time-out) / 19.18 counted | 15.60 / 29.53 | 14.16 / 26.80 | 7.86 / 29.36 | 12.98 / 24.45 | 6.93 / 25.70 | |
+| total wall | about 26 | over 41 (stopped) | 29.3 | 24.5 | 12.7 | 23.8 | 12.1 | |
 
 C2B's CPU figure for the sign-off stage counts only what had ended when the time-out killed it.
 In C8a the planted fault's qcrit rerun took 720 s of the sign-off; in C2A the faults check took
@@ -53,7 +55,12 @@ In C8a the planted fault's qcrit rerun took 720 s of the sign-off; in C2A the fa
   Liberty (which signoff's rebuilt check holds equal to the fresh one), so it no longer waits for
   char/; `make -j2 build block` runs both, char/ with a worker a core and the flow with half the
   cores for its threaded steps. Most of the flow runs one thread (C2A's block stage: 6.5 CPU
-  minutes in 5.5 wall on 2 cores), so char/'s workers fill the other core.
+  minutes in 5.5 wall on 2 cores), so char/'s workers fill the other core. The two stages took
+  13.36 wall minutes apart on 2 cores (C2A) and 10.00 side by side (C2F); on 8, 6.92 (C8a) and
+  4.48 (C8F).
+- **char/'s constraint searches run each bracket end once** (C8F, C2G): the same Liberty to the
+  byte, and char/'s simulate stage from 16.3 to 12.0 CPU minutes in two `make` runs of
+  2026-12-20 (docs/char.md); 12.45 in C8F.
 - Two cores give about 1.9 CPU minutes a wall minute in the stages that run pools (views 1.96,
   signoff 1.89 in C2A).
 
@@ -69,32 +76,34 @@ mirror.
 
 ## What each later cell may spend
 
-On 2 cores CI has 60 minutes; C2A used 29.3, so about 30 wall minutes, some 55 CPU minutes, are
-left for the cells still to come (signoff/pending lists them). Within the stage time-outs:
-views+block has about 7 minutes of room and sign-off about 11 (C2F's figures will say how much the
-side-by-side stage gained). Shares, in CPU minutes on the CI machine, characterisation at the three
-corners included:
+On 2 cores CI has 60 minutes; C2G used 23.8, so about 36 wall minutes, some 68 CPU minutes at the
+1.9 CPU minutes a wall minute that two cores give, are left for the cells still to come
+(signoff/pending lists them). Within the stage time-outs, views+block has 7.5 minutes of room
+(10.47 of 18) and sign-off 14 (12.98 of 27). Shares, in CPU minutes on the CI machine,
+characterisation at the three corners included:
 
 | cell | characterisation | own benches (all corners) | planted faults | in all |
 |------|------------------|---------------------------|----------------|--------|
-| ixsafe__dlhr_1 (now, C2A) | 15.4 | 21.5 (qcrit 16.4, qcrit_vdd 5.7, kit 1.2) | 5.3 | about 42 |
-| ixsafe__clkmux2gf_1 | 8 | 8 (clkmux_glitch, its kit comparison) | 2 (two faults, each rerunning its one row or check) | 18 |
-| ixsafe__clkdiv2_1 | 6 | 2 | 1 | 9 |
+| ixsafe__dlhr_1 (now: C8F, C2G, S3) | 12.5 (14.6 on 2 cores beside the flow) | 21.5 (qcrit 16.4, qcrit_vdd 5.7, kit 1.2) | 5.3 | about 40 |
+| ixsafe__clkmux2gf_1 | 10 | 10 (clkmux_glitch, its kit comparison) | 3 (two faults, each rerunning its one row or check) | 23 |
+| ixsafe__clkdiv2_1 | 7 | 2 | 1 | 10 |
 | ixsafe__dly4_1 | 3 | 2 (delay bench) | 0 | 5 |
 | ixsafe__dlsc_1, ixsafe__celem2_1, ixsafe__dly8_1 | 4 each | 2 each | 0 | 18 |
 | drive-2 versions (2) | 3 each | 1 each | 0 | 8 |
-| in all, later cells | | | | 58 |
+| in all, later cells | | | | 64 |
 
-That fills the 2-core hour. A cell that needs more makes something cheaper first, or moves a
-corner or study to a second configuration run at release, named on the pending list (architecture,
-section 9); the later cells of the request (double- and triple-node-upset latches, dividers by 3
-and 4, the near-threshold corners) do not fit in this hour and will need that second
-configuration. Each cell's issue times .ci/run on 2 cores before it closes.
+That fills the 2-core hour, with a few minutes for the time the stages do not overlap. A cell that
+needs more makes something cheaper first, or moves a corner or study to a second configuration
+run at release, named on the pending list (architecture, section 9); the later cells of the
+request (double- and triple-node-upset latches, dividers by 3 and 4, the near-threshold corners)
+do not fit in this hour and will need that second configuration. Each cell's issue times .ci/run
+on 2 cores before it closes.
 
 ## Not done
 
 - Only one 2-core machine kind was timed, by `taskset` on an 8-core machine whose other cores ran
   other work (a full `make`, qcrit runs and this issue's other runs); memory and cache were shared.
-- char/'s setup and hold searches (55% of its CPU minutes: about 90 s a corner each for setup_D
-  and hold_D) run both ends of each bracket twice, once while widening and once at the start of the
-  bisection; that was not changed here.
+- char/'s setup and hold searches ran both ends of each bracket twice, once while widening and
+  once at the start of the bisection; since commit 882a139 they run them once (same Liberty to
+  the byte; the simulate stage from 16.3 to 12.0 CPU minutes, docs/char.md). Nothing else in
+  char/ was made cheaper.

@@ -14,9 +14,9 @@ tests/cases/kit/).
 | K2 | the same, `--corner ss_100C_1v60` | 2026-12-20 10:11:06, 27 s | every figure at ss; 0.337 |
 | K3 | the same, `--corner ff_n40C_1v95` | 2026-12-20 10:11:33, 30 s | every figure at ff; 0.384 |
 | X1 | a one-off script (not kept) sourcing benches/kit.tcl with five designs, each one dlxtp_1 loaded by index_2 points 1, 3, 4, 5, 6 of the kit table, at each corner, on three netlists of dlxtp_1: signoff's extraction (as K1 to K3), the same without its wiring capacitors (devices with their diffusion areas only), and the kit's own SPICE netlist (libs.ref/sky130_fd_sc_hd/spice: devices without diffusion areas or wiring); header of K1, K3, and for ss K1's with the ss corner files, 100 C and 1.6 V | 2026-12-20, about 10:12 | the table "Where the Liberty and the bench part" below |
-| X2 | the bench at tt by hand with TMAX 10 ps (not 50 ps), and with 20 ns steps (not 10 ns) | 2026-12-20, about 10:09 | the figures' numerical spread |
+| X2 | the bench run directly with tclsh at tt, with TMAX 10 ps (not 50 ps), and with 20 ns steps (not 10 ns) | 2026-12-20, about 10:09 | the figures' numerical spread |
 | X3 | a one-off ngspice deck: one extracted inv_1 with A low and one with A high, DC operating point at gmin 1e-15, headers as in X1 | 2026-12-20, about 10:13 | inv_1 leakage, for the kit's ss Liberty below |
-| X4 | the bench by hand at tt with the kit's SPICE netlists of dlxtp_1, maj3_1 and inv_1 in place of signoff's extraction | 2026-12-20, about 10:01 | dlxtp_cap's leakage against the table with the kit's netlist |
+| X4 | the bench run directly with tclsh at tt, with the kit's SPICE netlists of dlxtp_1, maj3_1 and inv_1 in place of signoff's extraction | 2026-12-20, about 10:01 | dlxtp_cap's leakage against the table with the kit's netlist |
 
 ## What the bench does
 

@@ -28,7 +28,7 @@ ff), and the same dlxtp_1 figures. The clock-node figures of runs A and B (secti
 strikes" and "The planted fault") are the first pass's.
 
 Earlier runs of the bench while it was written (2026-12-19/20, `signoff sim signoff/ixsafe.toml
-qcrit --corner CORNER` and the bench by hand) are quoted only where they decided a setting of the
+qcrit --corner CORNER` and the bench run directly with tclsh) are quoted only where they decided a setting of the
 bench: they used trapezoidal integration or smaller step bounds, and their logs are not part of
 the project.
 
