@@ -20,20 +20,21 @@ their pools by it).
 | C8F | c9d60e1 (C2F, and char/'s bisection without its ends run twice) | 8 | 2026-12-20, 11:21 to 11:34 | passed, 12 min 41 s |
 | C2G | c9d60e1 | 2 (as C2B) | 2026-12-20, 11:38 to 12:02 | passed, 23 min 48 s |
 | C8G | 926f1cc (C8F, and issue 11: the flow's share is the Makefile's default, block/config.mk stops on a missing view, char/liberty.tcl checks what it writes) | 8 | 2026-12-20, 12:03 to 12:15 | passed, 12 min 7 s |
-| C2H | 926f1cc | 2 (as C2B) | 2026-12-20, from 12:16 | see below |
+| C2H | 926f1cc | 2 (as C2B) | 2026-12-20, 12:17 to 12:40 | passed, 23 min 22 s |
+| C8H | 9d3fc02 (926f1cc, with comments of test inputs and docs reworded) | 8 | 2026-12-20, 12:46 to 12:59 | passed, 12 min 52 s: apt 0.08, install 0.06 / 0.05, tests 0.35 / 0.33, views+block 5.30 / 21.97, sign-off 7.06 / 25.81 (wall / CPU minutes) |
 
 Wall / CPU minutes per stage:
 
 | stage | C8a (8 cores) | C2B (2 cores) | C2A (2 cores) | C2F (2 cores) | C8F (8 cores) | C2G (2 cores) | C8G (8 cores) | C2H (2 cores) |
 |-------|---------------|---------------|---------------|---------------|---------------|---------------|---------------|---------------|
-| apt | not timed | not timed | 0.08 / 0.08 | 0.07 / 0.07 | 0.07 / 0.07 | 0.05 / 0.05 | 0.08 / 0.08 | |
-| install | not printed | 0.09 / 0.08 | 0.04 / 0.04 | 0.04 / 0.04 | 0.04 / 0.04 | 0.04 / 0.03 | 0.06 / 0.05 | |
-| tests | 0.23 / 0.23 | 0.23 / 0.22 | 0.26 / 0.25 | 0.23 / 0.23 | 0.23 / 0.23 | 0.25 / 0.25 | 0.33 / 0.31 | |
+| apt | not timed | not timed | 0.08 / 0.08 | 0.07 / 0.07 | 0.07 / 0.07 | 0.05 / 0.05 | 0.08 / 0.08 | 0.07 / 0.07 |
+| install | not printed | 0.09 / 0.08 | 0.04 / 0.04 | 0.04 / 0.04 | 0.04 / 0.04 | 0.04 / 0.03 | 0.06 / 0.05 | 0.04 / 0.04 |
+| tests | 0.23 / 0.23 | 0.23 / 0.22 | 0.26 / 0.25 | 0.23 / 0.23 | 0.23 / 0.23 | 0.25 / 0.25 | 0.33 / 0.31 | 0.31 / 0.30 |
 | views (char/ inside) | 2.39 / 15.18 | 7.56 / 14.79 | 7.89 / 15.44 | | | | | |
 | block | 4.53 / 6.40 | 5.58 / 6.66 | 5.47 / 6.53 | | | | | |
-| views+block (side by side) | | | | 10.00 / 19.85 | 4.48 / 17.98 | 10.47 / 20.68 | 4.69 / 20.27 | |
-| signoff | 17.79 / 46.78 | over 27 (time-out) / 19.18 counted | 15.60 / 29.53 | 14.16 / 26.80 | 7.86 / 29.36 | 12.98 / 24.45 | 6.93 / 25.70 | |
-| total wall | about 26 | over 41 (stopped) | 29.3 | 24.5 | 12.7 | 23.8 | 12.1 | |
+| views+block (side by side) | | | | 10.00 / 19.85 | 4.48 / 17.98 | 10.47 / 20.68 | 4.69 / 20.27 | 9.71 / 19.18 |
+| signoff | 17.79 / 46.78 | over 27 (time-out) / 19.18 counted | 15.60 / 29.53 | 14.16 / 26.80 | 7.86 / 29.36 | 12.98 / 24.45 | 6.93 / 25.70 | 13.23 / 24.23 |
+| total wall | about 26 | over 41 (stopped) | 29.3 | 24.5 | 12.7 | 23.8 | 12.1 | 23.4 |
 
 C2B's CPU figure for the sign-off stage counts only what had ended when the time-out killed it.
 In C8a the planted fault's qcrit rerun took 720 s of the sign-off; in C2A the faults check took
@@ -76,7 +77,7 @@ mirror.
 
 ## What each later cell may spend
 
-On 2 cores CI has 60 minutes; C2G used 23.8, so about 36 wall minutes, some 68 CPU minutes at the
+On 2 cores CI has 60 minutes; C2G used 23.8 (C2H, of the last code commit, 23.4), so about 36 wall minutes, some 68 CPU minutes at the
 1.9 CPU minutes a wall minute that two cores give, are left for the cells still to come
 (signoff/pending lists them). Within the stage time-outs, views+block has 7.5 minutes of room
 (10.47 of 18) and sign-off 14 (12.98 of 27). Shares, in CPU minutes on the CI machine,
