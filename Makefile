@@ -57,7 +57,7 @@ lib: $(LIBS)
 
 # Liberty of every corner in one run of char/, which extracts each layout (signoff extract) and
 # runs all corners' ngspice sessions in one worker pool (IXSAFE_CHAR_JOBS workers, else nproc).
-$(LIBS) &: $(wildcard cells/*/*.mag) $(filter-out char/specify.tcl,$(wildcard char/*.tcl)) \
+$(LIBS) &: $(wildcard cells/*/*.mag) $(filter-out char/specify.tcl char/libread.tcl,$(wildcard char/*.tcl)) \
 	  signoff/ixsafe.limits.toml $(CONFIG)
 	@test -n "$(CORNERS)" || { echo "no corners read from signoff/ixsafe.limits.toml" >&2; exit 1; }
 	tclsh char/char.tcl
@@ -66,7 +66,7 @@ verilog: $(VERILOG)
 
 # Model of one cell: cells/FUNC/CELL.v with the lines between its specify markers made from
 # the tt Liberty (made by the lib target); a missing model stops make.
-$(VERILOG): $(LIB_TT) char/specify.tcl
+$(VERILOG): $(LIB_TT) char/specify.tcl char/libread.tcl
 build/verilog/%.v: $$(or $$(wildcard cells/*/$$*.v),no-model/$$*)
 	tclsh char/specify.tcl $(LIB_TT) $*
 

@@ -3,11 +3,14 @@
 # one supply each), the timeline of a kind of cell (its input edges, one a step, and the output
 # level after each), the measures of a design and the reading of them (delays with their edge's
 # sense, held levels, energies), the hold runs for leakage, the greater of two, ratios, and a
-# reader of the kit's Liberty tables. tests/test_kit_procs.py runs them with tclsh (and a tiny ngspice run).
+# reader of the kit's Liberty tables (on char/libread.tcl). tests/test_kit_procs.py runs them with tclsh (and a tiny ngspice run).
 
 source [file join [file dirname [file normalize [info script]]] .. char session.tcl]
+source [file join [file dirname [file normalize [info script]]] .. char libread.tcl]
 
 namespace eval kit {
+    # The kit's Liberty files read so far: {path library-group ...} (kit::lib_library).
+    variable LIBRARIES {}
     # An output level is right when within BAND of the swing of its rail (before and after an
     # edge, and all through a step that holds it).
     variable BAND 0.1
@@ -90,20 +93,9 @@ proc kit::kind {name} {
 
 # ---- netlists ----------------------------------------------------------------------------------
 
-# The ports of cell's .subckt line in the netlist file, which must be these (case aside).
+# The ports of cell's .subckt line in the netlist file must be these (spice::check_ports).
 proc kit::check_ports {netlist cell ports} {
-    if {![file exists $netlist]} {
-        error "kit: there is no netlist $netlist"
-    }
-    set stream [open $netlist]
-    set text [read $stream]
-    close $stream
-    if {![regexp -nocase -line "^\\.subckt\\s+[string map {. \\.} $cell]\\s+(.*)$" $text -> found]} {
-        error "kit: $netlist holds no subcircuit $cell"
-    }
-    if {[string tolower [join [regexp -all -inline {\S+} $found]]] ne [string tolower [join $ports]]} {
-        error "kit: $cell in $netlist has the ports '[string trim $found]', not '[join $ports]'"
-    }
+    spice::check_ports kit $netlist $cell $ports
 }
 
 # ---- the timeline ------------------------------------------------------------------------------
@@ -459,106 +451,59 @@ proc kit::ratio {a b what} {
     return [expr {double($a) / $b}]
 }
 
-# ---- the kit's Liberty -------------------------------------------------------------------------
+# ---- the kit's Liberty (read by char/libread.tcl) -----------------------------------------------
 
-# The text of cell's group in a Liberty file, from "cell (NAME)" to its closing brace, comments
-# left out.
-proc kit::lib_cell {path cell} {
+# The library group of a Liberty file, parsed once a file.
+proc kit::lib_library {path} {
+    variable LIBRARIES
     if {![file exists $path]} {
         error "kit: there is no Liberty file $path"
     }
-    set stream [open $path]
-    set text [read $stream]
-    close $stream
-    regsub -all {/\*.*?\*/} $text " " text
-    set pattern {\mcell\s*\(\s*"?}
-    append pattern [string map {. \\.} $cell] {"?\s*\)\s*\{}
-    if {![regexp -indices $pattern $text at]} {
-        error "kit: $path has no cell $cell"
+    if {![dict exists $LIBRARIES $path]} {
+        dict set LIBRARIES $path [lib::parse $path]
     }
-    set depth 0
-    set start [lindex $at 0]
-    for {set i [lindex $at 1]} {$i < [string length $text]} {incr i} {
-        set c [string index $text $i]
-        if {$c eq "\{"} {
-            incr depth
-        } elseif {$c eq "\}"} {
-            incr depth -1
-            if {$depth == 0} {
-                return [string range $text $start $i]
-            }
-        }
+    return [dict get $LIBRARIES $path]
+}
+
+# The group of cell in a Liberty file.
+proc kit::lib_cell {path cell} {
+    set found [lmap g [lib::children [lib_library $path] cell] {
+        expr {[lindex [dict get $g args] 0] eq $cell ? $g : [continue]}
+    }]
+    if {[llength $found] != 1} {
+        error "kit: $path has [expr {[llength $found] ? "[llength $found] cells" : "no cell"}] $cell"
     }
-    error "kit: cell $cell in $path is not closed"
+    return [lindex $found 0]
 }
 
 # The library's units: {time s cap F power W}, from time_unit ("1ns", "1ps"),
 # capacitive_load_unit (1, pf or ff) and leakage_power_unit (1nW, 1pW).
 proc kit::lib_units {path} {
-    set stream [open $path]
-    set head [read $stream 20000]
-    close $stream
-    if {![regexp {time_unit\s*:\s*"?1(ns|ps)"?\s*;} $head -> time]} {
+    set library [lib_library $path]
+    if {![regexp {^1(ns|ps)$} [lib::attr $library time_unit] -> time]} {
         error "kit: $path has no time_unit of 1ns or 1ps"
     }
-    if {![regexp -nocase {capacitive_load_unit\s*\(\s*1(\.0*)?\s*,\s*"?(pf|ff)"?\s*\)} $head -> - cap]} {
+    set load [expr {[dict exists $library complex capacitive_load_unit] ? [dict get $library complex capacitive_load_unit] : ""}]
+    if {[llength $load] != 2 || ![ch::is_number [lindex $load 0]] || [lindex $load 0] != 1
+        || [string tolower [lindex $load 1]] ni {pf ff}} {
         error "kit: $path has no capacitive_load_unit of 1 pf or 1 ff"
     }
-    if {![regexp {leakage_power_unit\s*:\s*"?1(nW|pW)"?\s*;} $head -> power]} {
+    if {![regexp {^1(nW|pW)$} [lib::attr $library leakage_power_unit] -> power]} {
         error "kit: $path has no leakage_power_unit of 1nW or 1pW"
     }
-    return [dict create time [expr {$time eq "ns" ? 1e-9 : 1e-12}] cap [expr {[string tolower $cap] eq "pf" ? 1e-12 : 1e-15}] \
+    return [dict create time [expr {$time eq "ns" ? 1e-9 : 1e-12}] \
+        cap [expr {[string tolower [lindex $load 1]] eq "pf" ? 1e-12 : 1e-15}] \
         power [expr {$power eq "nW" ? 1e-9 : 1e-12}]]
 }
 
-# The groups of a Liberty text at its top level, as a list of {type args body start end}: body
-# the text inside the braces, start and end the indices of the whole group in the text.
-proc kit::lib_groups {text} {
-    set groups {}
-    set at 0
-    while {[regexp -indices -start $at {([A-Za-z_][A-Za-z0-9_]*)\s*\(([^()]*)\)\s*\{} $text all type args]} {
-        set depth 0
-        set end -1
-        for {set i [lindex $all 1]} {$i < [string length $text]} {incr i} {
-            set c [string index $text $i]
-            if {$c eq "\{"} {
-                incr depth
-            } elseif {$c eq "\}"} {
-                incr depth -1
-                if {$depth == 0} {
-                    set end $i
-                    break
-                }
-            }
-        }
-        if {$end < 0} {
-            error "kit: a Liberty group [string range $text {*}$type] is not closed"
-        }
-        lappend groups [list [string range $text {*}$type] [string trim [string range $text {*}$args] " \""] \
-            [string range $text [expr {[lindex $all 1] + 1}] [expr {$end - 1}]] [lindex $all 0] $end]
-        set at [expr {$end + 1}]
-    }
-    return $groups
-}
-
-# The text of a Liberty body with its inner groups removed (its own attributes only).
-proc kit::lib_own {body} {
-    set own ""
-    set at 0
-    foreach group [lib_groups $body] {
-        append own [string range $body $at [expr {[lindex $group 3] - 1}]]
-        set at [expr {[lindex $group 4] + 1}]
-    }
-    return "$own[string range $body $at end]"
-}
-
-# The numbers of a Liberty complex attribute (index_1, values ...) in a body's own text.
-proc kit::lib_numbers {body name} {
-    if {![regexp "(?:^|\[\\s;\])$name\\s*\\((\[^()\]*)\\)" [lib_own $body] -> inside]} {
+# The numbers of a table's complex attribute (index_1, values ...): each argument split at
+# its commas.
+proc kit::lib_numbers {table name} {
+    if {![dict exists $table complex $name]} {
         error "kit: a Liberty table has no $name"
     }
     set numbers {}
-    foreach word [regexp -all -inline {[^\s",\\]+} $inside] {
+    foreach word [regexp -all -inline {[^\s,]+} [join [dict get $table complex $name] ,]] {
         if {![ch::is_number $word]} {
             error "kit: the Liberty table's $name holds '$word', not a number"
         }
@@ -570,27 +515,22 @@ proc kit::lib_numbers {body name} {
     return $numbers
 }
 
-# A delay or transition table of cell text (kit::lib_cell): pin's timing group whose related_pin
-# is related, table type (cell_rise, cell_fall, rise_transition, fall_transition). Returns
-# {index_1 {...} index_2 {...} values {...}} with values in rows of index_1. Exactly one timing
-# group of pin may relate to that pin.
-proc kit::lib_table {celltext pin related type} {
-    set body [lindex [lib_groups $celltext] 0 2]
-    set pins [lmap g [lib_groups $body] {expr {[lindex $g 0] eq "pin" && [lindex $g 1] eq $pin ? [lindex $g 2] : [continue]}}]
+# A delay or transition table of a cell group (kit::lib_cell): pin's timing group whose
+# related_pin is related, table type (cell_rise, cell_fall, rise_transition, fall_transition).
+# Returns {index_1 {...} index_2 {...} values {...}} with values in rows of index_1. Exactly one
+# timing group of pin may relate to that pin.
+proc kit::lib_table {cell pin related type} {
+    set pins [lmap g [lib::children $cell pin] {expr {[lindex [dict get $g args] 0] eq $pin ? $g : [continue]}}]
     if {[llength $pins] != 1} {
         error "kit: the Liberty cell has [llength $pins] pins $pin"
     }
-    set found {}
-    foreach g [lib_groups [lindex $pins 0]] {
-        lassign $g gtype - gbody
-        if {$gtype eq "timing" && [regexp "related_pin\\s*:\\s*\"?$related\"?\\s*;" [lib_own $gbody]]} {
-            lappend found $gbody
-        }
-    }
+    set found [lmap g [lib::children [lindex $pins 0] timing] {
+        expr {[string trim [lib::attr $g related_pin]] eq $related ? $g : [continue]}
+    }]
     if {[llength $found] != 1} {
         error "kit: pin $pin of the Liberty cell has [llength $found] timing groups related to $related"
     }
-    set tables [lmap g [lib_groups [lindex $found 0]] {expr {[lindex $g 0] eq $type ? [lindex $g 2] : [continue]}}]
+    set tables [lib::children [lindex $found 0] $type]
     if {[llength $tables] != 1} {
         error "kit: the timing group of $pin related to $related has [llength $tables] tables $type"
     }
@@ -635,16 +575,14 @@ proc kit::lib_point {table x y} {
     return [lindex [dict get $table values] [expr {$i * [llength [dict get $table index_2]] + $j}]]
 }
 
-# The leakage_power value of cell text (kit::lib_cell) whose when is the condition given (as
+# The leakage_power value of a cell group (kit::lib_cell) whose when is the condition given (as
 # the Liberty writes it, spaces aside); exactly one must match.
-proc kit::lib_leakage {celltext when} {
-    set body [lindex [lib_groups $celltext] 0 2]
+proc kit::lib_leakage {cell when} {
     set found {}
-    foreach g [lib_groups $body] {
-        set own [lib_own [lindex $g 2]]
-        if {[lindex $g 0] eq "leakage_power" && [regexp {when\s*:\s*"([^"]*)"} $own -> cond]
-            && [string map {" " ""} $cond] eq [string map {" " ""} $when]} {
-            if {![regexp {value\s*:\s*([^;\s]+)\s*;} $own -> value] || ![ch::is_number $value]} {
+    foreach g [lib::children $cell leakage_power] {
+        if {[string map {" " ""} [lib::attr $g when]] eq [string map {" " ""} $when]} {
+            set value [lib::attr $g value]
+            if {![ch::is_number $value]} {
                 error "kit: the Liberty cell's leakage_power when \"$when\" has no number for its value"
             }
             lappend found $value

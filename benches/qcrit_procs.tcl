@@ -384,20 +384,9 @@ proc qc::margin {hardened plain} {
 
 # ---- decks and runs ----------------------------------------------------------------------------
 
-# The .subckt line of cell in a netlist file must have these ports.
+# The .subckt line of cell in a netlist file must have these ports (spice::check_ports).
 proc qc::check_ports {netlist cell ports} {
-    if {![file exists $netlist]} {
-        error "qcrit: there is no netlist $netlist"
-    }
-    set stream [open $netlist]
-    set text [read $stream]
-    close $stream
-    if {![regexp -nocase -line "^\\.subckt\\s+[string map {. \\.} $cell]\\s+(.*)$" $text -> found]} {
-        error "qcrit: $netlist holds no subcircuit $cell"
-    }
-    if {[string tolower [string trim $found]] ne [string tolower $ports]} {
-        error "qcrit: $cell in $netlist has the ports '[string trim $found]', not '$ports'"
-    }
+    spice::check_ports qcrit $netlist $cell $ports
 }
 
 # The nets of cell's subcircuit in a netlist file (lower case): every word of its element lines
@@ -543,13 +532,12 @@ proc qc::gate_delay {session vs} {
 # Makes the session's current circuit the one in deck (text), written to path. A deck that
 # ngspice does not read stops the bench with a message that names the session's job.
 proc qc::load {session path deck} {
-    upvar #0 $session state
     set stream [open $path w]
     puts $stream $deck
     close $stream
     set text [spice::batch $session [list "destroy all" "remcirc" "source [file normalize $path]"]]
     if {![regexp -line {^Circuit: } $text]} {
-        error "$state(job): ngspice did not read the deck $path"
+        error "[spice::job $session]: ngspice did not read the deck $path"
     }
 }
 

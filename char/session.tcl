@@ -84,6 +84,29 @@ proc spice::log_text {job path} {
     return $text
 }
 
+# The .subckt line of cell in a netlist file must have these ports (case and spacing aside); who
+# starts each message (the bench that asks).
+proc spice::check_ports {who netlist cell ports} {
+    if {![file exists $netlist]} {
+        error "$who: there is no netlist $netlist"
+    }
+    set stream [open $netlist]
+    set text [read $stream]
+    close $stream
+    if {![regexp -nocase -line "^\\.subckt\\s+[string map {. \\.} $cell]\\s+(.*)$" $text -> found]} {
+        error "$who: $netlist holds no subcircuit $cell"
+    }
+    if {[string tolower [join [regexp -all -inline {\S+} $found]]] ne [string tolower [join $ports]]} {
+        error "$who: $cell in $netlist has the ports '[string trim $found]', not '[join $ports]'"
+    }
+}
+
+# The job that a session was started for (it starts every message of the session).
+proc spice::job {session} {
+    upvar #0 $session state
+    return $state(job)
+}
+
 # Starts ngspice on deck (the text of a netlist with its sources, no .control) in folder dir.
 # Returns the session's name; the session then takes batches from spice::batch.
 proc spice::start {job dir deck} {

@@ -136,3 +136,23 @@ def test_a_deck_that_ngspice_cannot_read_stops_the_start(tmp_path):
 def test_ngspice_ending_in_a_batch_stops_loudly(tmp_path):
     lines = ngspice_session(tmp_path, RC_DECK, [("{tran 1e-12 2e-9} quit", "")])
     assert lines[1].startswith("1|corner/cell/job: ngspice ended in the middle of a batch"), lines
+
+
+def test_ports_of_a_subcircuit_are_checked_word_by_word(tmp_path):
+    """spice::check_ports, which both benches use: case and spacing aside, the same ports in the
+    same order; one more, one fewer or another order fails, as do a missing cell and file."""
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* two cells\n.SUBCKT toy_1  A   B\tY\nr1 a y 1k\n.ends\n.subckt toy.2 a y\n.ends\n")
+    lines = tcl(tmp_path, f"""
+        foreach {{cell ports}} {{toy_1 {{a b y}} toy_1 {{A B}} toy_1 {{A B Y Z}} toy_1 {{B A Y}} toy.2 {{A Y}} toyx2 {{A Y}} nokit_1 {{A}}}} {{
+            puts [catch {{spice::check_ports bench {netlist} $cell $ports}} m]|$m
+        }}
+        puts [catch {{spice::check_ports bench {tmp_path / 'none.spice'} toy_1 {{A B Y}}}} m]|$m
+    """)
+    assert lines[0] == "0|" and lines[4] == "0|"
+    for line in lines[1:4]:
+        assert line.startswith("1|bench: toy_1 in ") and "has the ports 'A   B\tY'" in line
+    # the '.' of toy.2 is matched as itself, not as any character
+    assert lines[5].startswith("1|bench: ") and "holds no subcircuit toyx2" in lines[5]
+    assert lines[6].startswith("1|bench: ") and "holds no subcircuit nokit_1" in lines[6]
+    assert lines[7].startswith("1|bench: there is no netlist")
