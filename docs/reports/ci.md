@@ -22,6 +22,8 @@ their pools by it).
 | C8G | 926f1cc (C8F, and issue 11: the flow's share is the Makefile's default, block/config.mk stops on a missing view, char/liberty.tcl checks what it writes) | 8 | 2026-12-20, 12:03 to 12:15 | passed, 12 min 7 s |
 | C2H | 926f1cc | 2 (as C2B) | 2026-12-20, 12:17 to 12:40 | passed, 23 min 22 s |
 | C8H | 9d3fc02 (926f1cc, with comments of test inputs and docs reworded) | 8 | 2026-12-20, 12:46 to 12:59 | passed, 12 min 52 s: apt 0.08, install 0.06 / 0.05, tests 0.35 / 0.33, views+block 5.30 / 21.97, sign-off 7.06 / 25.81 (wall / CPU minutes) |
+| C8Z | 1606550 (one Liberty reader and one port check for both benches) | 8 | 2026-12-20, from 13:04 | passed, 13 min 0 s: tests 0.33 / 0.32, views+block 5.03 / 21.56, sign-off 7.50 / 28.56; a 2-core run started with it stopped at once in its apt step (exit 100, which apt-get gives while another holds its lock), and its log was not kept |
+| C2Z | 1606550 | 2 (`taskset -c 0,1`, the other cores idle) | 2026-12-20, from 13:21 | passed, 20 min 20 s: tests 0.31 / 0.31, views+block 7.95 / 15.82, sign-off 11.94 / 22.09 |
 
 Wall / CPU minutes per stage:
 
