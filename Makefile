@@ -7,6 +7,10 @@
 #   make views       build, then copy the built views to their committed folders (lef/, lib/,
 #                    cells/FUNC/CELL.v)
 #   make lib         build/lib/ixsafe__CORNER.lib: Liberty at each corner, by char/ (char/char.tcl)
+#   make schematic-lib  build/lib/schematic/ixsafe__CORNER.lib: char/ on the schematics (signoff/clkmux_schematic.toml)
+#   make schematic-verilog  build/verilog/schematic/CELL.v: those cells' models, specify from lib/schematic/
+#   make schematic   schematic-verilog, then signoff run signoff/clkmux_schematic.toml (the probe of
+#                    the cells that have no layout yet: ixsafe__clkmux2gf_1, part 1)
 #   make verilog     build/verilog/CELL.v: each model with its specify block filled from the tt Liberty
 #   make block       the routed block of block/ (OpenROAD-flow-scripts in $FLOW_HOME), with the
 #                    built GDS and LEF and the committed tt Liberty
@@ -61,6 +65,34 @@ $(LIBS) &: $(wildcard cells/*/*.mag) $(filter-out char/specify.tcl char/libread.
 	  signoff/ixsafe.limits.toml $(CONFIG)
 	@test -n "$(CORNERS)" || { echo "no corners read from signoff/ixsafe.limits.toml" >&2; exit 1; }
 	tclsh char/char.tcl
+
+# Liberty of the cells that have no layout yet, on their schematics cells/FUNC/CELL.cdl, at the
+# corners and of the cells of the schematic probe's configuration, in one run of char/.
+SCHEMATIC_CONFIG := signoff/clkmux_schematic.toml
+SCHEMATIC_CORNERS := $(shell $(PYTHON) -c 'import tomllib; print(" ".join(c["name"] for c in tomllib.load(open("$(SCHEMATIC_CONFIG)", "rb"))["corner"]))')
+SCHEMATIC_CELLS := $(shell $(PYTHON) -c 'import tomllib; print(",".join(tomllib.load(open("$(SCHEMATIC_CONFIG)", "rb"))["library"]["cells"]))')
+SCHEMATIC_LIBS := $(SCHEMATIC_CORNERS:%=build/lib/schematic/ixsafe__%.lib)
+.PHONY: schematic-lib
+schematic-lib: $(SCHEMATIC_LIBS)
+
+$(SCHEMATIC_LIBS) &: $(wildcard cells/*/*.cdl) $(filter-out char/specify.tcl char/libread.tcl,$(wildcard char/*.tcl)) \
+	  $(SCHEMATIC_CONFIG)
+	@test -n "$(SCHEMATIC_CORNERS)" -a -n "$(SCHEMATIC_CELLS)" || { echo "no corners or cells read from $(SCHEMATIC_CONFIG)" >&2; exit 1; }
+	tclsh char/char.tcl --schematic --cells $(SCHEMATIC_CELLS)
+
+# The models of those cells, their specify blocks from the committed schematic tt Liberty
+# (lib/schematic/, copied from build/lib/schematic by hand after `make schematic-lib`: 66 CPU
+# minutes, so CI does not remake it, and signoff's arcs check simulates its tables afresh on each
+# run), into build/verilog/schematic/ for the probe's [[rebuilt]] pair.
+comma := ,
+.PHONY: schematic-verilog schematic
+schematic-verilog:
+	@test -n "$(SCHEMATIC_CELLS)" || { echo "no cells read from $(SCHEMATIC_CONFIG)" >&2; exit 1; }
+	mkdir -p build/verilog/schematic
+	for cell in $(subst $(comma), ,$(SCHEMATIC_CELLS)); do \
+	  tclsh char/specify.tcl lib/schematic/ixsafe__tt_025C_1v80.lib $$cell && \
+	  mv build/verilog/$$cell.v build/verilog/schematic/$$cell.v || exit 1; \
+	done
 
 verilog: $(VERILOG)
 
@@ -122,6 +154,9 @@ block-sta: build/block/6_final.odb
 
 signoff: build block
 	signoff run $(CONFIG)
+
+schematic: schematic-verilog
+	signoff run $(SCHEMATIC_CONFIG)
 
 clean:
 	rm -rf build

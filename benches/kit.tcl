@@ -1,16 +1,22 @@
 # benches/kit.tcl: the library's cells against the kit's, the command of [[bench]] kit
-# (signoff/ixsafe.toml). signoff runs it once a corner, from the project's root, with
-# SIGNOFF_HEADER (models), SIGNOFF_NETLIST (the extracted cells of the bench's `cell` list),
-# SIGNOFF_DIR, SIGNOFF_CORNER and SIGNOFF_VDD set:
+# (signoff/ixsafe.toml) and [[bench]] kit_clkmux (signoff/clkmux_schematic.toml). signoff runs it
+# once a corner, from the project's root, with
+# SIGNOFF_HEADER (models), SIGNOFF_NETLIST (the cells of the bench's `cell` list), SIGNOFF_DIR,
+# SIGNOFF_CORNER and SIGNOFF_VDD set:
 #
-#   tclsh benches/kit.tcl
+#   tclsh benches/kit.tcl [NAME ...]
+#
+# runs the comparisons named (default: all, in the order below; an unknown name exits 1):
+# latch for [[bench]] kit of signoff/ixsafe.toml (extracted cells), clkmux for [[bench]]
+# kit_clkmux of signoff/clkmux_schematic.toml (the cell's schematic, the kit's SPICE netlists).
+# Only the cells of the comparisons run must be in the netlist.
 #
 # Each comparison (COMPARISONS below) is one deck: its designs side by side, fed the same input
 # ramps, each from its own supply and with its own load, in one transient run (one ngspice
 # session a corner, char/session.tcl, one thread; benches/kit_procs.tcl does the work).
 #
 # Every input is a straight ramp whose 20-80% time is a point of the kit Liberty's
-# input-transition index (grid below: the third point of the index of dlxtp_1's GATE-to-Q
+# input-transition index (grid below; latch: the third point of the index of dlxtp_1's GATE-to-Q
 # cell_rise table in sky130_fd_sc_hd__CORNER.lib: 53.1329 ps at tt_025C_1v80 and ff_n40C_1v95,
 # 79.3701 ps at ss_100C_1v60, whose grid differs).
 #
@@ -47,6 +53,30 @@
 # hold, a first edge of the wrong sense, a supply current that had not settled, or an ngspice
 # error exits 1 with a message.
 #
+# clkmux: ixsafe__clkmux2gf_1 (cell) against the clock mux a block team builds from kit cells
+# today (kitmux, issue 12 item 4), each X driving four inv_1 inputs as above; input ramps of point
+# 3 of the index of mux2_1's A0-to-X cell_rise table (the same points as the latch's). The kit
+# mux, per side N (0, 1): a request gate, two sky130_fd_sc_hd__dfrtp_1 in series clocked by AN
+# with RESET_B on their RESET_B (the synchroniser), and a sky130_fd_sc_hd__dlxtn_1 with GATE_N =
+# AN (open while AN is low) taking the second flop's Q as the enable enN; X = A0&en0 | A1&en1 by
+# one sky130_fd_sc_hd__a22o_1 (the AND-OR in one non-inverting cell of drive 1, as the cell's).
+# Side 0's request !S & !en1 is one sky130_fd_sc_hd__nor2_1 (A = S, B = en1); side 1's S & !en0
+# one sky130_fd_sc_hd__nor2b_1 (Y = !A & B_N: A = en0, B_N = S), the smallest kit cells that make
+# each in one cell (nor2b_1 6.256 um2 against and2b_1's 7.507, or a nor2_1 and an inv_1). Its
+# area is printed as the sum of its cells' areas in the kit Liberty (kitmux_area_um2). Steps
+# (kit::KINDS clkmux, edges at their own times): RESET_B low, then high at 5 ns with S = 0; A0
+# runs (10 ns period), A1 low; A0 to X rise and fall (a0_x_rise, a0_x_fall, 50% to 50%) in A0's
+# fifth cycle and the energy from the design's VPWR over that whole cycle, from where A0's
+# rising ramp starts to where the next one's starts, less leakage (a0_cycle_energy); S rises at
+# 62.5 ns and A1 starts, with the same 10 ns period, rising 2.5 ns after A0 (one period for both
+# clocks: on one 2.5 ns grid, no two edges closer than 2.5 ns), both running until both designs
+# have switched, then A0 low: A1 to X (a1_x_rise, a1_x_fall) and a1_cycle_energy in a steady A1
+# cycle. Leakage (leakage_a0_low, _a0_high, _a1_low, _a1_high, as for the latch): settled on A0
+# or A1, the clock low or high; every energy is less their mean. Prints DESIGN_FIGURE_ps|fj|pw
+# (delays and their _slew, energies, leakage), cell_over_kitmux_FIGURE of the delays and
+# energies, kitmux_area_um2 and minutes. No sign-off row binds them (part 2 brings the layout
+# and the rows).
+#
 # A later cell adds its comparison here as one more entry (its designs' lines, loads, ratios and
 # Liberty point), and, for a new kind of cell, its steps in kit::KINDS.
 
@@ -60,10 +90,22 @@ namespace eval bench {
         sky130_fd_sc_hd__dlxtp_1 {D GATE VGND VNB VPB VPWR Q}
         sky130_fd_sc_hd__maj3_1 {A B C VGND VNB VPB VPWR X}
         sky130_fd_sc_hd__inv_1 {A VGND VNB VPB VPWR Y}
+        ixsafe__clkmux2gf_1 {A0 A1 S RESET_B X VGND VNB VPB VPWR}
+        sky130_fd_sc_hd__dfrtp_1 {CLK D RESET_B VGND VNB VPB VPWR Q}
+        sky130_fd_sc_hd__dlxtn_1 {D GATE_N VGND VNB VPB VPWR Q}
+        sky130_fd_sc_hd__nor2_1 {A B VGND VNB VPB VPWR Y}
+        sky130_fd_sc_hd__nor2b_1 {A B_N VGND VNB VPB VPWR Y}
+        sky130_fd_sc_hd__a22o_1 {A1 A2 B1 B2 VGND VNB VPB VPWR X}
     }
     # The kit Liberty's file at a corner, and the length of a step (s).
     variable KITLIB {sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__%s.lib}
     variable SLOT 10e-9
+    # Each comparison: its kind (kit::KINDS), the grid point of its input ramps (and of any
+    # {table K} load), its designs {name {lines {...} load {...}}} (kit::deck), the ratios
+    # {A B {figure ...}} printed; liberty: designs measured at a point of the kit's tables (the
+    # grid's slew and their load) with the table entries printed beside them; area: designs of
+    # kit cells alone whose area (the sum of their cells' in the kit Liberty) is printed. (No
+    # comments inside: the comparisons are a dict.)
     variable COMPARISONS {
         latch {
             kind latch
@@ -95,7 +137,6 @@ namespace eval bench {
                 dlhr tmr {gate_q_rise gate_q_fall d_q_rise d_q_fall write_energy write_energy_with_d gate_pulse_energy leakage}
                 dlhr dlxtp {gate_q_rise gate_q_fall d_q_rise d_q_fall write_energy write_energy_with_d gate_pulse_energy leakage}
             }
-            # Designs measured at a point of the kit's tables: the grid's slew and their load.
             liberty {
                 dlxtp_cap {
                     cell sky130_fd_sc_hd__dlxtp_1 pin Q
@@ -108,6 +149,34 @@ namespace eval bench {
                     leakage {leakage_q0 "!D&!GATE&!Q" leakage_q1 "D&!GATE&Q"}
                 }
             }
+        }
+        clkmux {
+            kind clkmux
+            grid {cell sky130_fd_sc_hd__mux2_1 pin X related A0 table cell_rise slew 3}
+            designs {
+                cell {
+                    lines {"x%N% %A0% %A1% %S% %RESET_B% %OUT% 0 0 %VPWR% %VPWR% ixsafe__clkmux2gf_1"}
+                    load {inv sky130_fd_sc_hd__inv_1 4}
+                }
+                kitmux {
+                    lines {
+                        "x%N%_r0 %S% %N%_en1 0 0 %VPWR% %VPWR% %N%_r0 sky130_fd_sc_hd__nor2_1"
+                        "x%N%_f0a %A0% %N%_r0 %RESET_B% 0 0 %VPWR% %VPWR% %N%_q0a sky130_fd_sc_hd__dfrtp_1"
+                        "x%N%_f0b %A0% %N%_q0a %RESET_B% 0 0 %VPWR% %VPWR% %N%_q0b sky130_fd_sc_hd__dfrtp_1"
+                        "x%N%_l0 %N%_q0b %A0% 0 0 %VPWR% %VPWR% %N%_en0 sky130_fd_sc_hd__dlxtn_1"
+                        "x%N%_r1 %N%_en0 %S% 0 0 %VPWR% %VPWR% %N%_r1 sky130_fd_sc_hd__nor2b_1"
+                        "x%N%_f1a %A1% %N%_r1 %RESET_B% 0 0 %VPWR% %VPWR% %N%_q1a sky130_fd_sc_hd__dfrtp_1"
+                        "x%N%_f1b %A1% %N%_q1a %RESET_B% 0 0 %VPWR% %VPWR% %N%_q1b sky130_fd_sc_hd__dfrtp_1"
+                        "x%N%_l1 %N%_q1b %A1% 0 0 %VPWR% %VPWR% %N%_en1 sky130_fd_sc_hd__dlxtn_1"
+                        "x%N%_x %A0% %N%_en0 %A1% %N%_en1 0 0 %VPWR% %VPWR% %OUT% sky130_fd_sc_hd__a22o_1"
+                    }
+                    load {inv sky130_fd_sc_hd__inv_1 4}
+                }
+            }
+            ratios {
+                cell kitmux {a0_x_rise a0_x_fall a1_x_rise a1_x_fall a0_cycle_energy a1_cycle_energy}
+            }
+            area {kitmux}
         }
     }
 }
@@ -122,7 +191,7 @@ proc bench::env {name} {
 # The printed name and scale of a figure in SI units: delays and slews in ps, leakage in pW,
 # energies in fJ.
 proc bench::unit {figure} {
-    if {[regexp {^(gate_q|d_q)_} $figure]} {
+    if {[regexp {^(gate_q|d_q|a[01]_x)_} $figure]} {
         return [list ${figure}_ps 1e12]
     }
     if {[regexp {^leakage} $figure]} {
@@ -133,6 +202,67 @@ proc bench::unit {figure} {
 
 proc bench::show {name value} {
     puts "$name = [format %.6g $value]"
+}
+
+# The comparisons named (all of them for none), in the order named; an unknown name, or one named
+# twice, stops the bench.
+proc bench::chosen {names} {
+    variable COMPARISONS
+    if {![llength $names]} {
+        return $COMPARISONS
+    }
+    set result {}
+    foreach name $names {
+        if {![dict exists $COMPARISONS $name]} {
+            error "kit: no comparison '$name' (there are: [join [dict keys $COMPARISONS] {, }])"
+        }
+        if {[dict exists $result $name]} {
+            error "kit: the comparison $name is named twice"
+        }
+        dict set result $name [dict get $COMPARISONS $name]
+    }
+    return $result
+}
+
+# The cells a comparison's designs instantiate (the last word of each line, and each inv load's
+# cell), in the order they first appear.
+proc bench::cells {comparison} {
+    set cells {}
+    dict for {name design} [dict get $comparison designs] {
+        foreach line [dict get $design lines] {
+            lappend cells [lindex $line end]
+        }
+        if {[lindex [dict get $design load] 0] eq "inv"} {
+            lappend cells [lindex [dict get $design load] 1]
+        }
+    }
+    return [once $cells]
+}
+
+# A list without its repeats, in order.
+proc bench::once {list} {
+    set result {}
+    foreach item $list {
+        if {$item ni $result} {
+            lappend result $item
+        }
+    }
+    return $result
+}
+
+# The area of a design (um2, as the kit Liberty gives it): the sum of the areas of its lines'
+# cells in the Liberty file kitlib.
+proc bench::area {design kitlib} {
+    set sum 0.0
+    foreach line [dict get $design lines] {
+        set cell [lindex $line end]
+        set area [lib::attr [kit::lib_cell $kitlib $cell] area]
+        if {![ch::is_number $area] || !($area > 0)} {
+            error "kit: $kitlib gives $cell the area '$area', not a number above 0"
+        }
+        set sum [expr {$sum + $area}]
+    }
+    return $sum
 }
 
 # The input slew (s) of a comparison at a corner, and its designs with each load {table K} made
@@ -150,12 +280,12 @@ proc bench::grid {comparison kitlib} {
     return [list $slew $comparison]
 }
 
-proc bench::main {} {
+proc bench::main {argv} {
     variable PORTS
-    variable COMPARISONS
     variable KITLIB
     variable SLOT
     set start [clock milliseconds]
+    set comparisons [chosen $argv]
     set header [env SIGNOFF_HEADER]
     set netlist [env SIGNOFF_NETLIST]
     set dir [env SIGNOFF_DIR]
@@ -167,16 +297,26 @@ proc bench::main {} {
     if {![file exists $header]} {
         error "kit: there is no model header $header"
     }
-    dict for {cell ports} $PORTS {
-        kit::check_ports $netlist $cell $ports
+    set cells {}
+    dict for {cname comparison} $comparisons {
+        lappend cells {*}[cells $comparison]
+    }
+    foreach cell [once $cells] {
+        if {![dict exists $PORTS $cell]} {
+            error "kit: the bench has no ports for $cell (bench::PORTS)"
+        }
+        kit::check_ports $netlist $cell [dict get $PORTS $cell]
     }
     set kitlib [file join [env PDK_ROOT] [format $KITLIB $corner]]
 
-    dict for {cname comparison} $COMPARISONS {
+    dict for {cname comparison} $comparisons {
         lassign [grid $comparison $kitlib] SLEW comparison
-        puts "# $cname at $corner ($vdd V): input ramps of [format %.6g [expr {$SLEW * 1e12}]] ps (20-80%), steps of [format %.3g [expr {$SLOT * 1e9}]] ns;\
-            loads: [join [lmap {n d} [dict get $comparison designs] {string cat "$n " [dict get $d load]}] {, }]"
         set kind [dict get $comparison kind]
+        set steps [expr {[dict exists [kit::kind $kind] end] ? "edges at the times of kit::KINDS $kind"
+            : "steps of [format %.3g [expr {$SLOT * 1e9}]] ns"}]
+        puts "# $cname at $corner ($vdd V): input ramps of [format %.6g [expr {$SLEW * 1e12}]] ps (20-80%), $steps;\
+            loads: [join [lmap {n d} [dict get $comparison designs] {string cat "$n " [dict get $d load]}] {, }]"
+
         set tl [kit::timeline $kind $SLOT $SLEW]
         set deck [kit::deck "kit: $cname at $corner" $header $netlist $comparison $vdd [kit::sources $kind $tl $vdd $SLEW]]
         set session [spice::start "kit $cname $corner" [file join $dir $cname] $deck]
@@ -206,7 +346,12 @@ proc bench::main {} {
                 show ${a}_over_${b}_$figure [kit::ratio [dict get $figures $a $figure] [dict get $figures $b $figure] "${a}_over_${b}_$figure"]
             }
         }
-        dict for {name point} [dict get $comparison liberty] {
+        if {[dict exists $comparison area]} {
+            foreach name [dict get $comparison area] {
+                show ${name}_area_um2 [area [dict get $comparison designs $name] $kitlib]
+            }
+        }
+        dict for {name point} [expr {[dict exists $comparison liberty] ? [dict get $comparison liberty] : {}}] {
             set units [kit::lib_units $kitlib]
             set celltext [kit::lib_cell $kitlib [dict get $point cell]]
             set load [lindex [dict get $comparison designs $name load] 1]
@@ -233,7 +378,7 @@ proc bench::main {} {
 
 # Run as a script (not sourced by the tests).
 if {[file normalize $::argv0] eq [file normalize [info script]]} {
-    if {[catch {bench::main} message]} {
+    if {[catch {bench::main $::argv} message]} {
         puts stderr $message
         exit 1
     }

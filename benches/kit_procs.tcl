@@ -1,9 +1,10 @@
 # benches/kit_procs.tcl: the procedures of benches/kit.tcl, which compares the library's cells
 # with the kit's on the same input ramps and load: a comparison's deck (its designs side by side,
 # one supply each), the timeline of a kind of cell (its input edges, one a step, and the output
-# level after each), the measures of a design and the reading of them (delays with their edge's
-# sense, held levels, energies), the hold runs for leakage, the greater of two, ratios, and a
-# reader of the kit's Liberty tables (on char/libread.tcl). tests/test_kit_procs.py runs them with tclsh (and a tiny ngspice run).
+# level after each; a clocked kind's edges at their own times), the measures of a design and the
+# reading of them (delays with their edge's sense, held levels, energies), the hold runs for
+# leakage, the greater of two, ratios, and a reader of the kit's Liberty tables (on
+# char/libread.tcl). tests/test_kit_procs.py runs them with tclsh (and a tiny ngspice run).
 
 source [file join [file dirname [file normalize [info script]]] .. char session.tcl]
 source [file join [file dirname [file normalize [info script]]] .. char libread.tcl]
@@ -32,10 +33,27 @@ namespace eval kit {
     # Kinds of cell: the input pins (driven by straight ramps), the output pin, the levels at
     # time 0, and the steps, in order. Each step turns one input (in) to a level (to); q is the
     # output's level at the step's end; delay names the output's edge (the step must switch it,
-    # any other step must hold it). energy: windows of whole steps {first last} (kit::energy);
-    # hold: leakage figures, each a hold run from levels start through edges {pin level ...} to
-    # a state that holds the output at q; greater: figures that are the greater of two
-    # (kit::greater).
+    # any other step must hold it); a step with no q is not judged. A step k is slot long and
+    # its edge at k slots, or, with at, its edge at that time (s), and then the kind's end is
+    # where the step after the last would have its edge (kit::timeline). energy: windows of
+    # whole steps {first last} (kit::energy); hold: leakage figures, each a hold run from levels
+    # start through edges {pin level ...} to a state that holds the output at q; greater:
+    # figures that are the greater of two (kit::greater). A clocked kind (with edges, written
+    # in ns) is made into steps by kit::clocked when it is asked for (kit::kind).
+    #
+    # clkmux (a two-clock mux, X from A0 while S = 0, from A1 while S = 1): edges {PIN TIMES},
+    # TIMES a list or {clock PERIOD FIRST LAST} (rising at FIRST, FIRST + PERIOD ..., each
+    # falling half a period later, none after LAST). Reset released at 5 ns with S = 0; A0 runs
+    # (period 10 ns, rising at 10, 20 ... ns), A1 is low; S rises at 62.5 ns and A1 starts
+    # (period 10 ns, rising 2.5 ns after A0); A0 runs until both designs have switched (the kit
+    # mux last, at A1's fall at 107.5 ns) and is low from 115 ns on, while A1 runs. judge
+    # (PIN@NS): X low through reset's release and A0's first cycle, then the delays of a steady
+    # A0 cycle (the fifth) and a steady A1 cycle (the fourth after the switch, the third in which
+    # the kit mux passes A1); start-up and switch are not judged. cycles: the energy of one whole
+    # cycle of a clock, from the edge named to its next edge of the same sense (no other input
+    # may move in it). hold: settled on A0 (S = 0) or on A1 (S = 1), the clock low (X = 0) or
+    # high (X = 1): reset released, two whole cycles of the selected clock (both designs then
+    # pass it), then low or high.
     variable KINDS {
         latch {
             inputs {D GATE}
@@ -76,6 +94,38 @@ namespace eval kit {
                 leakage {leakage_q0 leakage_q1}
             }
         }
+        clkmux {
+            inputs {A0 A1 S RESET_B}
+            output X
+            start {A0 0 A1 0 S 0 RESET_B 0 X 0}
+            edges {
+                RESET_B {5}
+                A0 {clock 10 10 115}
+                S {62.5}
+                A1 {clock 10 72.5 142.5}
+            }
+            end 147.5
+            judge {
+                RESET_B@5 {q 0}
+                A0@10 {q 0}
+                A0@15 {q 0}
+                A0@50 {q 1 delay a0_x_rise}
+                A0@55 {q 0 delay a0_x_fall}
+                A1@132.5 {q 1 delay a1_x_rise}
+                A1@137.5 {q 0 delay a1_x_fall}
+            }
+            cycles {
+                a0_cycle_energy A0@50
+                a1_cycle_energy A1@132.5
+            }
+            hold {
+                leakage_a0_low {start {A0 0 A1 0 S 0 RESET_B 0} edges {RESET_B 1 A0 1 A0 0 A0 1 A0 0} q 0}
+                leakage_a0_high {start {A0 0 A1 0 S 0 RESET_B 0} edges {RESET_B 1 A0 1 A0 0 A0 1 A0 0 A0 1} q 1}
+                leakage_a1_low {start {A0 0 A1 0 S 1 RESET_B 0} edges {RESET_B 1 A1 1 A1 0 A1 1 A1 0} q 0}
+                leakage_a1_high {start {A0 0 A1 0 S 1 RESET_B 0} edges {RESET_B 1 A1 1 A1 0 A1 1 A1 0 A1 1} q 1}
+            }
+            greater {}
+        }
     }
 }
 
@@ -88,7 +138,114 @@ proc kit::kind {name} {
     if {![dict exists $KINDS $name]} {
         error "kit: no kind of cell '$name'"
     }
-    return [dict get $KINDS $name]
+    set spec [dict get $KINDS $name]
+    if {[dict exists $spec edges]} {
+        return [clocked $name $spec]
+    }
+    return $spec
+}
+
+# The 50% times (ns) of the edges of an input: a list of times, or {clock PERIOD FIRST LAST}
+# (rising at FIRST + n PERIOD, falling half a period later, none after LAST).
+proc kit::edge_times {what} {
+    if {[lindex $what 0] ne "clock"} {
+        return $what
+    }
+    lassign $what - period first last
+    if {[llength $what] != 4 || ![string is double -strict $period] || ![string is double -strict $first]
+        || ![string is double -strict $last] || !($period > 0) || $first > $last} {
+        error "kit: a clock '$what', not {clock PERIOD FIRST LAST}"
+    }
+    set times {}
+    for {set n 0} {$first + $n * $period <= $last + 1e-9} {incr n} {
+        foreach t [list [expr {$first + $n * $period}] [expr {$first + ($n + 0.5) * $period}]] {
+            if {$t <= $last + 1e-9} {
+                lappend times $t
+            }
+        }
+    }
+    return $times
+}
+
+# A clocked kind (edges, end, judge and cycles in ns) as steps at their times: every edge a step
+# (each turns its input over), in time order; q and delay where judge names the edge (PIN@NS),
+# none elsewhere; energy {first last} for each of cycles: the steps from the edge named to the
+# one before that input's next edge of the same sense, in which no other input may move.
+proc kit::clocked {name spec} {
+    set edges {}
+    dict for {pin what} [dict get $spec edges] {
+        if {$pin ni [dict get $spec inputs]} {
+            error "kit: kind $name has edges of $pin, which is no input of it"
+        }
+        set level [dict get $spec start $pin]
+        foreach t [edge_times $what] {
+            if {![string is double -strict $t] || $t <= 0} {
+                error "kit: kind $name has an edge of $pin at '$t' ns"
+            }
+            set level [expr {1 - $level}]
+            lappend edges [list [expr {double($t)}] $pin $level]
+        }
+    }
+    set edges [lsort -real -index 0 $edges]
+    set last 0.0
+    foreach edge $edges {
+        if {[lindex $edge 0] - $last < 1e-6} {
+            error "kit: kind $name has two edges at [lindex $edge 0] ns"
+        }
+        set last [lindex $edge 0]
+    }
+    if {!([dict get $spec end] > $last)} {
+        error "kit: kind $name ends at [dict get $spec end] ns, not after its last edge ([format %g $last] ns)"
+    }
+    set steps [lmap edge $edges {
+        lassign $edge t pin level
+        dict create in $pin to $level at [expr {$t * 1e-9}]
+    }]
+    dict for {mark judged} [dict get $spec judge] {
+        set k [edge_step $name $edges $mark]
+        lset steps $k [dict merge [lindex $steps $k] $judged]
+    }
+    set energy {}
+    dict for {figure mark} [dict get $spec cycles] {
+        set first [edge_step $name $edges $mark]
+        lassign [lindex $edges $first] t pin level
+        set k $first
+        while {1} {
+            incr k
+            if {$k >= [llength $edges]} {
+                error "kit: the cycle of $pin from $t ns (kind $name) has no end: no later edge of $pin of that sense"
+            }
+            lassign [lindex $edges $k] tk pk lk
+            if {$pk ne $pin} {
+                error "kit: the cycle of $pin from $t ns (kind $name) has an edge of $pk in it, at $tk ns"
+            }
+            if {$lk == $level} {
+                break
+            }
+        }
+        # steps count from 1: the window is steps first+1 .. k (the one before edge k, from 0)
+        dict set energy $figure [list [expr {$first + 1}] $k]
+    }
+    set result [dict filter $spec key inputs output start hold greater]
+    dict set result steps $steps
+    dict set result end [expr {[dict get $spec end] * 1e-9}]
+    dict set result energy $energy
+    return $result
+}
+
+# The index (from 0) of the edge PIN@NS among a clocked kind's edges ({t pin level} ...).
+proc kit::edge_step {name edges mark} {
+    if {![regexp {^(\w+)@(.+)$} $mark -> pin t] || ![string is double -strict $t]} {
+        error "kit: kind $name names the edge '$mark', not PIN@NS"
+    }
+    set k 0
+    foreach edge $edges {
+        if {[lindex $edge 1] eq $pin && abs([lindex $edge 0] - $t) < 1e-6} {
+            return $k
+        }
+        incr k
+    }
+    error "kit: kind $name names the edge $mark, which is none of its edges"
 }
 
 # ---- netlists ----------------------------------------------------------------------------------
@@ -100,21 +257,35 @@ proc kit::check_ports {netlist cell ports} {
 
 # ---- the timeline ------------------------------------------------------------------------------
 
-# The timeline of kind (its steps each slot s long) with input edges of 20-80% time slew: a dict of
-# t50 (the 50% time of step k's edge, k = 1 ..), from (where step k's ramp starts, and step k
-# with it; from of the last step + 1 is the end of the run), end, ramp (0-100% time).
+# The timeline of kind (its steps each slot s long, or at their own times) with input edges of
+# 20-80% time slew: a dict of t50 (the 50% time of step k's edge, k = 1 ..), from (where step
+# k's ramp starts, and step k with it; from of the last step + 1 is the end of the run), end,
+# ramp (0-100% time). Every step must be longer than two ramps.
 proc kit::timeline {kind slot slew} {
-    set steps [dict get [kit::kind $kind] steps]
+    set spec [kit::kind $kind]
+    set steps [dict get $spec steps]
     set ramp [ch::ramp $slew]
-    if {!($slot > 2 * $ramp)} {
-        error "kit: a slot of $slot s is too short for ramps of [format %.4g $ramp] s"
-    }
     set t50 {}
-    set from {}
-    for {set k 1} {$k <= [llength $steps] + 1} {incr k} {
-        lappend t50 [expr {$k * $slot}]
-        lappend from [expr {$k * $slot - $ramp / 2.0}]
+    if {[dict exists $spec end]} {
+        foreach step $steps {
+            lappend t50 [dict get $step at]
+        }
+        lappend t50 [dict get $spec end]
+        for {set k 1} {$k <= [llength $steps]} {incr k} {
+            set long [expr {[lindex $t50 $k] - [lindex $t50 [expr {$k - 1}]]}]
+            if {!($long > 2 * $ramp)} {
+                error "kit: step $k of kind $kind is [format %.4g $long] s long, too short for ramps of [format %.4g $ramp] s"
+            }
+        }
+    } else {
+        if {!($slot > 2 * $ramp)} {
+            error "kit: a slot of $slot s is too short for ramps of [format %.4g $ramp] s"
+        }
+        for {set k 1} {$k <= [llength $steps] + 1} {incr k} {
+            lappend t50 [expr {$k * $slot}]
+        }
     }
+    set from [lmap t $t50 {expr {$t - $ramp / 2.0}}]
     return [dict create t50 [lrange $t50 0 end-1] from $from end [lindex $from end] ramp $ramp slot $slot]
 }
 
@@ -198,8 +369,8 @@ proc kit::deck {title header netlist comparison vdd sources} {
 # step that switches the output, from the input's 50% to the output's first crossing of the
 # middle after the step starts, in either sense (P_dK_x) and in the wanted one (P_dK_m), the
 # output's 20%-80% time (P_dK_s) and the output where the step starts and ends (P_dK_b,
-# P_dK_e); for any other step the least and greatest output over it (P_hK_min, P_hK_max). The
-# end of the run: P_bN+1.
+# P_dK_e); for any other judged step the least and greatest output over it (P_hK_min,
+# P_hK_max); a step with no q has no more. The end of the run: P_bN+1.
 proc kit::measures {kind name p tl vdd} {
     set spec [kit::kind $kind]
     set out "v(q_$name)"
@@ -212,9 +383,16 @@ proc kit::measures {kind name p tl vdd} {
         set b [lindex $from [expr {$k + 1}]]
         incr k
         lappend list ${p}_b$k "FIND v(s_$name) AT=[fmt $a]"
+        if {![dict exists $step q]} {
+            if {[dict exists $step delay]} {
+                error "kit: step $k of kind $kind names the delay [dict get $step delay] but no output level"
+            }
+            set level ""
+            continue
+        }
         set q [dict get $step q]
         if {[dict exists $step delay]} {
-            if {$q == $level} {
+            if {$level ne "" && $q == $level} {
                 error "kit: step $k of kind $kind names the delay [dict get $step delay] but holds the output"
             }
             set sense [expr {$q ? "RISE" : "FALL"}]
@@ -228,7 +406,7 @@ proc kit::measures {kind name p tl vdd} {
                 ${p}_d${k}_b "FIND $out AT=[fmt $a]" \
                 ${p}_d${k}_e "FIND $out AT=[fmt $b]"
         } else {
-            if {$q != $level} {
+            if {$level ne "" && $q != $level} {
                 error "kit: step $k of kind $kind switches the output but names no delay"
             }
             lappend list ${p}_h${k}_min "MIN $out FROM=[fmt $a] TO=[fmt $b]" \
@@ -275,11 +453,13 @@ proc kit::hold_lines {comparison j state vdd slew} {
     variable GMIN
     set spec [kit::kind [dict get $comparison kind]]
     set edges {}
+    set levels [dict get $state start]
     set k 0
     foreach {pin level} [dict get $state edges] {
-        if {![dict exists $state start $pin] || [dict get $state start $pin] == $level} {
+        if {![dict exists $levels $pin] || [dict get $levels $pin] == $level} {
             error "kit: hold run $j turns $pin to the level it holds, or has no start level for it"
         }
+        dict set levels $pin $level
         dict lappend edges $pin [list [expr {[incr k] * $HOLD_EDGE}] $slew]
     }
     set lines [list "option gmin=[fmt $GMIN]"]
@@ -405,6 +585,9 @@ proc kit::figures {kind p values holds tl vdd} {
     set k 0
     foreach step [dict get $spec steps] {
         incr k
+        if {![dict exists $step q]} {
+            continue
+        }
         set q [dict get $step q]
         if {[dict exists $step delay]} {
             set d [delay $values $p $k $q $vdd]

@@ -1,6 +1,6 @@
 # char/char.tcl: characterises the library's cells into build/lib/ixsafe__CORNER.lib.
 #
-#   tclsh char/char.tcl [--corners C1,C2] [--cells CELL,...] [--jobs N]
+#   tclsh char/char.tcl [--schematic] [--corners C1,C2] [--cells CELL,...] [--jobs N]
 #
 # It works in the project's root, the folder above char/ (make lib runs it). Three stages, each printing its CPU minutes (its own
 # and its children's):
@@ -11,6 +11,10 @@
 #   write     build/lib/ixsafe__CORNER.lib from the jobs' results
 # Corners (name, process, vdd, temp) come from signoff/ixsafe.limits.toml, cells from
 # [library] cells of signoff/ixsafe.toml. Any failure stops the run with a message.
+# --schematic characterises cells that have no layout yet on their schematics (make
+# schematic-lib): corners and cells from signoff/clkmux_schematic.toml, stage extract replaced by
+# stage netlist (cells/*/CELL.cdl with its M lines as X lines: build/schematic/CELL.spice), jobs
+# under build/char/schematic/, files build/lib/schematic/ixsafe__CORNER.lib of those cells alone.
 
 set here [file dirname [file normalize [info script]]]
 cd [file dirname $here]
@@ -21,12 +25,31 @@ source [file join $here pool.tcl]
 namespace eval char {}
 
 # The jobs of a cell, the longest first: of a latch, setup and hold of its data pin, the delays
-# from its data and enable pins, the enable's pulse width, its inputs, its leakage.
+# from its data and enable pins, the enable's pulse width, its inputs, its leakage; of a clock
+# mux, setup and hold of its select and recovery and removal of its reset against each clock,
+# the delays from each clock, the reset's clear, its inputs, its leakage.
 proc char::kinds {cell} {
     set description [config::cell $cell]
-    set d [dict get $description data]
-    set g [dict get $description enable]
-    return [list setup_$d hold_$d delay_$d delay_$g pulse_$g inputs leakage]
+    switch -- [dict get $description kind] {
+        latch {
+            set d [dict get $description data]
+            set g [dict get $description enable]
+            return [list setup_$d hold_$d delay_$d delay_$g pulse_$g inputs leakage]
+        }
+        clkmux {
+            set s [dict get $description select]
+            set r [dict get $description reset]
+            set kinds {}
+            foreach clock [dict get $description clocks] {
+                lappend kinds setup_${s}_$clock hold_${s}_$clock recovery_${r}_$clock removal_${r}_$clock
+            }
+            foreach clock [dict get $description clocks] {
+                lappend kinds delay_$clock
+            }
+            return [list {*}$kinds clear_$r inputs leakage]
+        }
+    }
+    error "char/ knows no cell kind [dict get $description kind] (cell $cell)"
 }
 
 # CPU seconds of this process and of its children that have ended, from /proc/self/stat.
@@ -50,7 +73,7 @@ proc char::stage {name script} {
 }
 
 proc char::usage {} {
-    return "usage: tclsh char/char.tcl \[--corners C1,C2\] \[--cells CELL,...\] \[--jobs N\]"
+    return "usage: tclsh char/char.tcl \[--schematic\] \[--corners C1,C2\] \[--cells CELL,...\] \[--jobs N\]"
 }
 
 proc char::pick {all given what} {
@@ -65,14 +88,25 @@ proc char::pick {all given what} {
     return [split $given ,]
 }
 
-# The job's dict, as the worker reads it.
-proc char::job {corner cell kind} {
-    set netlist [file normalize build/extracted/$cell.spice]
+# The job's dict, as the worker reads it: of a clock mux's job, also its pin (delay, clear,
+# constraints) and clock (constraints), from the job's name.
+proc char::job {corner cell kind netlist} {
+    set netlist [file normalize $netlist]
     set description [config::cell $cell]
     set job [dict create name [dict get $corner name]/$cell/$kind kind [lindex [split $kind _] 0] \
         cell $cell corner $corner netlist $netlist pdk $::env(PDK_ROOT) description $description \
         ports [config::ports $netlist $cell]]
-    if {[string match delay_* $kind]} {
+    if {[dict get $description kind] eq "clkmux"} {
+        set rest [join [lrange [split $kind _] 1 end] _]
+        if {[dict get $job kind] in {setup hold recovery removal}} {
+            set clock [lindex [split $rest _] end]
+            dict set job clock $clock
+            set rest [string range $rest 0 end-[expr {[string length $clock] + 1}]]
+        }
+        if {$rest ne ""} {
+            dict set job pin $rest
+        }
+    } elseif {[string match delay_* $kind]} {
         dict set job pin [lindex [split $kind _] 1]
     }
     return $job
@@ -80,6 +114,15 @@ proc char::job {corner cell kind} {
 
 proc char::main {argv} {
     set options [dict create --corners "" --cells "" --jobs ""]
+    set schematic [expr {"--schematic" in $argv}]
+    set given $argv
+    set argv [lsearch -all -inline -exact -not $argv --schematic]
+    if {[llength $given] - [llength $argv] > 1} {
+        error [usage]
+    }
+    config::schematic $schematic
+    # Where the run's netlists, jobs and Liberty files go.
+    set under [expr {$schematic ? "schematic/" : ""}]
     if {[llength $argv] % 2} {
         error [usage]
     }
@@ -115,60 +158,75 @@ proc char::main {argv} {
     foreach cell $cells {
         config::cell $cell
     }
-    set command [string trim "tclsh char/char.tcl $argv"]
+    set command [string trim "tclsh char/char.tcl $given"]
     puts "char: $command: [llength $cells] cell(s) at [llength $corners] corner(s), $count worker(s)"
 
-    stage extract {
-        foreach cell $cells {
-            set path build/extracted/$cell.spice
-            file delete -force $path
-            puts [exec signoff extract signoff/ixsafe.toml $cell 2>@1]
-            if {![file exists $path]} {
-                error "char: signoff extract wrote no $path"
+    if {$schematic} {
+        stage netlist {
+            foreach cell $cells {
+                set path [config::netlist $cell build/schematic/$cell.spice]
+                puts "char: wrote $path"
+                dict set netlists $cell $path
             }
-            set stream [open $path]
-            set first [gets $stream]
-            close $stream
-            if {![string match "* $cell, extracted by*" $first]} {
-                error "char: $path was not written by signoff extract"
+        }
+    } else {
+        stage extract {
+            foreach cell $cells {
+                set path build/extracted/$cell.spice
+                file delete -force $path
+                puts [exec signoff extract signoff/ixsafe.toml $cell 2>@1]
+                if {![file exists $path]} {
+                    error "char: signoff extract wrote no $path"
+                }
+                set stream [open $path]
+                set first [gets $stream]
+                close $stream
+                if {![string match "* $cell, extracted by*" $first]} {
+                    error "char: $path was not written by signoff extract"
+                }
+                dict set netlists $cell $path
             }
         }
     }
 
     stage simulate {
-        file mkdir build/char
+        file mkdir build/char/$under
         set lines {}
+        set ranks 0
+        foreach cell $cells {
+            set ranks [expr {max($ranks, [llength [kinds $cell]])}]
+        }
         # The longest jobs first, so that the pool ends together.
-        foreach rank {0 1 2 3 4 5 6} {
+        for {set rank 0} {$rank < $ranks} {incr rank} {
             foreach corner $corners {
                 foreach cell $cells {
                     set kind [lindex [kinds $cell] $rank]
                     if {$kind eq ""} continue
-                    set dir build/char/[dict get $corner name]/$cell/$kind
+                    set dir build/char/$under[dict get $corner name]/$cell/$kind
                     file delete -force $dir
                     file mkdir $dir
                     set stream [open $dir/job.tcl w]
-                    puts $stream [job $corner $cell $kind]
+                    puts $stream [job $corner $cell $kind [dict get $netlists $cell]]
                     close $stream
                     lappend lines $dir
                 }
             }
         }
-        set stream [open build/char/jobs.txt w]
+        set stream [open build/char/${under}jobs.txt w]
         puts $stream [join $lines \n]
         close $stream
-        puts "char: [llength $lines] jobs in build/char/jobs.txt"
-        pool::run build/char/jobs.txt $count
+        puts "char: [llength $lines] jobs in build/char/${under}jobs.txt"
+        pool::run build/char/${under}jobs.txt $count
     }
 
     stage write {
-        file mkdir build/lib
+        file mkdir build/lib/$under
         foreach corner $corners {
             set entries {}
             foreach cell $cells {
                 set results {}
                 foreach kind [kinds $cell] {
-                    set dir build/char/[dict get $corner name]/$cell/$kind
+                    set dir build/char/$under[dict get $corner name]/$cell/$kind
                     spice::log_text $dir $dir/session.log
                     set path $dir/result.tcl
                     if {![file exists $path]} {
@@ -180,9 +238,9 @@ proc char::main {argv} {
                 }
                 dict set entries $cell [list [config::cell $cell] [config::area $cell] $results]
             }
-            set path build/lib/ixsafe__[dict get $corner name].lib
+            set path build/lib/${under}ixsafe__[dict get $corner name].lib
             set stream [open $path.tmp w]
-            puts $stream [liberty::text $corner $entries $command]
+            puts $stream [liberty::text $corner $entries $command $schematic]
             close $stream
             file rename -force $path.tmp $path
             puts "char: wrote $path"

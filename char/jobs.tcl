@@ -8,8 +8,11 @@
 # Every input edge is a straight ramp whose 20-80% time is the slew (0-100% = slew/0.6), timed
 # at its 50% point; delays are 50% to 50%, slews 20% to 80% of the output, as in the kit.
 # Each job proc takes the job's dict and its folder and returns its results in SI units.
+# The jobs of a clock mux are in char/clkmux.tcl.
 
 source [file join [file dirname [info script]] session.tcl]
+# The jobs of a clock mux (kind clkmux), on the procedures below.
+source [file join [file dirname [info script]] clkmux.tcl]
 
 namespace eval jobs {
     # The kit's index points (sky130_fd_sc_hd, templates del_1_7_7 and vio_3_3_1), in s and F.
@@ -34,12 +37,25 @@ proc jobs::settle {slew load} {
     return [expr {[ch::ramp $slew] + 3e-9 + 6e4 * $load}]
 }
 
-# The SPICE node of a cell pin, or of a supply port.
+# The SPICE node of a cell pin, or of a supply port; the output's node is q, whatever its name.
 proc jobs::node {cell pin} {
     if {[dict exists $cell supplies $pin]} {
         return [dict get $cell supplies $pin]
     }
+    if {$pin eq [dict get $cell output]} {
+        return q
+    }
     return [string tolower $pin]
+}
+
+# The input pins of a cell, each driven by a PWL source: a latch's data and enable; a clock
+# mux's clocks, select and reset.
+proc jobs::input_pins {cell} {
+    switch -- [dict get $cell kind] {
+        latch  { return [list [dict get $cell data] [dict get $cell enable]] }
+        clkmux { return [list {*}[dict get $cell clocks] [dict get $cell select] [dict get $cell reset]] }
+    }
+    error "char/ knows no cell kind [dict get $cell kind]"
 }
 
 # The deck's header: the kit's combined models of the corner, its temperature and supply.
@@ -76,7 +92,7 @@ proc jobs::deck {job} {
         lappend nodes [node $cell $port]
     }
     lappend lines "xdut $nodes [dict get $job cell]" "vvdd vdd 0 $vdd" {*}[sense vvdd]
-    foreach pin [list [dict get $cell data] [dict get $cell enable]] {
+    foreach pin [input_pins $cell] {
         lappend lines "v[node $cell $pin] [node $cell $pin] 0 pwl(0 0)" {*}[sense v[node $cell $pin]]
     }
     lappend lines "cq [node $cell [dict get $cell output]] 0 1f" \
@@ -132,8 +148,9 @@ proc jobs::edge_measures {job p e t1 t2} {
 }
 
 # {delay slew energy} of one output edge from edge_measures' values; checks that Q started and
-# ended at its rails (within 2%) and crossed half the swing once.
-proc jobs::edge_figures {job values p e t50 t1 t2 load where} {
+# ended at its rails (within 2%) and crossed half the swing once, and that the delay is sane as
+# a figure of kind delay_kind (ch::RANGE).
+proc jobs::edge_figures {job values p e t50 t1 t2 load where {delay_kind delay}} {
     set vdd [dict get $job corner vdd]
     set before [dict get $values ${p}b]
     set after [dict get $values ${p}v]
@@ -143,7 +160,7 @@ proc jobs::edge_figures {job values p e t50 t1 t2 load where} {
     if {abs([dict get $values ${p}f] - [dict get $values ${p}l]) > 1e-13} {
         error "$where: Q crosses half the swing more than once"
     }
-    set delay [ch::sane delay [expr {[dict get $values ${p}f] - $t50}] $where]
+    set delay [ch::sane $delay_kind [expr {[dict get $values ${p}f] - $t50}] $where]
     set slew [ch::sane slew [expr {abs([dict get $values ${p}hi] - [dict get $values ${p}lo])}] $where]
     set supplied [ch::delivered $vdd [dict get $values ${p}s1] [dict get $values ${p}s2] [dict get $values ${p}i] $t1 $t2]
     set energy [ch::sane energy [ch::internal $supplied $load $vdd] $where]

@@ -12,9 +12,12 @@ namespace eval ch {
     variable END 0.10
     # Bisection steps, fixed (R11).
     variable STEPS 8
-    # Sane ranges, in SI units: a figure outside stops the run.
+    # Sane ranges, in SI units: a figure outside stops the run. arc_delay is a clock mux's
+    # delay from a clock or its reset, which a slow edge makes negative (the output crosses 50%
+    # before the input does), as in the kit's own tables at ff.
     variable RANGE {
         delay       {1e-13 2e-8}
+        arc_delay   {-1e-9 2e-8}
         slew        {1e-13 2e-8}
         energy      {-1e-11 1e-11}
         capacitance {1e-17 5e-14}

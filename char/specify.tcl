@@ -17,9 +17,18 @@
 #   rising_edge/falling_edge ( posedge GATE => ( Q +: D ) ) for an output that is the state of a
 #                            latch whose data_in is one pin, ( Q : D ) for its inverse; else the
 #                            kit's flip-flop form ( posedge CLK => ( Q : CLK ) )
+#   clear, preset            ( negedge RESET_B => ( Q +: RESET_B ) ), as the kit's dfrtp_1: the
+#                            edge from the type and timing_sense (clear positive_unate: negedge;
+#                            clear negative_unate: posedge; preset positive_unate: posedge; preset
+#                            negative_unate: negedge), +: for positive_unate, : for negative_unate
 #   setup_*, hold_*          $setuphold ( negedge GATE , posedge D , SETUP , HOLD , notifier ,
 #                            awake , awake ): rise_constraint for posedge D, fall_constraint for
 #                            negedge D; $setup or $hold alone where the Liberty has only one
+#   recovery_*, removal_*    $recrem ( posedge RESET_B , posedge CLK , RECOVERY , REMOVAL ,
+#                            notifier , awake , awake ), as the kit's dfrtp_1: rise_constraint for
+#                            posedge RESET_B, fall_constraint for negedge; $recovery or $removal
+#                            ( posedge RESET_B &&& awake , posedge CLK &&& awake , LIMIT ,
+#                            notifier ) alone where the Liberty has only one
 #   min_pulse_width          $width ( posedge GATE &&& awake , W , 0 , notifier ) from
 #                            rise_constraint, negedge from fall_constraint; also from a pin's
 #                            min_pulse_width_high (posedge) and min_pulse_width_low (negedge)
@@ -39,7 +48,9 @@
 #
 # Exits 1, after a line starting "specify.tcl: ERROR" that names the file and the cell, when a
 # file is missing, the Liberty cannot be parsed, the cell is not in it, a table cannot be read,
-# a timing type or template variable is not one of those above, a pin name is not a plain
+# a timing type or template variable is not one of those above, a clear or preset arc has no
+# timing_sense positive_unate or negative_unate, a path comes from a clear or preset arc and
+# from an edge arc or from clear or preset arcs of both senses, a pin name is not a plain
 # Verilog name or not a port of the model, the model has no `timescale, not exactly one pair of
 # markers, or (with checks) no VPWR or a declaration of notifier or awake outside the markers,
 # or the cell gives no path delay. Stops at the first such cell; build/verilog/CELL.v of a failed
@@ -209,6 +220,8 @@ proc specify_lines {libfile library cell model source unit} {
     }
 
     set paths [dict create]
+    set async [dict create]  ;# {related pin edge} of a clear or preset path: its +: or :
+    set edged [dict create]  ;# {related pin edge} of a rising_edge or falling_edge path
     set checks [dict create]
     set widths [dict create]
     set pins {}
@@ -246,8 +259,31 @@ proc specify_lines {libfile library cell model source unit} {
                                 incr got
                             }
                             if {!$got} { error "$twhere: no cell_rise or cell_fall" }
+                            if {$edge ne ""} { dict set edged $key 1 }
                         }
-                        setup_rising - setup_falling - hold_rising - hold_falling {
+                        clear - preset {
+                            set sense [string trim [lib::attr $timing timing_sense]]
+                            if {$sense ni {positive_unate negative_unate}} {
+                                error "$twhere: timing_sense '$sense': a $type arc needs positive_unate or negative_unate"
+                            }
+                            set edge [dict get {clear,positive_unate negedge clear,negative_unate posedge
+                                                preset,positive_unate posedge preset,negative_unate negedge} $type,$sense]
+                            set key [list $r $name $edge]
+                            set polarity [expr {$sense eq "positive_unate" ? "+:" : ":"}]
+                            if {[dict exists $async $key] && [dict get $async $key] ne $polarity} {
+                                error "$twhere: the path from $edge $r to $name has clear or preset arcs of both timing senses"
+                            }
+                            dict set async $key $polarity
+                            set got 0
+                            foreach {table side} {cell_rise rise cell_fall fall} {
+                                if {![dict exists $tables $table]} continue
+                                add paths [list {*}$key $side] [table_entry $twhere [dict get $tables $table]]
+                                incr got
+                            }
+                            if {!$got} { error "$twhere: no cell_rise or cell_fall" }
+                        }
+                        setup_rising - setup_falling - hold_rising - hold_falling -
+                        recovery_rising - recovery_falling - removal_rising - removal_falling {
                             lassign [split $type _] kind clock_edge
                             set clock_edge [dict get {rising posedge falling negedge} $clock_edge]
                             set got 0
@@ -309,7 +345,12 @@ proc specify_lines {libfile library cell model source unit} {
                 set $side [largest "$pwhere, cell_$side" [dict get $paths [list $r $p $edge $side]]]
             }
         }
-        if {$edge eq ""} {
+        if {[dict exists $async [list $r $p $edge]]} {
+            if {[dict exists $edged [list $r $p $edge]]} {
+                error "$pwhere: $edge $r has a clear or preset arc and a $edge arc"
+            }
+            set head "( $edge $r => ( $p [dict get $async [list $r $p $edge]] $r ) )"
+        } elseif {$edge eq ""} {
             set head "( $r => $p )"
         } else {
             set head "( $edge $r => ( $p : $r ) )"
@@ -338,26 +379,35 @@ proc specify_lines {libfile library cell model source unit} {
         set w [largest "$where: pulse width of $edge $p" $entries]
         lappend check_lines "\$width ( $edge $p &&& awake , $w , 0 , notifier ) ;"
     }
+    # One line for each pin pair and edges: setup with hold, recovery with removal.
     set done {}
+    set recrem 0
     dict for {key entries} $checks {
-        lassign $key clock clock_edge data data_edge
+        lassign $key clock clock_edge data data_edge kind
         set pair [list $clock $clock_edge $data $data_edge]
-        if {$pair in $done} continue
-        lappend done $pair
+        set kinds [expr {$kind in {setup hold} ? {setup hold} : {recovery removal}}]
+        if {[list $pair $kinds] in $done} continue
+        lappend done [list $pair $kinds]
         set cwhere "$where: $data_edge $data to $clock_edge $clock"
         set limit [dict create]
-        foreach kind {setup hold} {
+        foreach kind $kinds {
             if {[dict exists $checks [list {*}$pair $kind]]} {
                 dict set limit $kind [largest "$cwhere, $kind" [dict get $checks [list {*}$pair $kind]]]
             }
         }
         if {[dict exists $limit setup] && [dict exists $limit hold]} {
             lappend check_lines "\$setuphold ( $clock_edge $clock , $data_edge $data , [dict get $limit setup] , [dict get $limit hold] , notifier , awake , awake ) ;"
-        } elseif {[dict exists $limit setup]} {
-            lappend check_lines "\$setup ( $data_edge $data &&& awake , $clock_edge $clock &&& awake , [dict get $limit setup] , notifier ) ;"
-        } else {
+        } elseif {[dict exists $limit recovery] && [dict exists $limit removal]} {
+            # the asynchronous pin first, the clock second, as in the kit's models
+            lappend check_lines "\$recrem ( $data_edge $data , $clock_edge $clock , [dict get $limit recovery] , [dict get $limit removal] , notifier , awake , awake ) ;"
+        } elseif {[dict exists $limit hold]} {
             lappend check_lines "\$hold ( $clock_edge $clock &&& awake , $data_edge $data &&& awake , [dict get $limit hold] , notifier ) ;"
+        } else {
+            # $setup, $recovery or $removal alone: the data or asynchronous pin first
+            set kind [lindex [dict keys $limit] 0]
+            lappend check_lines "\$$kind ( $data_edge $data &&& awake , $clock_edge $clock &&& awake , [dict get $limit $kind] , notifier ) ;"
         }
+        if {[lindex $kinds 0] eq "recovery"} { set recrem 1 }
     }
 
     lappend lines \
@@ -367,6 +417,9 @@ proc specify_lines {libfile library cell model source unit} {
         "// or cell_fall (tfall) entry at the smallest input slew and the second-smallest load; a" \
         "// setup, hold or \$width its rise_constraint (posedge) or fall_constraint (negedge) entry at" \
         "// the smallest slew of each pin; of several timing groups of one path or check, the largest."
+    if {$recrem} {
+        lappend lines "// A recovery or removal limit likewise: its posedge or negedge is the asynchronous pin's."
+    }
     if {[llength $check_lines]} {
         foreach name {awake notifier} {
             if {[regexp "\\m(wire|reg)\\M\[^;\]*\\m$name\\M" $source]} {

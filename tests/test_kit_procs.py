@@ -4,9 +4,11 @@ Cases in tests/cases/kit/ (written for these tests):
 - delay_*.out: ngspice 45's output for the measures of one output edge (design m1, step 3, Q
   rising at 1.8 V): a good one, and one whose first edge had the wrong sense, one that did not
   switch, one that did not start low, a failed, a missing, a garbled and a NaN measure;
-- small.lib: a small Liberty file whose every table entry says where it stands;
+- small.lib: a small Liberty file whose every table entry says where it stands (and two cells' areas);
 - toycells.spice (with toyheader.spice): a latch of ideal switches and a capacitor, whose energy,
-  leakage and delays are known from a hand calculation, and one whose output never moves, for tiny ngspice runs.
+  leakage and delays are known from a hand calculation, and one whose output never moves, for tiny ngspice runs;
+- toymux.spice (with toyheader.spice): a clock mux of ideal switches, for the kind clkmux: its energy a
+  clock cycle, leakage and delays are known from a hand calculation.
 tclsh or ngspice missing makes the tests fail, not skip. Every pytest.approx here has abs=0 and its
 own rel: the default absolute tolerance (1e-12) would pass any figure in seconds, joules or watts.
 """
@@ -397,3 +399,253 @@ def test_ports_are_checked(tmp_path):
     assert lines[0] == "0|"
     assert status(lines[1])[0] == "1" and "has the ports" in lines[1]
     assert status(lines[2])[0] == "1" and "holds no subcircuit nokit_latch" in lines[2]
+
+
+# ---- the clock mux (kind clkmux, comparison clkmux) ---------------------------------------------
+
+def clkmux_measures(tmp_path):
+    return tcl(tmp_path, """
+        set tl [kit::timeline clkmux 10e-9 53.1329e-12]
+        set k 0
+        foreach step [dict get [kit::kind clkmux] steps] {
+            puts "step|[incr k]|$step"
+        }
+        puts "energy|[dict get [kit::kind clkmux] energy]"
+        puts "from|[dict get $tl from]"
+        foreach {name text} [kit::measures clkmux kitmux m2 $tl 1.8] {
+            puts "$name|$text"
+        }
+    """)
+
+
+def test_clkmux_steps_cycles_and_measures(tmp_path):
+    lines = clkmux_measures(tmp_path)
+    steps = {int(line.split("|")[1]): line.split("|")[2].split() for line in lines if line.startswith("step|")}
+    steps = {k: dict(zip(words[::2], words[1::2])) for k, words in steps.items()}
+    energy = next(line for line in lines if line.startswith("energy|")).split("|")[1]
+    start = [float(t) for t in next(line for line in lines if line.startswith("from|")).split("|")[1].split()]
+    measures = dict(line.split("|", 1) for line in lines if line and not line.startswith(("step|", "energy|", "from|")))
+    assert len(steps) == 39
+    # reset released, S's edge, and each clock's edges in time order, every step an edge of its own
+    assert steps[1] == {"in": "RESET_B", "to": "1", "at": "5e-9", "q": "0"}
+    assert [(s["in"], s["to"]) for k, s in sorted(steps.items()) if s["in"] in ("S", "RESET_B")] == [("RESET_B", "1"), ("S", "1")]
+    at = [float(steps[k]["at"]) for k in sorted(steps)]
+    assert at == sorted(at) and min(b - a for a, b in zip(at, at[1:])) == pytest.approx(2.5e-9, rel=1e-9, abs=0)
+    assert max(float(s["at"]) for s in steps.values() if s["in"] == "A0") == pytest.approx(115e-9, rel=1e-9, abs=0)
+    assert min(float(s["at"]) for s in steps.values() if s["in"] == "A1") == pytest.approx(72.5e-9, rel=1e-9, abs=0)
+    # the judged edges: X low through the first A0 cycle, the delays of one A0 and one A1 cycle
+    judged = {k: (s["in"], s["to"], s["q"], s.get("delay")) for k, s in steps.items() if "q" in s}
+    assert judged == {1: ("RESET_B", "1", "0", None), 2: ("A0", "1", "0", None), 3: ("A0", "0", "0", None),
+                      10: ("A0", "1", "1", "a0_x_rise"), 11: ("A0", "0", "0", "a0_x_fall"),
+                      37: ("A1", "1", "1", "a1_x_rise"), 38: ("A1", "0", "0", "a1_x_fall")}
+    # each energy window is one whole clock cycle, 10 ns, from the rising ramp's start
+    assert energy == "a0_cycle_energy {10 11} a1_cycle_energy {37 38}"
+    for first, last in ((10, 11), (37, 38)):
+        assert start[last] - start[first - 1] == pytest.approx(10e-9, rel=1e-9, abs=0)
+    # each delay pairs the clock's edge with X's edge of the same sense; free steps have no measure
+    for k, (pin, trig) in {10: ("a0", "RISE"), 11: ("a0", "FALL"), 37: ("a1", "RISE"), 38: ("a1", "FALL")}.items():
+        assert f"TRIG v({pin}) VAL=0.9 {trig}=1" in measures[f"m2_d{k}_m"]
+        assert f"TARG v(q_kitmux) VAL=0.9 {trig}=1" in measures[f"m2_d{k}_m"]
+        assert "TARG v(q_kitmux) VAL=0.9 CROSS=1" in measures[f"m2_d{k}_x"]
+    assert sorted(int(re.match(r"m2_h(\d+)_min", n).group(1)) for n in measures if n.endswith("_min")) == [1, 2, 3]
+    assert sorted(int(re.match(r"m2_d(\d+)_m", n).group(1)) for n in measures if re.fullmatch(r"m2_d\d+_m", n)) == [10, 11, 37, 38]
+    assert sorted(int(n[4:]) for n in measures if re.fullmatch(r"m2_b\d+", n)) == list(range(1, 41))
+    assert all(len(name) < 20 for name in measures)
+
+
+@pytest.mark.parametrize("change, says", [
+    ("dict set spec cycles {e A0@60}", "has an edge of S in it, at 62.5 ns"),
+    ("dict set spec cycles {e A1@142.5}", "has no end"),
+    ("dict set spec judge {A0@52 {q 1}}", "names the edge A0@52, which is none of its edges"),
+    ("dict set spec judge {A0 {q 1}}", "names the edge 'A0', not PIN@NS"),
+    ("dict set spec edges S {60}", "two edges at 60.0 ns"),
+    ("dict set spec end 142.5", "ends at 142.5 ns, not after its last edge"),
+    ("dict set spec edges CLK {1}", "edges of CLK, which is no input"),
+    ("dict set spec edges A1 {clock 10 72.5}", "not {clock PERIOD FIRST LAST}"),
+    ("dict set spec edges A1 {clock 0 72.5 80}", "not {clock PERIOD FIRST LAST}"),
+    ("dict set spec judge A0@20 {q 1 delay x}; dict set spec judge A0@25 {delay y}", "names the delay y but no output level"),
+])
+def test_a_clocked_kind_refuses_what_it_cannot_time(tmp_path, change, says):
+    line = tcl(tmp_path, f"""
+        set spec [dict get $kit::KINDS clkmux]
+        {change}
+        dict set kit::KINDS bad $spec
+        puts [catch {{kit::measures bad d m1 [kit::timeline bad 10e-9 50e-12] 1.8}} m]|$m
+    """)[0]
+    assert status(line)[0] == "1" and says in line, line
+
+
+def test_clkmux_edges_just_past_two_ramps(tmp_path):
+    """Edges 2.5 ns apart pass with ramps of 1.2499 ns (0-100%) and fail with 1.2501 ns."""
+    lines = tcl(tmp_path, """
+        puts [catch {kit::timeline clkmux 10e-9 [expr {0.6 * 1.2499e-9}]} m]|$m
+        puts [catch {kit::timeline clkmux 10e-9 [expr {0.6 * 1.2501e-9}]} m]|$m
+    """)
+    assert status(lines[0])[0] == "0", lines[0]
+    assert status(lines[1])[0] == "1" and "2.5e-09 s long, too short for ramps" in lines[1]
+
+
+def test_clkmux_hold_runs_turn_a_clock_over_and_over(tmp_path):
+    lines = tcl(tmp_path, """
+        set c {kind clkmux designs {d {lines {} load {cap 1e-15}}}}
+        set holds [dict get [kit::kind clkmux] hold]
+        lassign [kit::hold_lines $c 2 [dict get $holds leakage_a0_high] 1.8 60e-12] lines names
+        puts [join $lines \\n]
+        set bad {start {A0 0 A1 0 S 0 RESET_B 0} edges {RESET_B 1 A0 1 A0 1} q 1}
+        puts [catch {kit::hold_lines $c 1 $bad 1.8 60e-12} m]|$m
+    """)
+    a0 = next(line for line in lines if line.startswith("alter @v_a0"))
+    values = [float(v) for v in a0.split("[ ")[1].split(" ]")[0].split()[1::2]]
+    times = [float(t) for t in a0.split("[ ")[1].split(" ]")[0].split()[0::2]]
+    # A0: up at 2 ns, down at 3, up at 4, down at 5, up at 6 (RESET_B's edge at 1 ns)
+    assert values == [0.0, 0.0, 1.8, 1.8, 0.0, 0.0, 1.8, 1.8, 0.0, 0.0, 1.8]
+    assert (times[1] + times[2]) / 2 == pytest.approx(2e-9, rel=1e-9, abs=0)
+    assert (times[9] + times[10]) / 2 == pytest.approx(6e-9, rel=1e-9, abs=0)
+    s = next(line for line in lines if line.startswith("alter @v_s["))
+    assert [float(v) for v in s.split("[ ")[1].split(" ]")[0].split()[1::2]] == [0.0]
+    assert "meas tran m1_l2_q FIND v(q_d) AT=0.001" in lines
+    assert status(lines[-2])[0] == "1" and "turns A0 to the level it holds" in lines[-2]
+
+
+# a tiny ngspice run of the clock mux of ideal switches: energy a cycle and delays by hand
+
+TOYMUX = """
+    set comparison {kind clkmux designs {
+        mux {lines {"x%N% %A0% %A1% %S% %RESET_B% %OUT% 0 0 %VPWR% %VPWR% toy_mux"} load {cap 5e-15}}
+        heavy {lines {"x%N% %A0% %A1% %S% %RESET_B% %OUT% 0 0 %VPWR% %VPWR% toy_mux"} load {cap 25e-15}}
+    }}
+    set vdd 1.8
+    set slew 50e-12
+    set tl [kit::timeline clkmux 10e-9 $slew]
+    set deck [kit::deck toymux {HEADER} {NETLIST} $comparison $vdd [kit::sources clkmux $tl $vdd $slew]]
+    set session [spice::start toymux [file join [pwd] session] $deck]
+    lassign [kit::run_lines $comparison $tl $vdd] lines names
+    set values [spice::run $session $lines $names]
+    set holds {}
+    set j 0
+    dict for {figure state} [dict get [kit::kind clkmux] hold] {
+        lassign [kit::hold_lines $comparison [incr j] $state $vdd $slew] lines names
+        set holds [dict merge $holds [spice::run $session $lines $names]]
+    }
+    spice::stop $session
+"""
+
+
+def toymux(tmp_path, body):
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
+    setup = TOYMUX.replace("HEADER", str(CASES / "toyheader.spice")).replace("NETLIST", str(CASES / "toymux.spice"))
+    return tcl(tmp_path, setup + body)
+
+
+def test_toy_mux_energy_a_cycle_and_delays_against_a_hand_calculation(tmp_path):
+    lines = toymux(tmp_path, """
+        dict for {name p} [kit::prefixes $comparison] {
+            puts "$name [kit::figures clkmux $p $values $holds $tl $vdd]"
+        }
+    """)
+    got = {}
+    for line in lines:
+        if line:
+            name, *words = line.split()
+            got[name] = {k: float(v) for k, v in zip(words[::2], words[1::2])}
+    vdd = 1.8
+    for name, load in (("mux", 5e-15), ("heavy", 25e-15)):
+        figures = got[name]
+        c = 10e-15 + load
+        # one whole cycle: X's rise takes c vdd^2 from VPWR, its fall none; rleak's vdd^2 / 1 GOhm
+        # over the 10 ns is taken off exactly
+        for pin in ("a0", "a1"):
+            assert figures[f"{pin}_cycle_energy"] == pytest.approx(c * vdd ** 2, rel=5e-3, abs=0)
+            assert figures[f"{pin}_x_rise"] == pytest.approx(15e3 * c * math.log(2), rel=0.02, abs=0)
+            assert figures[f"{pin}_x_fall"] == pytest.approx(10e3 * c * math.log(2), rel=0.02, abs=0)
+            assert figures[f"{pin}_x_rise_slew"] == pytest.approx(15e3 * c * math.log(4), rel=0.02, abs=0)
+            assert figures[f"{pin}_x_fall_slew"] == pytest.approx(10e3 * c * math.log(4), rel=0.02, abs=0)
+        for state in ("a0_low", "a0_high", "a1_low", "a1_high"):
+            assert figures[f"leakage_{state}"] == pytest.approx(vdd ** 2 / 1e9, rel=5e-3, abs=0)
+    # the energy is the supply's: 20 fF more load, 20 fF vdd^2 more a cycle
+    assert got["heavy"]["a0_cycle_energy"] - got["mux"]["a0_cycle_energy"] == pytest.approx(20e-15 * vdd ** 2, rel=5e-3, abs=0)
+
+
+def test_toy_mux_measure_missing_garbled_or_of_the_wrong_sense_stops(tmp_path):
+    lines = toymux(tmp_path, """
+        set p [dict get [kit::prefixes $comparison] mux]
+        puts [catch {kit::figures clkmux $p $values $holds $tl $vdd} m]|ok
+        puts [catch {kit::figures clkmux $p [dict remove $values ${p}_d37_m] $holds $tl $vdd} m]|$m
+        puts [catch {kit::figures clkmux $p [dict remove $values ${p}_b39] $holds $tl $vdd} m]|$m
+        puts [catch {kit::figures clkmux $p [dict replace $values ${p}_b10 1.2.3] $holds $tl $vdd} m]|$m
+        puts [catch {kit::figures clkmux $p [dict replace $values ${p}_d38_s 1.05e-10x] $holds $tl $vdd} m]|$m
+        puts [catch {kit::figures clkmux $p $values [dict remove $holds ${p}_l4_q] $tl $vdd} m]|$m
+        # wrong sense: X's first crossing in the step is another than the wanted edge
+        set x [expr {[dict get $values ${p}_d10_m] + 2e-10}]
+        puts [catch {kit::figures clkmux $p [dict replace $values ${p}_d10_x $x] $holds $tl $vdd} m]|$m
+        # wrong sense: X high before A1's rising edge, or still high after its falling one
+        puts [catch {kit::figures clkmux $p [dict replace $values ${p}_d37_b 1.7] $holds $tl $vdd} m]|$m
+        puts [catch {kit::figures clkmux $p [dict replace $values ${p}_d38_e 1.7] $holds $tl $vdd} m]|$m
+        # X high in a step that must hold it low, or low in the high hold run
+        puts [catch {kit::figures clkmux $p [dict replace $values ${p}_h2_max 0.5] $holds $tl $vdd} m]|$m
+        puts [catch {kit::figures clkmux $p $values [dict replace $holds ${p}_l2_q 0.1] $tl $vdd} m]|$m
+    """)
+    assert lines[0] == "0|ok"
+    assert status(lines[1])[0] == "1" and "no value for measure m1_d37_m" in lines[1]
+    assert status(lines[2])[0] == "1" and "no value for measure m1_b39" in lines[2]
+    assert status(lines[3])[0] == "1" and "m1_b10 is '1.2.3', not a number" in lines[3]
+    assert status(lines[4])[0] == "1" and "m1_d38_s is '1.05e-10x', not a number" in lines[4]
+    assert status(lines[5])[0] == "1" and "no value for measure m1_l4_q" in lines[5]
+    assert status(lines[6])[0] == "1" and "step 10" in lines[6] and "first edge was the wrong one" in lines[6]
+    assert status(lines[7])[0] == "1" and "step 37" in lines[7] and "not at the other rail" in lines[7]
+    assert status(lines[8])[0] == "1" and "step 38" in lines[8] and "did not switch" in lines[8]
+    assert status(lines[9])[0] == "1" and "step 2: the output should hold 0" in lines[9]
+    assert status(lines[10])[0] == "1" and "m1_l2: the output should hold 1" in lines[10]
+
+
+# ---- the comparisons: which run, their cells and the kit mux's area ----------------------------
+
+def test_the_comparisons_named_run_in_that_order_and_no_other(tmp_path):
+    lines = tcl(tmp_path, """
+        puts [dict keys [bench::chosen {}]]
+        puts [dict keys [bench::chosen {clkmux latch}]]
+        puts [dict keys [bench::chosen {clkmux}]]
+        puts [catch {bench::chosen {latch nokit}} m]|$m
+        puts [catch {bench::chosen {latch latch}} m]|$m
+    """, sources=(BENCH,))
+    assert lines[0] == "latch clkmux"
+    assert lines[1] == "clkmux latch"
+    assert lines[2] == "clkmux"
+    assert status(lines[3])[0] == "1" and "no comparison 'nokit' (there are: latch, clkmux)" in lines[3]
+    assert status(lines[4])[0] == "1" and "named twice" in lines[4]
+
+
+def test_an_unknown_comparison_exits_before_anything_runs(tmp_path):
+    run = subprocess.run(["tclsh", str(BENCH), "latch", "nokit"], capture_output=True, text=True, timeout=60, cwd=ROOT,
+                         env={"PATH": "/usr/bin:/bin"})
+    assert run.returncode == 1
+    assert "no comparison 'nokit'" in run.stderr and " = " not in run.stdout
+
+
+def test_only_the_cells_of_the_comparisons_named_must_be_in_the_netlist(tmp_path):
+    env = {"PATH": "/usr/bin:/bin", "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_CORNER": "tt_025C_1v80", "SIGNOFF_VDD": "1.8",
+           "SIGNOFF_NETLIST": str(CASES / "toymux.spice"), "SIGNOFF_HEADER": str(CASES / "toyheader.spice"), "PDK_ROOT": str(tmp_path)}
+    for args, says in ((["clkmux"], "holds no subcircuit ixsafe__clkmux2gf_1"), (["latch"], "holds no subcircuit ixsafe__dlhr_1")):
+        run = subprocess.run(["tclsh", str(BENCH), *args], capture_output=True, text=True, timeout=60, cwd=ROOT, env=env)
+        assert run.returncode == 1 and says in run.stderr, run.stderr
+    lines = tcl(tmp_path, """
+        puts [bench::cells [dict get $bench::COMPARISONS clkmux]]
+        puts [bench::cells [dict get $bench::COMPARISONS latch]]
+    """, sources=(BENCH,))
+    assert lines[0].split() == ["ixsafe__clkmux2gf_1", "sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__nor2_1", "sky130_fd_sc_hd__dfrtp_1",
+                                "sky130_fd_sc_hd__dlxtn_1", "sky130_fd_sc_hd__nor2b_1", "sky130_fd_sc_hd__a22o_1"]
+    assert lines[1].split() == ["ixsafe__dlhr_1", "sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__dlxtp_1", "sky130_fd_sc_hd__maj3_1"]
+
+
+def test_the_kit_mux_area_is_the_sum_of_its_cells(tmp_path):
+    lines = tcl(tmp_path, f"""
+        set L {{{CASES / 'small.lib'}}}
+        puts [bench::area {{lines {{"x1 a b toy_latch" "x2 a b toy_latch" "x3 c d toy_latch_2"}}}} $L]
+        puts [catch {{bench::area {{lines {{"x1 a b toy_latch" "x3 c d toy_double"}}}} $L}} m]|$m
+        puts [catch {{bench::area {{lines {{"x1 a b nokit_latch"}}}} $L}} m]|$m
+        puts "[bench::unit a0_x_rise] [bench::unit a1_x_fall_slew] [bench::unit a1_cycle_energy] [bench::unit leakage_a0_high]"
+    """, sources=(BENCH,))
+    assert float(lines[0]) == pytest.approx(2 * 5.0048 + 8.7584, rel=1e-9, abs=0)
+    assert status(lines[1])[0] == "1" and "gives toy_double the area '', not a number" in lines[1]
+    assert status(lines[2])[0] == "1" and "has no cell nokit_latch" in lines[2]
+    assert lines[3] == "a0_x_rise_ps 1e12 a1_x_fall_slew_ps 1e12 a1_cycle_energy_fj 1e15 leakage_a0_high_pw 1e12"

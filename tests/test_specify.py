@@ -4,7 +4,9 @@ Each test copies the model cells/dlhr/ixsafe__dlhr_1.v, renamed ixsafe__tlat_1 (
 latch of that Liberty), and tests/cases/specify/ixsafe__tinv_1.v into TMP/cells/scratch/, runs
 the script with TMP as its working folder and reads TMP/build/verilog/. Nothing is written
 elsewhere. The expected values are read from the Liberty's text here, by a reader of this file's
-own. tclsh, iverilog, vvp or yosys missing makes the tests fail, not skip.
+own. The tests at the end take the clock mux's model cells/clkmux2gf/ixsafe__clkmux2gf_1.v and
+the made-up tests/cases/specify/clkmux_case.lib (clear arc, recovery and removal). tclsh,
+iverilog, vvp or yosys missing makes the tests fail, not skip.
 """
 
 import json
@@ -231,8 +233,8 @@ FAILURES = {
     "unclosed_values": dict(lib=garble('values("0.2216000000, 0.8400000000, 2.5100000000");',
                                        'values("0.2216000000, 0.8400000000, 2.5100000000";'),
                             message="cannot parse the Liberty in library (ixsafe_specify_case) / cell (ixsafe__tlat_1)"),
-    "unknown_timing_type": dict(lib=garble('timing_type : "hold_falling"', 'timing_type : "recovery_falling"'),
-                                message="timing_type recovery_falling is not one that char/specify.tcl writes"),
+    "unknown_timing_type": dict(lib=garble('timing_type : "hold_falling"', 'timing_type : "skew_falling"'),
+                                message="timing_type skew_falling is not one that char/specify.tcl writes"),
     "missing_end_marker": dict(model=garble(END, "// ---- specify ends ----"),
                                message=f"expected one line '{BEGIN}' and, after it, one line '{END}'; found 1 and 0"),
     "second_begin_marker": dict(model=garble(END, BEGIN + "\n    " + END), message="found 2 and 1"),
@@ -533,3 +535,146 @@ def test_liberty_named_but_missing_is_no_usage_error(tmp_path):
     assert result.stderr == (f"specify.tcl: ERROR: {tmp_path / 'nowhere.lib'}: no such Liberty file"
                              f" (cells: {LATCH} {INV})\n"), result.stderr
     assert not list(out.iterdir())
+
+
+# ---- The clock mux: a clear arc (and preset), recovery and removal
+
+MUX = "ixsafe__clkmux2gf_1"
+MUX_MODEL = ROOT / "cells" / "clkmux2gf" / f"{MUX}.v"
+MUX_LIB = CASES / "clkmux_case.lib"
+MUX_BENCH = ROOT / "tests" / "cases" / f"{MUX}_tb.v"
+# The values by hand: delays at the smallest slew and second load, constraints at the smallest
+# slews. RESET_B's recovery to A0 is the larger of 0.213 (when S, first) and 0.187 (when !S),
+# its removal the larger of -0.041 (first) and -0.022 (second).
+MUX_PATHS = [
+    "( A0 => X ) = ( 0.115 , 0.109 ) ;  // delays are tris , tfall",
+    "( A1 => X ) = ( 0.117 , 0.111 ) ;  // delays are tris , tfall",
+    "( negedge RESET_B => ( X +: RESET_B ) ) = ( 0.225 ) ;  // delay is tfall",
+]
+MUX_CHECKS = [
+    "$width ( negedge RESET_B &&& awake , 0.312 , 0 , notifier ) ;",
+    "$recrem ( posedge RESET_B , posedge A0 , 0.213 , -0.022 , notifier , awake , awake ) ;",
+    "$recrem ( posedge RESET_B , posedge A1 , 0.224 , -0.033 , notifier , awake , awake ) ;",
+    "$setuphold ( posedge A0 , posedge S , 0.152 , -0.061 , notifier , awake , awake ) ;",
+    "$setuphold ( posedge A0 , negedge S , 0.138 , -0.047 , notifier , awake , awake ) ;",
+    "$setuphold ( posedge A1 , posedge S , 0.156 , -0.064 , notifier , awake , awake ) ;",
+    "$setuphold ( posedge A1 , negedge S , 0.141 , -0.05 , notifier , awake , awake ) ;",
+]
+MUX_CLEAR = 'timing_sense : "positive_unate";\n                timing_type : "clear";'
+MUX_A1_X = 'related_pin : "A1";\n                timing_sense : "positive_unate";\n                timing_type : "combinational";'
+MUX_A1_REMOVAL = 'related_pin : "A1";\n                timing_type : "removal_rising";'
+MUX_A1_RECOVERY = 'related_pin : "A1";\n                timing_type : "recovery_rising";\n                rise_constraint'
+
+
+def mux_scratch(tmp_path, *edits):
+    """TMP/cells/scratch/ with the clock mux's model, and TMP/case.lib: clkmux_case.lib through edits."""
+    folder = tmp_path / "cells" / "scratch"
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copy(MUX_MODEL, folder / MUX_MODEL.name)
+    text = MUX_LIB.read_text()
+    for edit in edits:
+        text = edit(text)
+    lib = tmp_path / "case.lib"
+    lib.write_text(text)
+    return lib
+
+
+def test_mux_block_by_hand(tmp_path):
+    lib = mux_scratch(tmp_path)
+    assert filled_lines(tmp_path, lib, MUX) == MUX_PATHS + MUX_CHECKS
+    region = "\n".join(split(built(tmp_path, MUX))[1])
+    assert "A recovery or removal limit likewise" in region
+    # the dlhr model's block has no recovery or removal, and so not that line
+    scratch(tmp_path)
+    again = run(tmp_path, LIB, LATCH)
+    assert again.returncode == 0, again.stdout + again.stderr
+    assert "recovery" not in "\n".join(split(built(tmp_path, LATCH))[1])
+
+
+@pytest.mark.parametrize("defines", [[], ["-DUSE_POWER_PINS"]], ids=["no_power_pins", "USE_POWER_PINS"])
+def test_mux_filled_model_compiles_passes_its_bench_and_yosys_reads_it(tmp_path, defines):
+    lib = mux_scratch(tmp_path)
+    result = run(tmp_path, lib, MUX)
+    assert result.returncode == 0, result.stdout + result.stderr
+    model = tmp_path / "build" / "verilog" / f"{MUX}.v"
+    plain = subprocess.run([tool("iverilog"), "-g2012", "-Wall", *defines, "-o", str(tmp_path / "plain.vvp"), str(model)],
+                           capture_output=True, text=True, timeout=60)
+    assert plain.returncode == 0 and not (plain.stdout + plain.stderr).strip(), plain.stdout + plain.stderr
+    build = subprocess.run([tool("iverilog"), "-g2012", "-gspecify", *defines, "-o", str(tmp_path / "tb.vvp"),
+                            str(MUX_BENCH), str(model)], capture_output=True, text=True, timeout=60)
+    said = [line for line in (build.stdout + build.stderr).splitlines()
+            if line.strip() and "warning: Timing checks are not supported." not in line]
+    assert build.returncode == 0 and not said, build.stdout + build.stderr
+    sim = subprocess.run([tool("vvp"), "-n", str(tmp_path / "tb.vvp")], cwd=tmp_path,
+                         capture_output=True, text=True, timeout=120)
+    assert sim.returncode == 0 and re.search(r"^PASS \d+ checks$", sim.stdout, re.M), sim.stdout + sim.stderr
+    netlist = tmp_path / "model.json"
+    synth = subprocess.run([tool("yosys"), "-q", "-p", f"read_verilog {' '.join(defines)} {model}; proc; opt; "
+                            f"check -assert; write_json {netlist}"],
+                           cwd=tmp_path, capture_output=True, text=True, timeout=60)
+    assert synth.returncode == 0, synth.stdout + synth.stderr
+    types = sorted(c["type"] for c in json.loads(netlist.read_text())["modules"][MUX]["cells"].values()
+                   if c["type"] in ("$adff", "$adlatch", "$dlatch"))
+    assert types == ["$adff", "$adff", "$adlatch", "$adlatch", "$dlatch"], types
+
+
+@pytest.mark.parametrize("kind, sense, table, line", [
+    ("clear", "negative_unate", "cell_fall", "( posedge RESET_B => ( X : RESET_B ) ) = ( 0.225 ) ;  // delay is tfall"),
+    ("preset", "positive_unate", "cell_rise", "( posedge RESET_B => ( X +: RESET_B ) ) = ( 0.225 ) ;  // delay is tris"),
+    ("preset", "negative_unate", "cell_rise", "( negedge RESET_B => ( X : RESET_B ) ) = ( 0.225 ) ;  // delay is tris"),
+], ids=["clear_negative", "preset_positive", "preset_negative"])
+def test_mux_clear_and_preset_forms(tmp_path, kind, sense, table, line):
+    """The edge from the type and sense; +: for positive_unate, : (never -:, which Yosys refuses) else."""
+    edits = [garble(MUX_CLEAR, f'timing_sense : "{sense}";\n                timing_type : "{kind}";')]
+    if table == "cell_rise":
+        edits.append(garble('cell_fall ("del_1_3_4") {\n                    values("0.2110000000',
+                            'cell_rise ("del_1_3_4") {\n                    values("0.2110000000'))
+    lib = mux_scratch(tmp_path, *edits)
+    lines = filled_lines(tmp_path, lib, MUX)
+    assert lines == MUX_PATHS[:2] + [line] + MUX_CHECKS, lines
+    model = tmp_path / "build" / "verilog" / f"{MUX}.v"
+    synth = subprocess.run([tool("yosys"), "-q", "-p", f"read_verilog {model}"], cwd=tmp_path,
+                           capture_output=True, text=True, timeout=60)
+    assert synth.returncode == 0, synth.stdout + synth.stderr
+
+
+@pytest.mark.parametrize("edit, lines", [
+    # removal against A1's falling edge: neither pair has both, each is written alone
+    (garble(MUX_A1_REMOVAL, MUX_A1_REMOVAL.replace("removal_rising", "removal_falling")),
+     ["$recovery ( posedge RESET_B &&& awake , posedge A1 &&& awake , 0.224 , notifier ) ;",
+      "$removal ( posedge RESET_B &&& awake , negedge A1 &&& awake , -0.033 , notifier ) ;"]),
+    # recovery from fall_constraint: negedge RESET_B
+    (garble(MUX_A1_RECOVERY, MUX_A1_RECOVERY.replace("rise_constraint", "fall_constraint")),
+     ["$recovery ( negedge RESET_B &&& awake , posedge A1 &&& awake , 0.224 , notifier ) ;",
+      "$removal ( posedge RESET_B &&& awake , posedge A1 &&& awake , -0.033 , notifier ) ;"]),
+], ids=["removal_on_falling_edge", "recovery_on_fall_constraint"])
+def test_mux_recovery_and_removal_alone(tmp_path, edit, lines):
+    lib = mux_scratch(tmp_path, edit)
+    got = filled_lines(tmp_path, lib, MUX)
+    assert got == MUX_PATHS + MUX_CHECKS[:2] + lines + MUX_CHECKS[3:], got
+    model = tmp_path / "build" / "verilog" / f"{MUX}.v"
+    synth = subprocess.run([tool("yosys"), "-q", "-p", f"read_verilog {model}"], cwd=tmp_path,
+                           capture_output=True, text=True, timeout=60)
+    assert synth.returncode == 0, synth.stdout + synth.stderr
+
+
+@pytest.mark.parametrize("edit, message", [
+    (garble(MUX_CLEAR, 'timing_type : "clear";'),
+     "pin X: timing (related_pin RESET_B, clear): timing_sense '': a clear arc needs positive_unate or negative_unate"),
+    (garble(MUX_CLEAR, 'timing_sense : "non_unate";\n                timing_type : "clear";'),
+     "timing_sense 'non_unate': a clear arc needs positive_unate or negative_unate"),
+    # a preset arc of the other sense on the same edge (negedge RESET_B)
+    (garble(MUX_A1_X, 'related_pin : "RESET_B";\n                timing_sense : "negative_unate";\n'
+                      '                timing_type : "preset";'),
+     "the path from negedge RESET_B to X has clear or preset arcs of both timing senses"),
+    # an edge arc on the clear arc's path
+    (garble(MUX_A1_X, 'related_pin : "RESET_B";\n                timing_sense : "positive_unate";\n'
+                      '                timing_type : "falling_edge";'),
+     "path RESET_B to X: negedge RESET_B has a clear or preset arc and a negedge arc"),
+    (garble(MUX_A1_RECOVERY, MUX_A1_RECOVERY.replace("rise_constraint", "rise_transition")),
+     "pin RESET_B: timing (related_pin A1, recovery_rising): no rise_constraint or fall_constraint"),
+], ids=["clear_without_sense", "clear_non_unate", "clear_and_preset_senses", "clear_and_edge_arc",
+        "recovery_without_constraint"])
+def test_mux_garbled_arcs_are_refused(tmp_path, edit, message):
+    lib = mux_scratch(tmp_path, edit)
+    refused(tmp_path, lib, MUX, message, str(lib))

@@ -2,13 +2,15 @@
    written for tests/test_kit_procs.py. Its cells are no kit cells. Every entry says where
    it stands: 1RC is the row of index_1 point R, column of index_2 point C, 1 for GATE cell_rise,
    2 for GATE cell_fall, 3 for D cell_rise; toy_latch_2 (a name that toy_latch begins) holds 9s
-   where toy_latch holds 1s. A comment with a brace { must not upset the reader. */
+   where toy_latch holds 1s. A comment with a brace { must not upset the reader. Areas: toy_latch
+   5.0048, toy_latch_2 8.7584, toy_double none. */
 library ("small") {
     time_unit : "1ns";
     voltage_unit : "1V";
     leakage_power_unit : "1nW";
     capacitive_load_unit(1.0000000000, "pf");
     cell ("toy_latch_2") {
+        area : 8.7584;
         leakage_power () {
             value : 0.099;
             when : "!D&!GATE&!Q";
@@ -28,6 +30,7 @@ library ("small") {
         }
     }
     cell ("toy_latch") {
+        area : 5.0048000000;
         leakage_power () {
             value : 0.0071;
             when : "!D&!GATE&!Q";

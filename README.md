@@ -1,8 +1,10 @@
 # ixsafeclock
 
 An add-on standard-cell library for SKY130 whose cells drop into sky130_fd_sc_hd rows (site
-unithd, the kit's rails and wells). Now: the upset-hardened latch `ixsafe__dlhr_1`. Planned: a
-glitch-free clock mux, a clock divider, delay cells and more.
+unithd, the kit's rails and wells). Now: the upset-hardened latch `ixsafe__dlhr_1`, and the
+glitch-free clock mux `ixsafe__clkmux2gf_1` on its schematic (part 1: schematic, Liberty and
+Verilog models, benches; its layout comes in part 2). Planned: a clock divider, delay cells and
+more.
 
 ## On a fresh machine
 
@@ -23,14 +25,21 @@ glitch-free clock mux, a clock divider, delay cells and more.
   characterisation beside it, as CI does.
 - `make signoff` is `make build block`, then `signoff run signoff/ixsafe.toml`.
 
+- `make schematic` checks the cells that have no layout yet (now ixsafe__clkmux2gf_1) on their
+  schematics: `signoff run signoff/clkmux_schematic.toml`, a configuration of kind models whose
+  netlist is the CDL, with the committed Liberty of lib/schematic/ and the cell's own benches
+  (glitch, kit comparison, constraints). Its Liberty is remade by `make schematic-lib` (char/ on
+  the schematic, about 66 CPU minutes, so CI takes the committed files: signoff's arcs check
+  simulates their tables afresh), then copied into lib/schematic/ by hand.
+
 One cell's GDS and LEF alone, with no characterisation (a minute or less):
 
     make build/gds/ixsafe__dlhr_1.gds build/lef/ixsafe__dlhr_1.lef
 
 `make views` builds and copies the built views to their committed folders (lef/, lib/, and the
 Verilog models' specify blocks into cells/FUNC/CELL.v); `make clean` removes build/. `.ci/run` is
-CI: it installs what it uses, runs `make test`, then `make -j2 build block`, then `make`, and
-prints signoff/pending; docs/reports/ci.md has its minutes on 2 and 8 cores.
+CI: it installs what it uses, runs `make test`, then `make -j2 build block`, then `make` and
+`make schematic` side by side, and prints signoff/pending; docs/reports/ci.md has its minutes on 2 and 8 cores.
 
 The project needs `signoff`, a tool installed on the machine and not part of this project
 (`signoff help`). Only its last line `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
@@ -56,7 +65,7 @@ the script's output.
 | benches/ | the project's own ngspice benches |
 | block/ | a block that uses the cells in kit rows |
 | lef/ | committed LEF, copied from build/lef by `make views` |
-| lib/ | committed Liberty, one file a corner |
+| lib/ | committed Liberty, one file a corner; lib/schematic/ that of the cells with no layout yet, from their schematics |
 | signoff/ | sign-off configuration, the locked limits, and pending |
 | docs/ | design notes |
 | tests/ | own tests: tests/cases written here, tests/fixtures taken from elsewhere, tests/faults planted faults |

@@ -147,12 +147,89 @@ not the cause: the kit's ss leakage is not from these models either. At tt the b
 table for D&!GATE&Q (0.98) and is 37% above it for !D&!GATE&!Q, and so with the kit's SPICE
 netlist (X4: 1.00 and 1.39), another model difference. Not pursued further.
 
+## The clock mux against the kit mux (issue 12, item 4)
+
+The comparison clkmux of the same bench (`tclsh benches/kit.tcl clkmux`, kind clkmux in
+benches/kit_procs.tcl), run by signoff as `[[bench]] kit_clkmux` of the probe configuration
+signoff/clkmux_schematic.toml: ixsafe__clkmux2gf_1 on its schematic (the CDL, part 1 of issue 12
+has no layout) against the clock mux a block team builds from kit cells today, the kit cells from
+the kit's SPICE netlists (kind models). [[bench]] kit of signoff/ixsafe.toml now runs
+`tclsh benches/kit.tcl latch` alone; its output is as before (K4, X6).
+
+| run | command | date (UTC) | what it gave |
+|-----|---------|------------|--------------|
+| KM1 | `signoff sim signoff/clkmux_schematic.toml kit_clkmux --schematic --corner tt_025C_1v80` in /work/main (the working tree on commit d7fb15c; this issue's files not committed) | 2026-12-20 14:31:59, 96 s | every figure at tt below; bench minutes 1.572 |
+| KM2 | the same, `--corner ss_100C_1v60` | 2026-12-20 14:33:35, 111 s | every figure at ss; 1.837 |
+| KM3 | the same, `--corner ff_n40C_1v95` | 2026-12-20 14:35:26, 88 s | every figure at ff; 1.440 |
+| K4 | `signoff sim signoff/ixsafe.toml kit --corner tt_025C_1v80` with the new command line (`tclsh benches/kit.tcl latch`) | 2026-12-20 14:30:07, 24 s | K1's figures again (rows: 0.968117, 1.20967, 0.764997, 1.39625, 0.995851) |
+| X5 | a one-off ngspice run of the clkmux deck at tt (written by the bench run directly with tclsh on the header and netlist that signoff wrote for kit_clkmux at tt; same figures as KM1), writing X and both designs' enables | 2026-12-20, about 14:29 | the edges of the switch below |
+| X6 | benches/kit.tcl and kit_procs.tcl of commit d7fb15c, and the new ones with `latch`, run directly with tclsh on K4's header and netlist | 2026-12-20, about 14:31 | the same 119 lines but for minutes |
+
+The kit mux (design kitmux), per side N = 0, 1: a request gate, two sky130_fd_sc_hd__dfrtp_1 in
+series clocked by AN with RESET_B on their RESET_B (the synchroniser), a sky130_fd_sc_hd__dlxtn_1
+whose GATE_N is AN (open while AN is low) taking the second flop's Q as the enable enN, and one
+sky130_fd_sc_hd__a22o_1 for X = A0&en0 | A1&en1. Side 0's request !S & !en1 is a nor2_1 (A = S,
+B = en1); side 1's S & !en0 a nor2b_1 (Y = !A & B_N with A = en0, B_N = S): each the smallest kit
+cell that makes it alone (an and2b_1 is 7.507 um2, a nor2_1 and an inv_1 7.507). The a22o_1 is
+the AND-OR in one non-inverting cell of drive 1, as the cell's output. The dlxtn_1 has no reset:
+it is open while its clock is low, as the clocks are in reset, and takes the cleared flop's 0.
+
+Its area, the sum of its cells' areas in the kit Liberty (kitmux_area_um2, the same at every
+corner): 4 dfrtp_1 100.096 + 2 dlxtn_1 30.029 + nor2_1 3.754 + nor2b_1 6.256 + a22o_1 8.758 =
+**148.893 um2** (the issue's estimate was about 157).
+
+What the comparison does (kit::KINDS clkmux; benches/kit.tcl says it in full): both designs side
+by side, each X into four inv_1 inputs, input ramps of point 3 of the index of mux2_1's A0-to-X
+cell_rise table (53.1329 ps at tt and ff, 79.3701 ps at ss, the latch's points). RESET_B low, high
+at 5 ns with S = 0; A0 runs (period 10 ns, rising at 10, 20 ... ns), A1 low. A0 to X in A0's fifth
+cycle (50 ns), 50% to 50%, and the energy from the design's VPWR over that whole cycle (from where
+A0's rising ramp starts to where the next one's starts) less leakage. S rises at 62.5 ns and A1
+starts with the same period (one period for both clocks, A1 rising 2.5 ns after A0, so no two edges
+are closer than 2.5 ns); A0 runs until both designs have switched and is low from 115 ns; A1 to X
+and the energy over one A1 cycle at 132.5 ns. X must stay low through reset's release and A0's
+first cycle; the start-up and the switch are not judged. Leakage: settled on A0 or on A1, the clock
+low or high, 1 ms holds as for the latch; the energies are less the mean of the four (under 0.01
+fJ of a cycle). X5: the cell passes A0 from its second cycle (20 ns) and A1 from 92.5 ns (e0 falls
+at 75.2 ns, e1 rises at 87.7 ns); the kit mux from A0's third cycle (30 ns) and A1 from 112.5 ns
+(en0 falls at 85.2 ns, en1 rises at 107.8 ns).
+
+Figures (KM1, KM2, KM3), cell / kitmux / cell_over_kitmux:
+
+| figure | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
+|--------|--------------|--------------|--------------|
+| A0 to X, X rising (ps) | 123.2 / 141.8 / 0.869 | 179.5 / 211.7 / 0.848 | 107.5 / 120.0 / 0.895 |
+| A0 to X, X falling (ps) | 118.5 / 138.5 / 0.856 | 184.2 / 210.8 / 0.874 | 89.9 / 108.7 / 0.826 |
+| A1 to X, X rising (ps) | 132.2 / 123.5 / 1.070 | 191.5 / 181.2 / 1.057 | 115.9 / 107.2 / 1.082 |
+| A1 to X, X falling (ps) | 121.5 / 112.1 / 1.083 | 189.2 / 171.1 / 1.106 | 92.4 / 88.4 / 1.045 |
+| energy a cycle of A0 (fJ) | 64.08 / 94.32 / 0.679 | 49.92 / 73.28 / 0.681 | 75.86 / 111.35 / 0.681 |
+| energy a cycle of A1 (fJ) | 66.42 / 87.30 / 0.761 | 51.68 / 67.84 / 0.762 | 78.59 / 103.55 / 0.759 |
+
+X's 20-80% times (ps), cell / kitmux, rising and falling: from A0 106.1 / 104.1 and 65.6 / 51.4
+(tt), 143.7 / 141.6 and 104.4 / 74.3 (ss), 95.6 / 93.5 and 44.6 / 39.3 (ff); from A1 113.9 / 103.2
+and 64.0 / 45.9 (tt), 153.5 / 139.6 and 102.5 / 66.6 (ss), 103.1 / 93.1 and 43.1 / 34.9 (ff).
+
+Leakage (pW), cell / kitmux, settled on A0 with A0 low, A0 high, on A1 with A1 low, A1 high: tt
+63.0 / 97.1, 58.6 / 103.2, 74.8 / 101.1, 70.4 / 112.3; ss 26.1 / 75.6, 25.1 / 77.3, 28.8 / 76.4,
+26.9 / 78.9; ff 152.8 / 249.1, 138.9 / 259.7, 180.0 / 258.4, 166.2 / 287.4. Both designs leak less
+at ss_100C_1v60 than at tt; not looked into.
+
+- The cell takes 68% of the kit mux's energy a cycle of A0 and 76% of A1 at every corner, in 149
+  um2 of kit cells against a cell not drawn yet (part 2).
+- From A0 the cell is 10 to 17% faster than the kit mux; from A1 4 to 11% slower, and slower
+  than from its own A0 (X rising 7 to 8%, falling 3%) though both sides are one subcircuit. Its
+  output NAND has n1 (side 1) on the lower nfet of the stack (MX0B): when n1 switches, the stack's
+  inner node xn1 charges or discharges with X, which it does not when n0 switches; that this is the
+  cause was not checked by a run. The a22o_1 is the other way: its B pins (A1, en1) are the
+  faster.
+- Nothing binds: there are no [[spec]] rows for these figures (part 2 brings the layout and the
+  rows).
+
 ## Not done
 
 - The rows gate_q_fall, d_q_fall (every corner) and write_energy (ff) are missed; signoff/pending
   was not edited here (not in this issue's files).
 - Energy drawn from D's and GATE's drivers (dlhr_1's input capacitances are about twice one
   dlxtp_1's, two thirds of the triple latch's) is not in any figure.
-- The other cells' comparisons (clkmux2gf_1, clkdiv2_1, dly4_1/dly8_1) wait for their cells; each
+- The other cells' comparisons (clkdiv2_1, dly4_1/dly8_1) wait for their cells; each
   is one more entry of the bench's COMPARISONS and, for a new kind of cell, its steps in
   kit::KINDS.
