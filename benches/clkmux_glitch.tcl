@@ -17,9 +17,10 @@
 #
 # Runs, in this order:
 #   held     S held at 0, then at 1 (after reset, both clocks running): the held pulses of the
-#            selected clock, once the mux has settled: narrowest_held, dcd_pct. The run with S at
-#            0 is made again with a largest step of FINE: each pulse's width must agree within
-#            STEP_ERROR (step_error_ps), or the bench stops.
+#            selected clock, once the mux has settled, at the bench's step (narrowest_held, the
+#            runt ratio's denominator) and again at a largest step of FINE (dcd_pct); the shift
+#            in width between the two must be alike, within SPREAD, for all pulses of a level,
+#            or the bench stops (glitch::held; step_error_ps, the largest shift).
 #   sweep    S rises 64 times at offsets spread over A0's period around A0's rising edge (the
 #            edge that samples it), and falls 64 times at offsets spread over A1's period around
 #            A1's rising edge, alternately, each after the nominal end of the switch before it;
@@ -78,12 +79,17 @@ namespace eval glitch {
     variable OFFSETS 64
     variable STEPS 10
     # The transient's step (its largest time step: waveforms are written at every time point that
-    # ngspice takes), the fine step of the check run, and the most that a held pulse's width may
-    # differ between the two (glitch::held).
-    variable TSTEP 50e-12
+    # ngspice takes), the fine step of the held runs' second pass, and how far apart the shifts
+    # of held pulses' widths between the two may lie for pulses of one level (glitch::held): the
+    # runt row's tolerance is 0.1% of a 5 ns pulse (5 ps), and widths whose error varies by at
+    # most half of that from pulse to pulse keep the ratio's error within 0.05%. Measured on held
+    # runs (2026-12-20, against a 5 ps step): at a 50 ps step the shifts lay 2.0 ps apart (A0) and
+    # 5.9 ps (A1) at ff_n40C_1v95, at 35 ps 2.4 ps apart at tt_025C_1v80, at 25 ps 0.01 ps apart
+    # at ff_n40C_1v95; a 25 ps step takes about twice the time of a 50 ps one.
+    variable TSTEP 25e-12
     variable FINE 10e-12
-    variable STEP_ERROR 3e-12
-    variable RELTOL 2e-4
+    variable SPREAD 2.5e-12
+    variable RELTOL 1e-3
     # Forced nodes of the reset runs: the node, and what it sets.
     variable FORCED {sl sl xside0.m1 s0 e0 e0 xside1.m1 s1 e1 e1}
     variable STORED {s0 e0 s1 e1}
@@ -165,8 +171,7 @@ proc glitch::deck {header netlist vdd design} {
     foreach k {1 2 3 4} {
         lappend lines "xl${out}$k $out 0 0 vl vl nl${out}$k sky130_fd_sc_hd__inv_1"
     }
-    # A relative tolerance of 2e-4 (ngspice's default is 1e-3): at ss_100C_1v60 the default put
-    # the held pulses' widths 4.9 ps from those at a 10 ps step; 2e-4 put them 1.9 ps from it.
+    # ngspice's relative tolerance, its default, written out
     lappend lines ".options reltol=$RELTOL"
     lappend lines ".end"
     return [join $lines \n]
@@ -357,41 +362,52 @@ proc glitch::base {release s0 {sedges {}} {a0 {}} {a1 {}}} {
         vrb [list 0 [list [list $release $slew]]]]
 }
 
-# The held runs, of the cell (session) and of mux2_1 (msession): narrowest held pulse and
-# duty-cycle distortion of each selected clock.
+# The held runs, of the cell (session) and of mux2_1 (msession): S held at 0, then at 1. For the
+# cell each is run at the bench's step and again at FINE: its pulses at the bench's step give the
+# narrowest held pulse (the runt ratio's denominator, measured as the switching runs are), those
+# at FINE the duty-cycle distortion. The difference between the two of each pulse's width must be
+# the same, within SPREAD, for every pulse of a level (high or low): the bench's step may shift
+# widths, but alike, so that the runt ratio compares pulses measured alike; the greatest
+# difference is printed (step_error_ps). Returns {s {pulses half fine mux2} ...}.
 proc glitch::held {session msession dir} {
     variable P0
     variable P1
     variable FINE
+    variable SPREAD
     variable slew
     set results {}
+    set worst 0
     foreach s {0 1} p [list $P0 $P1] until {120e-9 200e-9} from {40e-9 60e-9} {
         set src [base 2e-9 $s {}]
         dict set src va0 [list pulse $P0 $P0 $slew]
         dict set src va1 [list pulse $P1 $P1 $slew]
-        set wave [run $session $dir held$s $src $until]
-        set pulses [pulses $wave x $from]
+        set pulses [pulses [run $session $dir held$s $src $until] x $from]
         if {[llength $pulses] < 6} {
             error "clkmux_glitch: S held at $s passed [llength $pulses] pulses after [format %.0f [expr {$from * 1e9}]] ns"
         }
-        set mux2 [pulses [run $msession $dir held$s $src $until] xm $from]
-        lappend results $s [list $pulses [expr {$p / 2.0}] $mux2]
-        if {$s == 0} {
-            # the same run at the fine step: every pulse width within STEP_ERROR of it
-            set fine [pulses [run $session $dir held0_fine $src $until $FINE] x $from]
-            if {[llength $fine] != [llength $pulses]} {
-                error "clkmux_glitch: held0 passed [llength $pulses] pulses at the bench's step and [llength $fine] at the fine step"
+        set fine [pulses [run $session $dir held${s}_fine $src $until $FINE] x $from]
+        if {[llength $fine] != [llength $pulses]} {
+            error "clkmux_glitch: S held at $s passed [llength $pulses] pulses at the bench's step and [llength $fine] at the fine step"
+        }
+        set shift {0 {} 1 {}}
+        foreach a $pulses b $fine {
+            if {[lindex $a 2] != [lindex $b 2]} {
+                error "clkmux_glitch: S held at $s: the pulses at the two steps are not of the same levels"
             }
-            set worst 0
-            foreach a $pulses b $fine {
-                set worst [expr {max($worst, abs([lindex $a 3] - [lindex $b 3]))}]
-            }
-            show step_error_ps [expr {$worst * 1e12}]
-            if {$worst > $::glitch::STEP_ERROR} {
-                error "clkmux_glitch: pulse widths at the bench's step differ by [format %.3g [expr {$worst * 1e12}]] ps from the fine step's"
+            set d [expr {[lindex $a 3] - [lindex $b 3]}]
+            dict lappend shift [lindex $a 2] $d
+            set worst [expr {max($worst, abs($d))}]
+        }
+        foreach level {0 1} {
+            set list [dict get $shift $level]
+            if {[llength $list] && [tcl::mathfunc::max {*}$list] - [tcl::mathfunc::min {*}$list] > $SPREAD} {
+                error "clkmux_glitch: S held at $s: the bench's step shifts the widths of [expr {$level ? "high" : "low"}] pulses by [format %.3g [expr {[tcl::mathfunc::min {*}$list] * 1e12}]] to [format %.3g [expr {[tcl::mathfunc::max {*}$list] * 1e12}]] ps, more than [format %.3g [expr {$SPREAD * 1e12}]] ps apart"
             }
         }
+        set mux2 [pulses [run $msession $dir held$s $src $until] xm $from]
+        lappend results $s [list $pulses [expr {$p / 2.0}] $fine $mux2]
     }
+    show step_error_ps [expr {$worst * 1e12}]
     return $results
 }
 
@@ -725,7 +741,7 @@ proc glitch::main {} {
     set mux2_narrowest ""
     set dcd 0
     foreach {s entry} $held {
-        lassign $entry pulses half mux2
+        lassign $entry pulses half fine mux2
         set w [lindex [cm::narrowest $pulses] 3]
         if {$narrowest eq "" || $w < $narrowest} {
             set narrowest $w
@@ -734,7 +750,7 @@ proc glitch::main {} {
         if {$mux2_narrowest eq "" || $w < $mux2_narrowest} {
             set mux2_narrowest $w
         }
-        set d [cm::dcd_pct $pulses $half]
+        set d [cm::dcd_pct $fine $half]
         show dcd_pct_s$s $d
         if {$d > $dcd} {
             set dcd $d
