@@ -74,8 +74,9 @@ namespace eval glitch {
     # 20-80% ramps, the third point of the input-transition index of sky130_fd_sc_hd__mux2_1's
     # A0-to-X cell_rise table at each corner (sky130_fd_sc_hd__CORNER.lib).
     variable RAMP {tt_025C_1v80 53.1329e-12 ss_100C_1v60 79.3701e-12 ff_n40C_1v95 53.1329e-12}
-    # Setup the nominal schedule of a switch allows at each sampling edge (glitch::switch_end).
-    variable MARGIN 0.5e-9
+    # Setup the nominal schedule of a switch allows at each sampling edge, and room after the
+    # enable's edge (glitch::switch_end); at 0.5 ns, switches at ss were not done when checked.
+    variable MARGIN 1e-9
     variable OFFSETS 64
     variable STEPS 10
     # The transient's step (its largest time step: waveforms are written at every time point that

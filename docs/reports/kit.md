@@ -150,8 +150,9 @@ netlist (X4: 1.00 and 1.39), another model difference. Not pursued further.
 ## The clock mux against the kit mux (issue 12, item 4)
 
 The comparison clkmux of the same bench (`tclsh benches/kit.tcl clkmux`, kind clkmux in
-benches/kit_procs.tcl), run by signoff as `[[bench]] kit_clkmux` of the probe configuration
-signoff/clkmux_schematic.toml: ixsafe__clkmux2gf_1 on its schematic (the CDL, part 1 of issue 12
+benches/kit_procs.tcl), `[[bench]] kit_clkmux` of the probe configuration
+signoff/clkmux_schematic.toml (signoff runs a bench only for the rows that use it and this one
+has none until part 2, so `signoff run` passes it over and it runs with `signoff sim`): ixsafe__clkmux2gf_1 on its schematic (the CDL, part 1 of issue 12
 has no layout) against the clock mux a block team builds from kit cells today, the kit cells from
 the kit's SPICE netlists (kind models). [[bench]] kit of signoff/ixsafe.toml now runs
 `tclsh benches/kit.tcl latch` alone; its output is as before (K4, X6).
@@ -226,8 +227,8 @@ at ss_100C_1v60 than at tt; not looked into.
 
 ## Not done
 
-- The rows gate_q_fall, d_q_fall (every corner) and write_energy (ff) are missed; signoff/pending
-  was not edited here (not in this issue's files).
+- The rows gate_q_fall, d_q_fall (every corner) and write_energy (ff) are missed; they stand on
+  signoff/pending.
 - Energy drawn from D's and GATE's drivers (dlhr_1's input capacitances are about twice one
   dlxtp_1's, two thirds of the triple latch's) is not in any figure.
 - The other cells' comparisons (clkdiv2_1, dly4_1/dly8_1) wait for their cells; each
