@@ -75,8 +75,9 @@ namespace eval glitch {
     # A0-to-X cell_rise table at each corner (sky130_fd_sc_hd__CORNER.lib).
     variable RAMP {tt_025C_1v80 53.1329e-12 ss_100C_1v60 79.3701e-12 ff_n40C_1v95 53.1329e-12}
     # Setup the nominal schedule of a switch allows at each sampling edge, and room after the
-    # enable's edge (glitch::switch_end); at 0.5 ns, switches at ss were not done when checked.
-    variable MARGIN 1e-9
+    # enable's edge (glitch::switch_end): at 0.5 ns, and at 1 ns with the check 0.5 ns before the
+    # next S edge, switches at ss_100C_1v60 were checked before their enable had reached 90%.
+    variable MARGIN 1.5e-9
     variable OFFSETS 64
     variable STEPS 10
     # The transient's step (its largest time step: waveforms are written at every time point that
@@ -471,11 +472,12 @@ proc glitch::sweep {session msession dir} {
         judge sweep [run $msession $dir sweep$half $src $until] 30e-9 ""
         set wave [run $session $dir sweep$half $src $until]
         judge sweep $wave 30e-9 0
-        # Every switch done: just before the next S edge the enable S selects is on, the other off.
+        # Every switch done: 0.1 ns before the next S edge (before its ramp starts) the enable S
+        # selects is on, the other off.
         set level 0
         foreach edge $sedges next [lrange $sedges 1 end] {
             set level [expr {1 - $level}]
-            set end [expr {$next eq "" ? $until - 1e-12 : [lindex $next 0] - 0.5e-9}]
+            set end [expr {$next eq "" ? $until - 1e-12 : [lindex $next 0] - 0.1e-9}]
             set on [expr {$level ? "xdut.e1" : "xdut.e0"}]
             set off [expr {$level ? "xdut.e0" : "xdut.e1"}]
             if {[at $wave $on $end] < 0.9 || [at $wave $off $end] > 0.1} {

@@ -288,23 +288,23 @@ def test_sweep_edges_alternate_at_their_offsets_each_after_the_switch_before(tmp
         if i:
             assert t > ends[i - 1], i
     assert until == ends[-1]
-    # by hand (MARGIN 1 ns): k = 0 rising, offset -4.921875 ns: A0's edge at 40 ns, S at
-    # 35.078125 ns; its switch ends at A1's rise after 40 + 5 + 1 ns (48.54) + 8.09 + 1 = 57.63 ns.
-    # k = 0 falling, offset -7.96359375 ns: A1's edge after 57.63 + 7.96 = 65.59 ns is 80.9 ns, S
-    # at 72.93640625 ns; its switch ends at A0's rise after 80.9 + 8.09 + 1 (90 ns) + 5 + 1 =
-    # 96 ns. k = 1 rising, offset -4.765625 ns: A0's edge after 100.77 ns is 110 ns, S at
-    # 105.234375 ns.
-    assert edges[:3] == pytest.approx([35.078125e-9, 72.93640625e-9, 105.234375e-9], abs=1e-18, rel=0)
-    assert ends[:2] == pytest.approx([57.63e-9, 96e-9], abs=1e-18, rel=0)
+    # by hand (MARGIN 1.5 ns): k = 0 rising, offset -4.921875 ns: A0's edge at 40 ns, S at
+    # 35.078125 ns; its switch ends at A1's rise after 40 + 5 + 1.5 ns (48.54) + 8.09 + 1.5 =
+    # 58.13 ns. k = 0 falling, offset -7.96359375 ns: A1's edge after 58.13 + 7.96 = 66.09 ns is
+    # 80.9 ns, S at 72.93640625 ns; its switch ends at A0's rise after 80.9 + 8.09 + 1.5 (100 ns)
+    # + 5 + 1.5 = 106.5 ns. k = 1 rising, offset -4.765625 ns: A0's edge after 111.27 ns is
+    # 120 ns, S at 115.234375 ns.
+    assert edges[:3] == pytest.approx([35.078125e-9, 72.93640625e-9, 115.234375e-9], abs=1e-18, rel=0)
+    assert ends[:2] == pytest.approx([58.13e-9, 106.5e-9], abs=1e-18, rel=0)
 
 
 @pytest.mark.parametrize("t, rising, wanted", [
-    (35.078125e-9, 1, 57.63e-9),   # A0 at 40, A1 after 46 at 48.54, + 8.09 + 1 (MARGIN)
-    (72.93640625e-9, 0, 96e-9),    # A1 at 80.9, A0 after 89.99 at 90, + 5 + 1
-    (38.9e-9, 1, 57.63e-9),        # S 1.1 ns before A0's edge at 40 ns: that edge
-    (39.5e-9, 1, 73.81e-9),        # S 0.5 ns before it (within MARGIN): A0 at 50, A1 at 64.72
-    (31.3e-9, 0, 56e-9),           # S 1.06 ns before A1's edge at 32.36: that edge, A0 after 41.45 at 50
-    (32.0e-9, 0, 66e-9),           # S 0.36 ns before it: A1 at 48.54, A0 after 57.63 at 60, + 5 + 1
+    (35.078125e-9, 1, 58.13e-9),   # A0 at 40, A1 after 46.5 at 48.54, + 8.09 + 1.5 (MARGIN)
+    (72.93640625e-9, 0, 106.5e-9), # A1 at 80.9, A0 after 90.49 at 100, + 5 + 1.5
+    (38.4e-9, 1, 58.13e-9),        # S 1.6 ns before A0's edge at 40 ns: that edge
+    (39.0e-9, 1, 74.31e-9),        # S 1 ns before it (within MARGIN): A0 at 50, A1 at 64.72
+    (30.8e-9, 0, 56.5e-9),         # S 1.56 ns before A1's edge at 32.36: that edge, A0 after 41.95 at 50
+    (32.0e-9, 0, 66.5e-9),         # S 0.36 ns before it: A1 at 48.54, A0 after 58.13 at 60, + 5 + 1.5
 ])
 def test_switch_end_by_hand(tmp_path, t, rising, wanted):
     got = float(tcl(tmp_path, f"puts [glitch::switch_end {t!r} {rising}]")[0])
