@@ -52,13 +52,6 @@ namespace eval cb {
     variable NODES {A0 a0 A1 a1 S s RESET_B rb}
 }
 
-proc cb::env {name} {
-    if {![info exists ::env($name)] || $::env($name) eq ""} {
-        error "clkmux_constraints: $name is not set (the bench runs under signoff, which sets it)"
-    }
-    return $::env($name)
-}
-
 proc cb::f {t} {
     return [format %.12g $t]
 }
@@ -136,16 +129,8 @@ proc cb::main {} {
     variable PORTS
     variable LIB
     set start [clock milliseconds]
-    set header [env SIGNOFF_HEADER]
-    set netlist [env SIGNOFF_NETLIST]
-    set dir [env SIGNOFF_DIR]
-    set corner [env SIGNOFF_CORNER]
-    set vdd [env SIGNOFF_VDD]
-    if {![string is double -strict $vdd] || $vdd <= 0} {
-        error "clkmux_constraints: SIGNOFF_VDD is '$vdd', not a supply"
-    }
-    if {![file exists $header]} {
-        error "clkmux_constraints: there is no model header $header"
+    foreach {key value} [spice::bench_env clkmux_constraints] {
+        set $key $value
     }
     spice::check_ports clkmux_constraints $netlist $CELL $PORTS
     set path [format $LIB $corner]

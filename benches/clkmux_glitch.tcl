@@ -103,13 +103,6 @@ namespace eval glitch {
     variable GROUP 16
 }
 
-proc glitch::env {name} {
-    if {![info exists ::env($name)] || $::env($name) eq ""} {
-        error "clkmux_glitch: $name is not set"
-    }
-    return $::env($name)
-}
-
 proc glitch::fmt {values} {
     return [join [lmap v $values {format %.12g $v}]]
 }
@@ -717,13 +710,8 @@ proc glitch::main {} {
     variable tally
     variable design_of
     set start [clock milliseconds]
-    set header [env SIGNOFF_HEADER]
-    set netlist [env SIGNOFF_NETLIST]
-    set dir [env SIGNOFF_DIR]
-    set corner [env SIGNOFF_CORNER]
-    set vdd [env SIGNOFF_VDD]
-    if {![string is double -strict $vdd] || $vdd <= 0} {
-        error "clkmux_glitch: SIGNOFF_VDD is '$vdd', not a supply"
+    foreach {key value} [spice::bench_env clkmux_glitch] {
+        set $key $value
     }
     if {![dict exists $RAMP $corner]} {
         error "clkmux_glitch: no input ramp for corner $corner"

@@ -181,13 +181,6 @@ namespace eval bench {
     }
 }
 
-proc bench::env {name} {
-    if {![info exists ::env($name)] || $::env($name) eq ""} {
-        error "kit: $name is not set (the bench runs under signoff, which sets it)"
-    }
-    return $::env($name)
-}
-
 # The printed name and scale of a figure in SI units: delays and slews in ps, leakage in pW,
 # energies in fJ.
 proc bench::unit {figure} {
@@ -286,16 +279,8 @@ proc bench::main {argv} {
     variable SLOT
     set start [clock milliseconds]
     set comparisons [chosen $argv]
-    set header [env SIGNOFF_HEADER]
-    set netlist [env SIGNOFF_NETLIST]
-    set dir [env SIGNOFF_DIR]
-    set corner [env SIGNOFF_CORNER]
-    set vdd [env SIGNOFF_VDD]
-    if {![string is double -strict $vdd] || $vdd <= 0} {
-        error "kit: SIGNOFF_VDD is '$vdd', not a supply"
-    }
-    if {![file exists $header]} {
-        error "kit: there is no model header $header"
+    foreach {key value} [spice::bench_env kit] {
+        set $key $value
     }
     set cells {}
     dict for {cname comparison} $comparisons {
@@ -307,7 +292,10 @@ proc bench::main {argv} {
         }
         kit::check_ports $netlist $cell [dict get $PORTS $cell]
     }
-    set kitlib [file join [env PDK_ROOT] [format $KITLIB $corner]]
+    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
+        error "kit: PDK_ROOT is not set (the kit's Liberty is read from it)"
+    }
+    set kitlib [file join $::env(PDK_ROOT) [format $KITLIB $corner]]
 
     dict for {cname comparison} $comparisons {
         lassign [grid $comparison $kitlib] SLEW comparison

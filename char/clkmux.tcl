@@ -337,22 +337,7 @@ proc mux::input_run {session job slew where} {
         }
     }
     set values [jobs::tran $session $job [drive $cell $levels $edges] $jobs::LIGHT $t $measures]
-    set found {}
-    set k 0
-    foreach window $windows {
-        lassign $window pin edge t1 t2 after
-        set p w[incr k]
-        set here "$where, $pin [expr {$edge ? {rising} : {falling}}] at [format %.4g $t1] s"
-        if {![ch::ends_right [dict get $values ${p}v] $after $vdd]} {
-            error "$here: X is not at $after after the edge"
-        }
-        set capacitance [ch::sane capacitance [ch::capacitance [dict get $values ${p}q1] [dict get $values ${p}q2] \
-            [dict get $values ${p}j] $t1 $t2 $vdd] $here]
-        set energy [ch::sane energy [ch::delivered $vdd [dict get $values ${p}s1] [dict get $values ${p}s2] \
-            [dict get $values ${p}i] $t1 $t2] $here]
-        lappend found [list $pin $edge $capacitance $energy]
-    }
-    return $found
+    return [jobs::input_figures $values $windows $vdd $where X]
 }
 
 # inputs: each input pin's capacitance (charge over swing, at the quick slew) and internal energy

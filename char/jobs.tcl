@@ -443,6 +443,14 @@ proc jobs::input_run {session job steps where} {
         lappend measures {*}[input_measures $cell $pin w[incr k] $t1 $t2]
     }
     set values [tran $session $job $inputs $jobs::LIGHT $until $measures]
+    return [input_figures $values $windows $vdd $where Q]
+}
+
+# For each measured window {pin edge t1 t2 after} (measures w1, w2 ... of input_measures), in
+# order: {pin edge capacitance energy}, the charge its source moved over the swing and the energy
+# the supply gave, each beyond the standing current; the output (named out in messages) must be
+# at level after at the window's end.
+proc jobs::input_figures {values windows vdd where out} {
     set found {}
     set k 0
     foreach window $windows {
@@ -450,7 +458,7 @@ proc jobs::input_run {session job steps where} {
         set p w[incr k]
         set here "$where, $pin [expr {$edge ? {rising} : {falling}}] at [format %.4g $t1] s"
         if {![ch::ends_right [dict get $values ${p}v] $after $vdd]} {
-            error "$here: Q is not at $after after the edge"
+            error "$here: $out is not at $after after the edge"
         }
         set capacitance [ch::sane capacitance [ch::capacitance [dict get $values ${p}q1] [dict get $values ${p}q2] \
             [dict get $values ${p}j] $t1 $t2 $vdd] $here]

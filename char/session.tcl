@@ -101,6 +101,27 @@ proc spice::check_ports {who netlist cell ports} {
     }
 }
 
+# What signoff gives a bench's command (signoff help spec): {header netlist dir corner vdd} from
+# SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_CORNER and SIGNOFF_VDD. Each must be set,
+# the supply a positive number and the model header a file; who starts each message.
+proc spice::bench_env {who} {
+    set found {}
+    foreach {key name} {header SIGNOFF_HEADER netlist SIGNOFF_NETLIST dir SIGNOFF_DIR corner SIGNOFF_CORNER vdd SIGNOFF_VDD} {
+        if {![info exists ::env($name)] || $::env($name) eq ""} {
+            error "$who: $name is not set (the bench runs under signoff, which sets it)"
+        }
+        dict set found $key $::env($name)
+    }
+    set vdd [dict get $found vdd]
+    if {![string is double -strict $vdd] || $vdd <= 0} {
+        error "$who: SIGNOFF_VDD is '$vdd', not a supply"
+    }
+    if {![file exists [dict get $found header]]} {
+        error "$who: there is no model header [dict get $found header]"
+    }
+    return $found
+}
+
 # The job that a session was started for (it starts every message of the session).
 proc spice::job {session} {
     upvar #0 $session state
