@@ -11,13 +11,13 @@ run logs there.
 |----|-------------------|----------|--------|
 | R1 | dlhr_1's three-node restorer cannot hold; fix: four interlocked restorer nodes, two of each value, the clocked C-element fed from two of equal value | cells/dlhr/ixsafe__dlhr_1.cdl opens with the node-value table for both stored values; benches/dlhr_hold.sp run with `signoff sim signoff/ixsafe.toml dlhr_hold --schematic --corner tt_025C_1v80` and `--corner ss_100C_1v60` (2026-12-19): write of 0 and 1 in one 1 ns GATE pulse, hold with D opposite, and recovery from 200 fC on x1..x4, c and Q at both stored values, at tt and ss | shown on the schematic; on the extracted layout too: the same bench run with `signoff sim signoff/ixsafe.toml dlhr_hold --corner tt_025C_1v80` (and ss_100C_1v60, ff_n40C_1v95) on the netlists that signoff extracts from cells/dlhr/ixsafe__dlhr_1.mag (2026-12-19): both writes, both holds, no flip from 200 fC on any of x1..x4, c, Q at all three corners |
 | R2 | the build overwrote the committed views, so [[rebuilt]] compared a build with itself | Makefile: `make build` writes build/gds and build/lef only, `make views` copies build/lef to lef/; signoff/ixsafe.toml: a [[rebuilt]] pair, lef/*.lef against build/lef/*.lef | in place for LEF: `signoff run signoff/ixsafe.toml` (2026-12-19) passes rebuilt on lef/ixsafe__dlhr_1.lef against build/lef; and, since the characterisation issue, the Liberty (lib/*.lib against build/lib) and Verilog (cells/*/*.v against build/verilog) pairs: `signoff run signoff/ixsafe.toml` on 2026-12-19 passes 5 of 5 |
-| R3 | clkmux2gf_1 has no power-up state that the logic check can judge | cells/clkmux2gf/ixsafe__clkmux2gf_1.cdl: RESET_B clears every stored node (sl follows S in reset), each stored in the sense that is 0 after it; the Liberty (char/, lib/schematic/) declares the internal pins IS0 IS1 IE0 IE1 ISL before their ff and latch groups, the Verilog model starts them at 0; run P1 of docs/reports/clkmux.md (`signoff run signoff/clkmux_schematic.toml`, kind models on the CDL): liberty and logic pass at the three corners; the glitch bench reports one clock stopped and both stopped (stopped_*) | shown on the schematic (part 1); with the layout in part 2 |
+| R3 | clkmux2gf_1 has no power-up state that the logic check can judge | cells/clkmux2gf/ixsafe__clkmux2gf_1.cdl: RESET_B clears every stored node (sl follows S in reset), each stored in the sense that is 0 after it; the Liberty (char/, lib/schematic/) declares the internal pins IS0 IS1 IE0 IE1 ISL before their ff and latch groups, the Verilog model starts them at 0; run P3 of docs/reports/clkmux.md (`signoff run signoff/clkmux_schematic.toml`, kind models on the CDL): liberty and logic pass at the three corners; the glitch bench reports one clock stopped and both stopped (stopped_*) | shown on the schematic (part 1); with the layout in part 2 |
 | R4 | four inv_1 on Q do not load the struck node, as Q is buffered | benches/qcrit.tcl runs fo0, fo4 (four inv_1 inputs on Q) and fo4st (four inv_1 inputs on the storage node that drives the output stage: c of dlhr_1, a_713_21 of dlxtp_1); docs/reports/qcrit.md (run A: `signoff run signoff/ixsafe.toml`, 2026-12-20): fo4 on Q moves dlxtp_1's critical charges by at most 2 fC, fo4st raises a_713_21's by 31 to 61% | shown (reported, not required) |
 | R5 | unlabelled restorer nodes make a layout-fault run void | cells/dlhr/ixsafe__dlhr_1.mag labels x1, x2, x3, x4, c, gn, gp, dn and dp on li1 in the top cell (labels, not ports); tests/test_dlhr_layout.py checks the struck ones; the [[fault]] dlhr_restorer_gate (tests/faults/dlhr_restorer_gate.patch) ran with `signoff run --only spec` in a patched copy before its entry landed, and probes them by these names (docs/reports/qcrit.md (run A: `signoff run signoff/ixsafe.toml`, 2026-12-20), run B) | in place |
 | R6 | the C-element holds Q by charge and hid the planted restorer fault | benches/qcrit.tcl judges a flip as Q past the middle of the supply or any of x1..x4, c (dlxtp_1: its two loop nodes) more than 10% off its rail, 200 gate delays after the strike, and prints the failing node; the planted fault drops margin_1v8_fo0 to 0.48 to 0.59 and signoff's faults check catches it on dlhr_margin_1v8_fo0 (docs/reports/qcrit.md (run A: `signoff run signoff/ixsafe.toml`, 2026-12-20)) | in place |
 | R7 | the bisection never checked its ends; struck nodes unnamed; clock-node strikes not measured | benches/qcrit.tcl runs each node at 0 and 200 fC before 8 bisection steps in log space (a flip at 0 stops the bench; no flip at 200 fC gives an 'at least' figure, allowed on dlhr_1 only), strikes dlxtp_1's loop nodes a_560_47 and a_713_21, retries a failed point with a smaller step, and measures gn and gp; tests/test_qcrit_procs.py; docs/reports/qcrit.md (run A: `signoff run signoff/ixsafe.toml`, 2026-12-20) | in place; the clock-node figures are a design finding (second section, case 1) |
-| R8 | the glitch sweep misses the synchroniser's decision point | benches/clkmux_glitch.tcl (runs "decide"): S's time bisected (10 steps) to the decision point of s0 and s1 and of the select latch sl, the whole switch simulated at both ends of the last bracket, the settling time printed (settle_ps_*), the runt row applied there; sync_fmax_mhz; tests/test_clkmux_glitch.py; run P1 of docs/reports/clkmux.md | shown on the schematic |
-| R9 | the literal pulse rule cannot hold, and 1% fails at ss by design | benches/clkmux_glitch.tcl prints runt_ratio, dcd_pct and pulse_over_half (64 offsets of S per edge window, A0 10 ns, A1 16.18 ns); the output stage was sized for the whole A-to-X path's skew (T4); rows clkmux_runt_schematic, clkmux_dcd_schematic, clkmux_pulse_over_half_schematic of signoff/clkmux_schematic.toml hold the schematic to the locked bounds until the layout exists; pulse measurement tested in tests/test_clkmux_pulses.py; run P1 | shown on the schematic; the locked rows bind with the layout (part 2) |
+| R8 | the glitch sweep misses the synchroniser's decision point | benches/clkmux_glitch.tcl (runs "decide"): S's time bisected (10 steps) to the decision point of s0 and s1 and of the select latch sl, the whole switch simulated at both ends of the last bracket, the settling time printed (settle_ps_*), the runt row applied there; sync_fmax_mhz; tests/test_clkmux_glitch.py; run P3 of docs/reports/clkmux.md | shown on the schematic |
+| R9 | the literal pulse rule cannot hold, and 1% fails at ss by design | benches/clkmux_glitch.tcl prints runt_ratio, dcd_pct and pulse_over_half (64 offsets of S per edge window, A0 10 ns, A1 16.18 ns); the output stage was sized for the whole A-to-X path's skew (T4); rows clkmux_runt_schematic, clkmux_dcd_schematic, clkmux_pulse_over_half_schematic of signoff/clkmux_schematic.toml hold the schematic to the locked bounds until the layout exists; pulse measurement tested in tests/test_clkmux_pulses.py; run P3 | shown on the schematic; the locked rows bind with the layout (part 2) |
 | R10 | critical charge broke the sign-off budget | ends first, then 8 bisection steps; each run ends at its judgement time with a fine step only while the pulse is steep; `minutes = 10`; measured 3.3 to 4.0 minutes a corner on the clean cell and 5.0 to 7.8 on the faulty one (docs/reports/qcrit.md (run A: `signoff run signoff/ixsafe.toml`, 2026-12-20)) | in place on 8 cores; since issue 10 the bench runs in two parts (qcrit, qcrit_vdd) and the planted fault reruns the vdd part alone (118 s for the faults check in run S3 of docs/reports/qcrit.md, 720 s before); on 2 cores CI passed in 29 min 20 s (docs/reports/ci.md, run C2A) |
 | R11 | characterisation was 3 to 7 times over budget | char/: one ngspice session a cell, corner and kind of entry, looping over the table points through a pipe; 8-step bisections bracketed from the measured delay; one worker pool by count shared by the corners; CPU minutes printed per stage. `make lib` on 2026-12-19 (8 cores): 13.2 CPU minutes for the three corners (docs/char.md) | in place |
 | R12 | no plan for a 2-core machine | .ci/run: the apt step and each stage under their own `timeout` (apt 5, install 3, tools 1, tests 5, views 10, block 8, sign-off 27 minutes: 59 in all), an overrun fails, and each stage prints its wall and CPU minutes | in place; measured on 8 cores in a clean-clone run of .ci/run on 2026-12-20 (commit 3a0de19): tests 0.43, views 13.3 (characterisation), block 10.6, sign-off 32.3 CPU minutes (12.5 wall, of which the planted fault's qcrit rerun 8.6): about 57 CPU minutes and 18 wall minutes in all; 2 cores not timed; and of commit 979e7d1 (2026-12-20 08:12 to 08:39, second-pass dlhr_1, 32-latch block, every in-cell node struck): tests 0.23, views 15.18, block 6.40, sign-off 46.78 CPU minutes (2.39, 4.53 and 17.79 wall; the planted fault 720 s of the sign-off), about 68.6 CPU minutes and 26 wall minutes in all; 2 cores not timed; on 2 cores (taskset -c 0,1, clean clone, empty HOME), docs/reports/ci.md: commit e7044ab ran over the sign-off stage's 27 minutes (run C2B), commit 0625272 passed in 29 min 20 s (run C2A: views 7.89, block 5.47, sign-off 15.60 wall minutes) after issue 10 split the qcrit bench so that the planted fault reruns its vdd part alone |
@@ -31,9 +31,9 @@ From the issue "Cases from a second review of the plan".
 | case | in short | status |
 |------|----------|--------|
 | 1 | A strike on one of dlhr_1's in-cell clock nodes (gn or gp) opens every write gate at once and, with D opposite, writes the latch; the binding margin rows take storage nodes only, so such a cell still passes all of them. Suggested: count the clock nodes, with D opposite, in the least critical charge, and split or harden the clock inverters. | Shown since the second pass of dlhr_1: both clock inverters are two fingers (gn's pull-up 2 x 1.0 um, gp's pull-down 2 x 0.42 um), and the qcrit bench strikes every in-cell node (clock nodes, write drivers, the C-element's inner nodes, Q) at both D levels; the own binding rows dlhr_margin_all_1v8 and dlhr_margin_all_0v5 of signoff/ixsafe.toml hold the least over all of them to at least dlxtp_1's most robust flipping node. Run S2 (docs/reports/qcrit.md: `signoff run signoff/ixsafe.toml --only ...,spec,...`, 2026-12-20 from 07:58 UTC): margin_all_1v8_fo0 2.10 / 2.16 / 1.71 and margin_all_0v5_fo0 3.28 / at least 126 / 2.37 at tt / ss / ff; gn's least charge at vdd is 68.7 to 75.1 fC (first pass, run A: 25.8 to 35.7). Their stretch rows (at least 5) are missed and listed. The first-pass figures: on the schematic (benches/dlhr_hold.sp, 2026-12-19) gn 16.0 / 12.6 fC and gp 25.8 / 18.1 fC (tt / ss); extracted gn 25.8 to 35.7 fC, margin over storage and clock nodes 0.81 to 0.89. |
-| 2 | In clkmux2gf_1, S reversed in the middle of a switch can enable both clocks and put a runt on X. Rule for the cell: S passes through an internal latch that is frozen while both enables are off, and the glitch bench reverses S at each step of a switch. | Shown on the schematic: the select latch sl is frozen from the old side's synchroniser falling until the new side is settled, and each side is blocked by the other's synchroniser as well as its enable (cells/clkmux2gf/ixsafe__clkmux2gf_1.cdl); benches/clkmux_glitch.tcl (runs "reverse") reads the steps of a switch each way from the waveforms and reverses S after each; both_on_ps and missed are 0 and held by rows of signoff/clkmux_schematic.toml; the Verilog model's bench does the same (tests/test_clkmux_model.py); run P1 |
-| 3 | clkmux2gf_1's power-up state (A0 selected) exists only through signoff's `start` in simulation; silicon can power up with neither enable set and no clock at X. Rule for the cell: an asynchronous active-low reset that clears side 1 and selects A0, simulated from every stored combination of enables and synchronisers with A1 stopped. | Shown on the schematic: RESET_B clears s0 e0 s1 e1 and opens the select latch (so the side S selects takes over, A0 for S = 0); benches/clkmux_glitch.tcl (runs "reset") forces all 32 combinations of s0 e0 s1 e1 sl, then resets, with S = 0 and S = 1 and A1 stopped, and with S = 1 and A0 stopped: every stored node cleared, X low in reset, the selected side on at the end, no runt; run P1 |
-| 4 | The other side's disable can reach a side's enable latch without passing its synchroniser, and a sweep of S alone does not find that case. Rule for the cell: the other side's enable is gated with S ahead of the synchroniser, so both are sampled; the bench also bisects the A0-to-A1 phase to the decision point. | Shown on the schematic: each side's synchroniser takes NOR(select, other enable, other synchroniser) (cells/clkmux2gf/ixsafe__clkmux2gf_1.cdl); benches/clkmux_glitch.tcl (decision elements phase0 and phase1) bisects the phase of one clock's rising edge against the other side's enable falling, simulates both ends and prints the settling time; run P1 |
+| 2 | In clkmux2gf_1, S reversed in the middle of a switch can enable both clocks and put a runt on X. Rule for the cell: S passes through an internal latch that is frozen while both enables are off, and the glitch bench reverses S at each step of a switch. | Shown on the schematic: the select latch sl is frozen from the old side's synchroniser falling until the new side is settled, and each side is blocked by the other's synchroniser as well as its enable (cells/clkmux2gf/ixsafe__clkmux2gf_1.cdl); benches/clkmux_glitch.tcl (runs "reverse") reads the steps of a switch each way from the waveforms and reverses S after each; both_on_ps and missed are 0 and held by rows of signoff/clkmux_schematic.toml; the Verilog model's bench does the same (tests/test_clkmux_model.py); run P3 |
+| 3 | clkmux2gf_1's power-up state (A0 selected) exists only through signoff's `start` in simulation; silicon can power up with neither enable set and no clock at X. Rule for the cell: an asynchronous active-low reset that clears side 1 and selects A0, simulated from every stored combination of enables and synchronisers with A1 stopped. | Shown on the schematic: RESET_B clears s0 e0 s1 e1 and opens the select latch (so the side S selects takes over, A0 for S = 0); benches/clkmux_glitch.tcl (runs "reset") forces all 32 combinations of s0 e0 s1 e1 sl, then resets, with S = 0 and S = 1 and A1 stopped, and with S = 1 and A0 stopped: every stored node cleared, X low in reset, the selected side on at the end, no runt; run P3 |
+| 4 | The other side's disable can reach a side's enable latch without passing its synchroniser, and a sweep of S alone does not find that case. Rule for the cell: the other side's enable is gated with S ahead of the synchroniser, so both are sampled; the bench also bisects the A0-to-A1 phase to the decision point. | Shown on the schematic: each side's synchroniser takes NOR(select, other enable, other synchroniser) (cells/clkmux2gf/ixsafe__clkmux2gf_1.cdl); benches/clkmux_glitch.tcl (decision elements phase0 and phase1) bisects the phase of one clock's rising edge against the other side's enable falling, simulates both ends and prints the settling time; run P3 |
 | 5 | No binding row holds most cells to the delay or energy of the kit's equivalent cells: only dly4_1 and dly8_1 have binding delay rows, and the one energy row is a stretch. | for dlhr_1: bench kit (benches/kit.tcl, tests/test_kit_procs.py) and five binding rows of signoff/ixsafe.toml (GATE to Q and D to Q, both edges, and the write energy, each at most the triple-redundant latch's); docs/reports/kit.md (runs K1 to K3, 2026-12-20): both rising edges met, both falling edges and the write energy at ff missed, on the pending list; the other cells add theirs with their cells (request:case:kit_delay_energy_rows) |
 
 ## Review of the next issues
@@ -43,9 +43,9 @@ touches.
 
 | id | in short | status |
 |----|----------|--------|
-| T1 | a latch that freezes S in clkmux2gf_1 can leave the mux dead after reset | Shown on the schematic: reset opens the select latch, so it holds no stale S after release, and each side is blocked by the other's synchroniser as well as its enable; benches/clkmux_glitch.tcl resets from every combination of the stored nodes (sl included) with S at both levels and A1 stopped, and bisects S against the latch's closing (decision element sl); run P1 |
+| T1 | a latch that freezes S in clkmux2gf_1 can leave the mux dead after reset | Shown on the schematic: reset opens the select latch, so it holds no stale S after release, and each side is blocked by the other's synchroniser as well as its enable; benches/clkmux_glitch.tcl resets from every combination of the stored nodes (sl included) with S at both levels and A1 stopped, and bisects S against the latch's closing (decision element sl); run P3 |
 | T3 | CI on two cores is not planned | shown: docs/reports/ci.md times .ci/run on 2 cores (runs C2B, C2A, C2F) and on 8, and gives each later cell its share of the 2-core hour |
-| T4 | the output-stage skew rule equals the duty-cycle bound | the output stage (a NAND per side, a NAND to X) was sized on the schematic at ss_100C_1v60 with the bench's 79.4 ps ramps and about four inv_1 inputs of load: X's high pulse minus A0's was +7.7 ps at ss, -1.3 ps at tt, -12 ps at ff (runs T4a of docs/reports/clkmux.md), under 25 ps; dcd_pct at ss on the schematic from run P1 |
+| T4 | the output-stage skew rule equals the duty-cycle bound | the output stage (a NAND per side, a NAND to X) was sized on the schematic at ss_100C_1v60 with the bench's 79.4 ps ramps and about four inv_1 inputs of load: X's high pulse minus A0's was +7.7 ps at ss, -1.3 ps at tt, -12 ps at ff (run T4a of docs/reports/clkmux.md), under 25 ps; dcd_pct at ss on the schematic: 0.099% (run P3) |
 | T5 | strikes on write drivers are harmless in the bench's one D level | Shown: since run S2 the qcrit bench strikes every in-cell node with D opposite and equal to the stored value (benches/qcrit.tcl; tests/test_qcrit_procs.py checks the drivers' levels at both D levels against the CDL's table). With D equal, dn at 0.5 V flips the extracted second-pass cell at 110 / held 200 / 29.9 fC and dp at 77.3 / held 200 / 18.6 fC (tt / ss / ff), counted in dlhr_margin_all_0v5 (at least 2.37; docs/reports/qcrit.md, run S2). The drivers stay shared (dn feeds x1 and x3, dp feeds x2 and x4). |
 
 ## Repairs from the review of e3c127b (issue 11)

@@ -59,10 +59,27 @@ needs no edge of the other clock. The cell wakes in an unknown state: apply RESE
 
 ## Power-up state for the models
 
-Every stored node is 0 after reset (the Liberty's and Verilog's initial state): sl, s0, e0, s1,
-e1 all 0, so A0 is selected.
+With every input low (RESET_B asserted, S = 0) every stored node is 0: s0, e0, s1 and e1 by the
+reset, sl by following S. That is the Liberty's and the Verilog model's initial state (all 0),
+and signoff's logic check starts there with its inputs low.
 
 ## Figures
 
-On the schematic, from the benches of signoff/clkmux_schematic.toml; docs/reports/clkmux.md has
-each run. FIGURES
+On the schematic, from the benches of signoff/clkmux_schematic_release.toml and
+signoff/clkmux_schematic.toml; docs/reports/clkmux.md has each run (P3 for the glitch bench,
+KM1 to KM3 for the kit comparison, CB1 to CB3 for the constraints).
+
+| figure | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
+|--------|--------------|--------------|--------------|
+| shortest pulse around any select change or reset / narrowest held pulse (runt_ratio; at least 0.999) | 0.99986 | 0.99980 | 0.99967 |
+| held pulses' distance from the half-period (dcd_pct; at most 1%) | 0.146% | 0.099% | 0.348% |
+| A0 to X, X rising / falling (4 inv_1 loads, kit ramps) | 123.2 / 118.5 ps | 179.5 / 184.2 ps | 107.5 / 89.9 ps |
+| A1 to X, X rising / falling | 132.2 / 121.5 ps | 191.5 / 189.2 ps | 115.9 / 92.4 ps |
+| energy a clock cycle, A0 selected / A1 selected | 64.1 / 66.4 fJ | 49.9 / 51.7 fJ | 75.9 / 78.6 fJ |
+| the same, over the kit-cell clock mux (148.9 um2 of kit cells) | 0.68 / 0.76 | 0.68 / 0.76 | 0.68 / 0.76 |
+| setup / hold of S against A0 (Liberty, middle point) | 255.5 / -221.4 ps | 398.7 / -358.8 ps | 185.2 / -154.3 ps |
+| recovery / removal of RESET_B | 51.8 / -17.3 ps | 100.2 / -60.1 ps | 31.3 / 0.0 ps |
+| highest clock rate at which the synchroniser settles within the high half-period, at the bench's decision points | 1247 MHz | **511 MHz** | 1812 MHz |
+
+The highest clock rate is taken at a decision point bisected to 2 ps; closer to it a synchroniser
+takes longer (tau ln(1/distance)), so this is not a bound on metastability; no MTBF is given.
