@@ -20,7 +20,7 @@ run logs there.
 | R9 | the literal pulse rule cannot hold, and 1% fails at ss by design | benches/clkmux_glitch.tcl prints runt_ratio, dcd_pct and pulse_over_half (64 offsets of S per edge window, A0 10 ns, A1 16.18 ns); the output stage was sized for the whole A-to-X path's skew (T4); rows clkmux_runt_schematic, clkmux_dcd_schematic, clkmux_pulse_over_half_schematic of signoff/clkmux_schematic.toml hold the schematic to the locked bounds until the layout exists; pulse measurement tested in tests/test_clkmux_pulses.py; run P3 | shown on the schematic; the locked rows bind with the layout (part 2) |
 | R10 | critical charge broke the sign-off budget | ends first, then 8 bisection steps; each run ends at its judgement time with a fine step only while the pulse is steep; `minutes = 10`; measured 3.3 to 4.0 minutes a corner on the clean cell and 5.0 to 7.8 on the faulty one (docs/reports/qcrit.md (run A: `signoff run signoff/ixsafe.toml`, 2026-12-20)) | in place on 8 cores; since issue 10 the bench runs in two parts (qcrit, qcrit_vdd) and the planted fault reruns the vdd part alone (118 s for the faults check in run S3 of docs/reports/qcrit.md, 720 s before); on 2 cores CI passed in 29 min 20 s (docs/reports/ci.md, run C2A) |
 | R11 | characterisation was 3 to 7 times over budget | char/: one ngspice session a cell, corner and kind of entry, looping over the table points through a pipe; 8-step bisections bracketed from the measured delay; one worker pool by count shared by the corners; CPU minutes printed per stage. `make lib` on 2026-12-19 (8 cores): 13.2 CPU minutes for the three corners (docs/char.md) | in place |
-| R12 | no plan for a 2-core machine | .ci/run: the apt step and each stage under their own `timeout` (apt 5, install 3, tools 1, tests 5, views 10, block 8, sign-off 27 minutes: 59 in all), an overrun fails, and each stage prints its wall and CPU minutes | in place; measured on 8 cores in a clean-clone run of .ci/run on 2026-12-20 (commit 3a0de19): tests 0.43, views 13.3 (characterisation), block 10.6, sign-off 32.3 CPU minutes (12.5 wall, of which the planted fault's qcrit rerun 8.6): about 57 CPU minutes and 18 wall minutes in all; 2 cores not timed; and of commit 979e7d1 (2026-12-20 08:12 to 08:39, second-pass dlhr_1, 32-latch block, every in-cell node struck): tests 0.23, views 15.18, block 6.40, sign-off 46.78 CPU minutes (2.39, 4.53 and 17.79 wall; the planted fault 720 s of the sign-off), about 68.6 CPU minutes and 26 wall minutes in all; 2 cores not timed; on 2 cores (taskset -c 0,1, clean clone, empty HOME), docs/reports/ci.md: commit e7044ab ran over the sign-off stage's 27 minutes (run C2B), commit 0625272 passed in 29 min 20 s (run C2A: views 7.89, block 5.47, sign-off 15.60 wall minutes) after issue 10 split the qcrit bench so that the planted fault reruns its vdd part alone |
+| R12 | no plan for a 2-core machine | .ci/run: the apt step and each stage under their own `timeout` (apt 5, install 3, tools 1, tests 4, views+block 12, sign-off 34 minutes since issue 12: 59 in all; the sign-off stage runs the library's sign-off and the clock mux's schematic probe side by side), an overrun fails, and each stage prints its wall and CPU minutes; docs/reports/ci.md records every run | in place; issue 12 (commit 8eb1d74, run C2J, 2 cores): tests 1.35 / 1.35, views+block 7.73 / 15.36, sign-off 23.18 / 43.50 (wall / CPU minutes), 32 min 23 s in all; on 8 cores (a85515f, run C8J): tests 1.51 / 1.33, views+block 5.30 / 16.98, sign-off 18.73 / 56.81, 25 min 41 s |
 | R13 | clkmux2gf_1 does not fit one three-hour issue | split: part 1 (issue 12: schematic, models, benches on the schematic, signoff/clkmux_schematic.toml) is this; the CDL has one side as the subcircuit ixsafe__clkmux2gf_1_side placed twice, as the layout will be | part 1 done; layout in part 2 |
 | R14 | the cut-feedback fault left a floating gate | none: that fault belongs to ixsafe__clkmux2gf_1, not built yet; the one planted fault so far (dlhr_restorer_gate) moves a gate to another driven node, so no gate floats | open (clkmux2gf_1 not built) |
 

@@ -25,7 +25,7 @@ their pools by it).
 | C8Z | 1606550 (one Liberty reader and one port check for both benches) | 8 | 2026-12-20, from 13:04 | passed, 13 min 0 s: tests 0.33 / 0.32, views+block 5.03 / 21.56, sign-off 7.50 / 28.56; a 2-core run started with it stopped at once in its apt step (exit 100, which apt-get gives while another holds its lock), and its log was not kept |
 | C2Z | 1606550 | 2 (`taskset -c 0,1`, the other cores idle) | 2026-12-20, from 13:21 | passed, 20 min 20 s: tests 0.31 / 0.31, views+block 7.95 / 15.82, sign-off 11.94 / 22.09 |
 | C8J | a85515f (issue 12: ixsafe__clkmux2gf_1 on its schematic; the sign-off stage runs `make` and `make schematic` side by side) | 8 (run P3 of docs/reports/clkmux.md used 3 to 5 of them for its first 21 minutes) | 2026-12-20, 16:20 to 16:46 | passed, 25 min 41 s: apt 0.08, install 0.05 / 0.03, tests 1.51 / 1.33, views+block 5.30 / 16.98, sign-off 18.73 / 56.81 (wall / CPU minutes); `signoff run signoff/ixsafe.toml` SIGNOFF OPEN, `signoff run signoff/clkmux_schematic.toml` SIGNOFF PASS (its glitch bench at ss: 16.5 minutes of one thread) |
-| C2J | PENDING | 2 (`taskset -c 0,1`, the other cores idle) | | |
+| C2J | 8eb1d74 (C8J's code, with one reader of signoff's bench environment and of char/'s input windows, and the docs) | 2 (`taskset -c 0,1`, the other cores idle) | 2026-12-20, 16:48 to 17:21 | passed, 32 min 23 s: apt 0.05, install 0.05 / 0.05, tests 1.35 / 1.35, views+block 7.73 / 15.36, sign-off 23.18 / 43.50 (wall / CPU minutes); signoff/ixsafe.toml SIGNOFF OPEN, signoff/clkmux_schematic.toml SIGNOFF PASS (its glitch bench at ss: 23.1 minutes of one thread, sharing the two cores) |
 
 Wall / CPU minutes per stage:
 
@@ -84,14 +84,22 @@ here; their time-outs are for a slow mirror.
 The sign-off stage runs `make` (signoff/ixsafe.toml, as before) and `make schematic`
 (signoff/clkmux_schematic.toml: liberty, logic and arcs of the cell on its CDL at three corners,
 the model's [[rebuilt]] pair, the constraint bench at three corners and the glitch bench at ss)
-side by side; its CPU went from 28.56 minutes (C8Z) to 56.81 (C8J), so the probe adds about 28
-CPU minutes: the glitch bench at ss 16.5 minutes of one thread (its figures equal those of run P3
+side by side; its CPU went from 28.56 minutes (C8Z) to 56.81 (C8J) on 8 cores, and from 22.09
+(C2Z) to 43.50 (C2J) on 2, so the probe adds about 21 to 28 CPU minutes: the glitch bench at ss 16.5 minutes of one thread (its figures equal those of run P3
 at ss to the digit), logic and arcs on the schematic about 8, the constraints about 1.5. Its
 Liberty is not remade in CI (char/ on the schematic: 66.1 CPU minutes, docs/reports/clkmux.md);
 the glitch bench's other corners take 21 minutes of one thread each and run at release
 (signoff/clkmux_schematic_release.toml, on signoff/pending). The tests stage grew from 0.31 to
 1.33 CPU minutes (518 tests against 256: the clock mux's pulse, bench, constraint, char/, model
-and kit tests).
+and kit tests). On 2 cores C2J took 32 min 23 s of the 60; the sign-off stage 23.18 of its 34
+minutes, views+block 7.73 of 12, tests 1.35 of 4.
+
+The clock mux spends more than its share below (23 CPU minutes, characterisation and faults
+included): part 1 alone adds about 21 to 28 in CI with no characterisation in CI and no fault;
+part 2 adds characterisation on the extraction and the two faults. On 2 cores that leaves about
+27 wall minutes of the hour (C2J) for part 2 and the cells after it, so part 2 must make
+something cheaper (the glitch bench's 25 ps step is most of it) or move more to the release
+configuration, and say which.
 
 ## What each later cell may spend
 
