@@ -13,6 +13,18 @@
 Run from the project's root. Workers: `--jobs N`, else `$IXSAFE_CHAR_JOBS`, else `nproc`.
 `make build` makes the Liberty too (and `char/specify.tcl` reads the tt file for the models).
 
+Cells with no layout yet (now ixsafe__clkmux2gf_1, kind clkmux, char/clkmux.tcl):
+
+    make schematic-lib                              # = tclsh char/char.tcl --schematic --cells ixsafe__clkmux2gf_1
+
+reads each cell's CDL (its M lines as X lines, written to build/schematic/CELL.spice), takes the
+corners of signoff/clkmux_schematic.toml, and writes build/lib/schematic/ixsafe__CORNER.lib, which
+is copied into lib/schematic/ by hand. Its jobs: A0-to-X and A1-to-X delays with that side
+enabled, RESET_B's clear arc, setup and hold of S and recovery and removal of RESET_B against
+each clock (judged on the synchronisers s0 and s1), inputs and leakage. One run of the three
+corners took 66.1 CPU minutes (39 jobs, 4 workers, 16.8 minutes, 2026-12-20), so CI takes the
+committed files (docs/reports/clkmux.md).
+
 ## What it does
 
 Three stages, each printing its CPU minutes (its own and its children's, from /proc/self/stat):
