@@ -81,7 +81,7 @@ $(SCHEMATIC_LIBS) &: $(wildcard cells/*/*.cdl) $(filter-out char/specify.tcl cha
 	tclsh char/char.tcl --schematic --cells $(SCHEMATIC_CELLS)
 
 # The models of those cells, their specify blocks from the committed schematic tt Liberty
-# (lib/schematic/, copied from build/lib/schematic by hand after `make schematic-lib`: 66 CPU
+# (lib/schematic/, copied from build/lib/schematic after `make schematic-lib`, by no target: 66 CPU
 # minutes, so CI does not remake it, and signoff's arcs check simulates its tables afresh on each
 # run), into build/verilog/schematic/ for the probe's [[rebuilt]] pair.
 comma := ,

@@ -288,7 +288,7 @@ def test_sweep_edges_alternate_at_their_offsets_each_after_the_switch_before(tmp
         if i:
             assert t > ends[i - 1], i
     assert until == ends[-1]
-    # by hand (MARGIN 1.5 ns): k = 0 rising, offset -4.921875 ns: A0's edge at 40 ns, S at
+    # a hand calculation (MARGIN 1.5 ns): k = 0 rising, offset -4.921875 ns: A0's edge at 40 ns, S at
     # 35.078125 ns; its switch ends at A1's rise after 40 + 5 + 1.5 ns (48.54) + 8.09 + 1.5 =
     # 58.13 ns. k = 0 falling, offset -7.96359375 ns: A1's edge after 58.13 + 7.96 = 66.09 ns is
     # 80.9 ns, S at 72.93640625 ns; its switch ends at A0's rise after 80.9 + 8.09 + 1.5 (100 ns)

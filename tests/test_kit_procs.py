@@ -507,7 +507,7 @@ def test_clkmux_hold_runs_turn_a_clock_over_and_over(tmp_path):
     assert status(lines[-2])[0] == "1" and "turns A0 to the level it holds" in lines[-2]
 
 
-# a tiny ngspice run of the clock mux of ideal switches: energy a cycle and delays by hand
+# a tiny ngspice run of the clock mux of ideal switches: energy a cycle and delays against a hand calculation
 
 TOYMUX = """
     set comparison {kind clkmux designs {

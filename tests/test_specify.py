@@ -543,7 +543,7 @@ MUX = "ixsafe__clkmux2gf_1"
 MUX_MODEL = ROOT / "cells" / "clkmux2gf" / f"{MUX}.v"
 MUX_LIB = CASES / "clkmux_case.lib"
 MUX_BENCH = ROOT / "tests" / "cases" / f"{MUX}_tb.v"
-# The values by hand: delays at the smallest slew and second load, constraints at the smallest
+# The values from a hand calculation: delays at the smallest slew and second load, constraints at the smallest
 # slews. RESET_B's recovery to A0 is the larger of 0.213 (when S, first) and 0.187 (when !S),
 # its removal the larger of -0.041 (first) and -0.022 (second).
 MUX_PATHS = [

@@ -1,4 +1,4 @@
-/* small.lib: a Liberty file written by hand for tests/test_clkmux_constraints.py. Each constraint
+/* small.lib: a Liberty file written for tests/test_clkmux_constraints.py. Each constraint
    table's entry is 0.GRC, G the group's number (1 to 8), R its row and C its column (1 to 3), so
    the middle entry of group G is 0.G22; index_1 (the clock's transition) and index_2 (the pin's)
    differ, so a swap shows. Decoys of entries 9: a hold_rising group of pin A0, and a fall_constraint

@@ -30,7 +30,7 @@ more.
   netlist is the CDL, with the committed Liberty of lib/schematic/ and the cell's own benches
   (glitch, kit comparison, constraints). Its Liberty is remade by `make schematic-lib` (char/ on
   the schematic, about 66 CPU minutes, so CI takes the committed files: signoff's arcs check
-  simulates their tables afresh), then copied into lib/schematic/ by hand.
+  simulates their tables afresh), then copied into lib/schematic/ (no target does that).
 
 One cell's GDS and LEF alone, with no characterisation (a minute or less):
 

@@ -19,7 +19,7 @@ Cells with no layout yet (now ixsafe__clkmux2gf_1, kind clkmux, char/clkmux.tcl)
 
 reads each cell's CDL (its M lines as X lines, written to build/schematic/CELL.spice), takes the
 corners of signoff/clkmux_schematic.toml, and writes build/lib/schematic/ixsafe__CORNER.lib, which
-is copied into lib/schematic/ by hand. Its jobs: A0-to-X and A1-to-X delays with that side
+is copied into lib/schematic/ (no target does that). Its jobs: A0-to-X and A1-to-X delays with that side
 enabled, RESET_B's clear arc, setup and hold of S and recovery and removal of RESET_B against
 each clock (judged on the synchronisers s0 and s1), inputs and leakage. One run of the three
 corners took 66.1 CPU minutes (39 jobs, 4 workers, 16.8 minutes, 2026-12-20), so CI takes the
