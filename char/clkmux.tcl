@@ -61,22 +61,6 @@ proc mux::preamble {cell side} {
     return [list $levels $edges $t]
 }
 
-# The result of a 7x7 job from its tables of points {{delay slew energy} ...} for each edge.
-proc mux::tables {tables keys} {
-    set result {}
-    foreach {key e k} $keys {
-        set table {}
-        foreach rows $tables {
-            set row {}
-            foreach point $rows {
-                lappend row [lindex $point $e $k]
-            }
-            lappend table $row
-        }
-        dict set result $key $table
-    }
-    return $result
-}
 
 # delay_CLOCK: X's rise and fall from the clock of a side, that side enabled, the other clock
 # low, at each slew and load: one tran a table point, X rising then falling.
@@ -106,7 +90,7 @@ proc mux::delay {job dir clock} {
         lappend tables $rows
     }
     spice::stop $session
-    return [tables $tables {cell_rise 0 0 rise_transition 0 1 rise_power 0 2 cell_fall 1 0 fall_transition 1 1 fall_power 1 2}]
+    return [jobs::tables $tables {cell_rise 0 0 rise_transition 0 1 rise_power 0 2 cell_fall 1 0 fall_transition 1 1 fall_power 1 2}]
 }
 
 # clear_RESET: X's fall from the reset falling while side 0 is enabled and its clock high, at
@@ -137,7 +121,7 @@ proc mux::clear {job dir} {
         lappend tables $rows
     }
     spice::stop $session
-    return [tables $tables {cell_fall 0 0 fall_transition 0 1}]
+    return [jobs::tables $tables {cell_fall 0 0 fall_transition 0 1}]
 }
 
 # The node of a side's synchroniser in the deck.

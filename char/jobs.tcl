@@ -216,8 +216,14 @@ proc jobs::delay {job dir pin} {
         lappend tables $rows
     }
     spice::stop $session
+    return [tables $tables {cell_rise 0 0 rise_transition 0 1 rise_power 0 2 cell_fall 1 0 fall_transition 1 1 fall_power 1 2}]
+}
+
+# The result of a 7x7 job from its tables of points {{delay slew energy} ...} for each edge:
+# keys is {KEY EDGE FIELD ...}, KEY's table taking field FIELD of edge EDGE of every point.
+proc jobs::tables {tables keys} {
     set result {}
-    foreach {key e k} {cell_rise 0 0 rise_transition 0 1 rise_power 0 2 cell_fall 1 0 fall_transition 1 1 fall_power 1 2} {
+    foreach {key e k} $keys {
         set table {}
         foreach rows $tables {
             set row {}

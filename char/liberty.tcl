@@ -156,19 +156,7 @@ proc liberty::latch {name cell area results} {
         lappend lines "        \}"
     }
     lappend lines "        pin (\"$q\") \{" "            direction : \"output\";" "            function : \"IQ\";"
-    foreach pin [list $g $d] {
-        set found [dict get $results delay_$pin]
-        lappend lines "            internal_power () \{" \
-            [table 16 fall_power power_outputs_1 [list $slews $NS $loads $PF] [dict get $found fall_power] $PJ] \
-            "                related_pin : \"$pin\";" \
-            [table 16 rise_power power_outputs_1 [list $slews $NS $loads $PF] [dict get $found rise_power] $PJ] \
-            "            \}"
-    }
-    lappend lines "            max_capacitance : [number [expr {[lindex $loads end] * $PF}]];" \
-        "            max_transition : [number 1.5];" \
-        "            power_down_function : \"(!VPWR + VGND)\";" \
-        "            related_ground_pin : \"VGND\";" \
-        "            related_power_pin : \"VPWR\";"
+    lappend lines {*}[output_power [list $g $d] $results $slews $loads]
     foreach pin [list $d $g] sense {positive_unate non_unate} type {combinational rising_edge} {
         set found [dict get $results delay_$pin]
         lappend lines "            timing () \{"
@@ -183,6 +171,29 @@ proc liberty::latch {name cell area results} {
     }
     lappend lines "        \}" "    \}"
     return [join $lines \n]
+}
+
+# The lines of an output pin's internal_power groups, one for each pin of related (from the
+# results of its job delay_PIN), then its limits and supply pins.
+proc liberty::output_power {related results slews loads} {
+    variable NS
+    variable PF
+    variable PJ
+    set lines {}
+    foreach pin $related {
+        set found [dict get $results delay_$pin]
+        lappend lines "            internal_power () \{" \
+            [table 16 fall_power power_outputs_1 [list $slews $NS $loads $PF] [dict get $found fall_power] $PJ] \
+            "                related_pin : \"$pin\";" \
+            [table 16 rise_power power_outputs_1 [list $slews $NS $loads $PF] [dict get $found rise_power] $PJ] \
+            "            \}"
+    }
+    lappend lines "            max_capacitance : [number [expr {[lindex $loads end] * $PF}]];" \
+        "            max_transition : [number 1.5];" \
+        "            power_down_function : \"(!VPWR + VGND)\";" \
+        "            related_ground_pin : \"VGND\";" \
+        "            related_power_pin : \"VPWR\";"
+    return $lines
 }
 
 # An input pin's group of a cell: capacitance, clock or not, internal energy; then the lines of
@@ -289,19 +300,7 @@ proc liberty::clkmux {name cell area results} {
     }
     lappend lines "        pin (\"$x\") \{" "            direction : \"output\";" \
         "            function : \"($c0 & IE0) | ($c1 & IE1)\";"
-    foreach clock [list $c0 $c1] {
-        set found [dict get $results delay_$clock]
-        lappend lines "            internal_power () \{" \
-            [table 16 fall_power power_outputs_1 [list $slews $NS $loads $PF] [dict get $found fall_power] $PJ] \
-            "                related_pin : \"$clock\";" \
-            [table 16 rise_power power_outputs_1 [list $slews $NS $loads $PF] [dict get $found rise_power] $PJ] \
-            "            \}"
-    }
-    lappend lines "            max_capacitance : [number [expr {[lindex $loads end] * $PF}]];" \
-        "            max_transition : [number 1.5];" \
-        "            power_down_function : \"(!VPWR + VGND)\";" \
-        "            related_ground_pin : \"VGND\";" \
-        "            related_power_pin : \"VPWR\";"
+    lappend lines {*}[output_power [list $c0 $c1] $results $slews $loads]
     foreach clock [list $c0 $c1] {
         set found [dict get $results delay_$clock]
         lappend lines "            timing () \{"
