@@ -30,7 +30,7 @@ From the issue "Cases from a second review of the plan".
 
 | case | in short | status |
 |------|----------|--------|
-| 1 | A strike on one of dlhr_1's in-cell clock nodes (gn or gp) opens every write gate at once and, with D opposite, writes the latch; the binding margin rows take storage nodes only, so such a cell still passes all of them. Suggested: count the clock nodes, with D opposite, in the least critical charge, and split or harden the clock inverters. | Shown since the second pass of dlhr_1: both clock inverters are two fingers (gn's pull-up 2 x 1.0 um, gp's pull-down 2 x 0.42 um), and the qcrit bench strikes every in-cell node (clock nodes, write drivers, the C-element's inner nodes, Q) at both D levels; the own binding rows dlhr_margin_all_1v8 and dlhr_margin_all_0v5 of signoff/ixsafe.toml hold the least over all of them to at least dlxtp_1's most robust flipping node. Run S2 (docs/reports/qcrit.md: `signoff run signoff/ixsafe.toml --only ...,spec,...`, 2026-12-20 from 07:58 UTC): margin_all_1v8_fo0 2.10 / 2.16 / 1.71 and margin_all_0v5_fo0 3.28 / at least 126 / 2.37 at tt / ss / ff; gn's least charge at vdd is 68.7 to 75.1 fC (first pass, run A: 25.8 to 35.7). Their stretch rows (at least 5) are missed and listed. The first-pass figures: on the schematic (benches/dlhr_hold.sp, 2026-12-19) gn 16.0 / 12.6 fC and gp 25.8 / 18.1 fC (tt / ss); extracted gn 25.8 to 35.7 fC, margin over storage and clock nodes 0.81 to 0.89. |
+| 1 | A strike on one of dlhr_1's in-cell clock nodes (gn or gp) opens every write gate at once and, with D opposite, writes the latch; the binding margin rows take storage nodes only, so such a cell still passes all of them. Suggested: count the clock nodes, with D opposite, in the least critical charge, and split or harden the clock inverters. | Shown since the second pass of dlhr_1: both clock inverters are two fingers (gn's pull-up 2 x 1.0 um, gp's pull-down 2 x 0.42 um), and the qcrit bench strikes every in-cell node (clock nodes, write drivers, the C-element's inner nodes, Q) at both D levels; the own binding rows dlhr_margin_all_1v8 and dlhr_margin_all_0v5 of signoff/ixsafe.toml hold the least over all of them to at least dlxtp_1's most robust flipping node. Run S2 (docs/reports/qcrit.md: `signoff run signoff/ixsafe.toml --only ...,spec,...`, 2026-12-20 from 07:58 UTC): margin_all_1v8_fo0 2.10 / 2.16 / 1.71 at tt / ss / ff, and margin_all_0v5_fo0 fails at tt, at least 126 at ss and 2.37 at ff; gn's least charge at vdd is 68.7 to 75.1 fC (first pass, run A: 25.8 to 35.7). Their stretch rows (at least 5) are missed and listed. The first-pass figures: on the schematic (benches/dlhr_hold.sp, 2026-12-19) gn 16.0 / 12.6 fC and gp 25.8 / 18.1 fC (tt / ss); extracted gn 25.8 to 35.7 fC, margin over storage and clock nodes 0.81 to 0.89. |
 | 2 | In clkmux2gf_1, S reversed in the middle of a switch can enable both clocks and put a runt on X. Rule for the cell: S passes through an internal latch that is frozen while both enables are off, and the glitch bench reverses S at each step of a switch. | Shown on the schematic: the select latch sl is frozen from the old side's synchroniser falling until the new side is settled, and each side is blocked by the other's synchroniser as well as its enable (cells/clkmux2gf/ixsafe__clkmux2gf_1.cdl); benches/clkmux_glitch.tcl (runs "reverse") reads the steps of a switch each way from the waveforms and reverses S after each; both_on_ps and missed are 0 and held by rows of signoff/clkmux_schematic.toml; the Verilog model's bench does the same (tests/test_clkmux_model.py); run P3 |
 | 3 | clkmux2gf_1's power-up state (A0 selected) exists only through signoff's `start` in simulation; silicon can power up with neither enable set and no clock at X. Rule for the cell: an asynchronous active-low reset that clears side 1 and selects A0, simulated from every stored combination of enables and synchronisers with A1 stopped. | Shown on the schematic: RESET_B clears s0 e0 s1 e1 and opens the select latch (so the side S selects takes over, A0 for S = 0); benches/clkmux_glitch.tcl (runs "reset") forces all 32 combinations of s0 e0 s1 e1 sl, then resets, with S = 0 and S = 1 and A1 stopped, and with S = 1 and A0 stopped: every stored node cleared, X low in reset, the selected side on at the end, no runt; run P3 |
 | 4 | The other side's disable can reach a side's enable latch without passing its synchroniser, and a sweep of S alone does not find that case. Rule for the cell: the other side's enable is gated with S ahead of the synchroniser, so both are sampled; the bench also bisects the A0-to-A1 phase to the decision point. | Shown on the schematic: each side's synchroniser takes NOR(select, other enable, other synchroniser) (cells/clkmux2gf/ixsafe__clkmux2gf_1.cdl); benches/clkmux_glitch.tcl (decision elements phase0 and phase1) bisects the phase of one clock's rising edge against the other side's enable falling, simulates both ends and prints the settling time; run P3 |
@@ -46,7 +46,7 @@ touches.
 | T1 | a latch that freezes S in clkmux2gf_1 can leave the mux dead after reset | Shown on the schematic: reset opens the select latch, so it holds no stale S after release, and each side is blocked by the other's synchroniser as well as its enable; benches/clkmux_glitch.tcl resets from every combination of the stored nodes (sl included) with S at both levels and A1 stopped, and bisects S against the latch's closing (decision element sl); run P3 |
 | T3 | CI on two cores is not planned | shown: docs/reports/ci.md times .ci/run on 2 cores (runs C2B, C2A, C2F) and on 8, and gives each later cell its share of the 2-core hour |
 | T4 | the output-stage skew rule equals the duty-cycle bound | the output stage (a NAND per side, a NAND to X) was sized on the schematic at ss_100C_1v60 with the bench's 79.4 ps ramps and about four inv_1 inputs of load: X's high pulse minus A0's was +7.7 ps at ss, -1.3 ps at tt, -12 ps at ff (run T4a of docs/reports/clkmux.md), under 25 ps; dcd_pct at ss on the schematic: 0.099% (run P3) |
-| T5 | strikes on write drivers are harmless in the bench's one D level | Shown: since run S2 the qcrit bench strikes every in-cell node with D opposite and equal to the stored value (benches/qcrit.tcl; tests/test_qcrit_procs.py checks the drivers' levels at both D levels against the CDL's table). With D equal, dn at 0.5 V flips the extracted second-pass cell at 110 / held 200 / 29.9 fC and dp at 77.3 / held 200 / 18.6 fC (tt / ss / ff), counted in dlhr_margin_all_0v5 (at least 2.37; docs/reports/qcrit.md, run S2). The drivers stay shared (dn feeds x1 and x3, dp feeds x2 and x4). |
+| T5 | strikes on write drivers are harmless in the bench's one D level | Shown: since run S2 the qcrit bench strikes every in-cell node with D opposite and equal to the stored value (benches/qcrit.tcl; tests/test_qcrit_procs.py checks the drivers' levels at both D levels against the CDL's table). With D equal, dn at 0.5 V flips the extracted second-pass cell at 110 / held 200 / 29.9 fC and dp at 77.3 / held 200 / 18.6 fC (tt / ss / ff), counted in dlhr_margin_all_0v5 (docs/reports/qcrit.md, run S2). The drivers stay shared (dn feeds x1 and x3, dp feeds x2 and x4). |
 
 ## Repairs from the review of e3c127b (issue 11)
 

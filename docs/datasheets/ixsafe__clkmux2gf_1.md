@@ -71,12 +71,12 @@ KM1 to KM3 for the kit comparison, CB1 to CB3 for the constraints).
 
 | figure | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |--------|--------------|--------------|--------------|
-| shortest pulse around any select change or reset / narrowest held pulse (runt_ratio; at least 0.999) | 0.99986 | 0.99980 | 0.99967 |
-| held pulses' distance from the half-period (dcd_pct; at most 1%) | 0.146% | 0.099% | 0.348% |
+| shortest pulse around any select change or release of reset / narrowest held pulse (runt_ratio; at least 0.999) | 0.99986 | 0.99980 | 0.99967 |
+| held pulses' distance from the half-period, with clock ramps at the kit table's third slew point and four inv_1 on X (dcd_pct; at most 1%; slower clock edges or a heavier load on X can exceed 1%) | 0.146% | 0.099% | 0.348% |
 | A0 to X, X rising / falling (4 inv_1 loads, kit ramps) | 123.2 / 118.5 ps | 179.5 / 184.2 ps | 107.5 / 89.9 ps |
 | A1 to X, X rising / falling | 132.2 / 121.5 ps | 191.5 / 189.2 ps | 115.9 / 92.4 ps |
-| energy a clock cycle, A0 selected / A1 selected | 64.1 / 66.4 fJ | 49.9 / 51.7 fJ | 75.9 / 78.6 fJ |
-| the same, over the kit-cell clock mux (148.9 um2 of kit cells) | 0.68 / 0.76 | 0.68 / 0.76 | 0.68 / 0.76 |
+| energy a cycle of the selected clock with the other clock stopped, A0 selected / A1 selected (a running idle clock adds the energy of its side's clock inverters) | 64.1 / 66.4 fJ | 49.9 / 51.7 fJ | 75.9 / 78.6 fJ |
+| the same, over the kit-cell clock mux (148.9 um2 of kit cells), both with the other clock stopped | 0.68 / 0.76 | 0.68 / 0.76 | 0.68 / 0.76 |
 | setup / hold of S against A0 (Liberty, middle point) | 255.5 / -221.4 ps | 398.7 / -358.8 ps | 185.2 / -154.3 ps |
 | recovery / removal of RESET_B | 51.8 / -17.3 ps | 100.2 / -60.1 ps | 31.3 / 0.0 ps |
 | highest clock rate at which the synchroniser settles within the high half-period, at the bench's decision points | 1247 MHz | **511 MHz** | 1812 MHz |

@@ -1,7 +1,9 @@
 # ixsafe__dlhr_1: hardened positive-level latch
 
-A positive-level latch whose stored value survives a single-node upset while it holds, on every
-in-cell node. It drops into sky130_fd_sc_hd rows. Sources: cells/dlhr/ixsafe__dlhr_1.cdl
+A positive-level latch whose stored value, while it holds, survives on its storage nodes the
+charge that flips sky130_fd_sc_hd__dlxtp_1 on its most robust flipping node. Over every in-cell
+node this holds only at the corners' own supplies, not at 0.5 V at tt, where a strike on the clock
+node gn flips the cell. It drops into sky130_fd_sc_hd rows. Sources: cells/dlhr/ixsafe__dlhr_1.cdl
 (schematic), ixsafe__dlhr_1.v (Verilog model), ixsafe__dlhr_1.mag (layout, 28 sites: 12.88 by
 2.72 um, 35.03 um2, written by cells/dlhr/draw.py). This page describes the second pass of the
 cell (issue "dlhr_1, second pass"); the first pass (36 devices, 26 sites) is in the history.
@@ -44,7 +46,8 @@ fed by x2 and x4 drives c.
 A strike that pulls the clock node gn down (or gp up) opens every write gate at once, so the clock
 buffer is the cell's weakest point; its two inverters are two fingers each (gn's pull-up 2 x 1.0
 um, gp's pull-down 2 x 0.42 um), which lifts the least charge that flips the cell on any node above
-the charge that flips dlxtp_1 on its most robust flipping node (below).
+the charge that flips dlxtp_1 on its most robust flipping node at the corners' own supplies
+(below).
 
 ## Critical charge against sky130_fd_sc_hd__dlxtp_1
 
@@ -57,17 +60,18 @@ charge that flips dlhr_1 / greatest charge that flips dlxtp_1 among its two loop
 | figure (row) | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |--------------|--------------|--------------|--------------|
 | margin over every in-cell node, both D levels, each corner's vdd (dlhr_margin_all_1v8, at least 1) | 2.14 | 2.19 | 1.66 |
-| the same at 0.5 V (dlhr_margin_all_0v5, at least 1) | 3.28 | at least 126 | 2.37 |
+| the same at 0.5 V (dlhr_margin_all_0v5, at least 1) | fails (gn) | at least 126 | 2.37 |
 | margin over storage nodes, D opposite, vdd (locked dlhr_margin_1v8_fo0) | 53.1 | 44.9 | 55.4 |
-| margin over storage nodes, D opposite, 0.5 V (locked dlhr_margin_0v5_fo0) | at least 103 | at least 126 | at least 85.9 |
+| margin over storage nodes, D opposite, 0.5 V (locked dlhr_margin_0v5_fo0) | at least 1 | at least 126 | at least 85.9 |
 
-The least over every node is the clock node gn with D opposite the stored value (68.5 to 73.0 fC
-at each corner's vdd); at 0.5 V it is gn at tt and ff, and no strike flips the cell within 200 fC
-at ss. At vdd the least storage node is x1 holding 1, which flips at 1.41 to 2.34 pC. The binding
-rows pass at every corner; the every-node stretch rows (at least 5) do not (pending list). At
-0.5 V no storage node flips within 200 fC, so those margins are lower bounds; a top of 2000 fC
-there (run H1, tt only) flipped dlhr_1's storage nodes from 871 fC but also dlxtp_1's node
-driving Q, which within 200 fC only glitches Q, at 806 and 1648 fC (pending list,
+The least over every node is the clock node gn with D opposite the stored value (68.5 to 73.0 fC at
+each corner's vdd); at 0.5 V it is gn at tt and ff, and no strike flips the cell within 200 fC at
+ss. At vdd the least storage node is x1 holding 1, which flips at 1.41 to 2.34 pC. The four locked
+margin rows pass, and dlhr_margin_all_0v5 fails at tt once dlxtp_1 has settled at 0.5 V. The bench
+strikes dlxtp_1 there before its hold state has settled, so it prints 3.28 for that row and 103 for
+the storage nodes at tt (pending list, request:case:dlhr_qcrit_0v5_settled). The every-node stretch
+rows (at least 5) are missed (pending list). At 0.5 V no storage node flips within 200 fC. The
+0.5 V margins are for the 200 fC top and are not bounds (run H1: 0.528 with 2000 fC; pending list,
 request:case:dlhr_qcrit_0v5_top).
 
 ## Liberty (lib/ixsafe__CORNER.lib)
@@ -132,3 +136,4 @@ rounded down) and the redraw with li1 and met1 only: the cell still uses met2 in
 
 - Strikes above 200 fC on the storage nodes at 0.5 V (at vdd they are struck to 5000 fC since
   issue 10: docs/reports/qcrit.md); two-node strikes; strikes while GATE is high; mismatch.
+- dlxtp_1 struck at 0.5 V after its hold state has settled.

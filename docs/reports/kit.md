@@ -214,8 +214,8 @@ Leakage (pW), cell / kitmux, settled on A0 with A0 low, A0 high, on A1 with A1 l
 26.9 / 78.9; ff 152.8 / 249.1, 138.9 / 259.7, 180.0 / 258.4, 166.2 / 287.4. Both designs leak less
 at ss_100C_1v60 than at tt; not looked into.
 
-- The cell takes 68% of the kit mux's energy a cycle of A0 and 76% of A1 at every corner, in 149
-  um2 of kit cells against a cell not drawn yet (part 2).
+- With the other clock stopped, the cell takes 68% of the kit mux's energy a cycle of A0 and 76%
+  of A1 at every corner, in 149 um2 of kit cells against a cell not drawn yet (part 2).
 - From A0 the cell is 10 to 17% faster than the kit mux; from A1 4 to 11% slower, and slower
   than from its own A0 (X rising 7 to 8%, falling 3%) though both sides are one subcircuit. Its
   output NAND has n1 (side 1) on the lower nfet of the stack (MX0B): when n1 switches, the stack's

@@ -23,8 +23,8 @@ least 5). Its own tests are tests/test_qcrit_procs.py and tests/test_qcrit_sim.p
 
 Runs A to C are of the first-pass cell (36 devices, 26 sites), whose storage nodes are the same
 restorer and C-element as the second pass's: run S2 gives the same storage-node margins to the
-printed digits (margin_1v8_fo0 5.76 / 6.30 / 4.82, margin_0v5_fo0 103 / 126 / 85.9 at tt / ss /
-ff), and the same dlxtp_1 figures. The clock-node figures of runs A and B (sections "Clock-node
+printed digits (margin_1v8_fo0 5.76 / 6.30 / 4.82 at tt / ss / ff, and margin_0v5_fo0 as below),
+and the same dlxtp_1 figures. The clock-node figures of runs A and B (sections "Clock-node
 strikes" and "The planted fault") are the first pass's.
 
 Earlier runs of the bench while it was written (2026-12-19/20, `signoff sim signoff/ixsafe.toml
@@ -96,19 +96,24 @@ and margin_0v5_fo0 of 99.7 instead of 102.7 (one bisection step).
 margin = least critical charge over dlhr_1's storage nodes and both stored values / greatest over
 dlxtp_1's two loop nodes and both values among those that flip within 200 fC. Every dlhr_1 storage
 node held 200 fC at every corner, supply and load, so its least is only known to be at least
-200 fC, and **every margin below is a lower bound**. In brackets: least / greatest, in fC.
+200 fC. At vdd every dlxtp_1 loop node flips far below that top, so **every margin at vdd below is
+a lower bound**. The 0.5 V margins are for the 200 fC top and are not bounds, because a higher top
+can raise dlxtp_1's greatest flipping charge too (run H1: 0.528 with 2000 fC). At tt they are
+only known to be at least 1 (section "Critical charge per node"). In brackets: least / greatest,
+in fC.
 
 | figure (row) | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |--------------|--------------|--------------|--------------|
 | margin_1v8_fo0 (dlhr_margin_1v8_fo0, at least 1; stretch at least 5) | at least 5.76 (200 / 34.7) | at least 6.30 (200 / 31.7) | at least 4.82 (200 / 41.5) |
 | margin_1v8_fo4 (dlhr_margin_1v8_fo4) | at least 5.94 (200 / 33.7) | at least 5.94 (200 / 33.7) | at least 4.82 (200 / 41.5) |
-| margin_0v5_fo0 (dlhr_margin_0v5_fo0; stretch at least 5) | at least 103 (200 / 1.95) | at least 126 (200 / 1.58) | at least 85.9 (200 / 2.33) |
-| margin_0v5_fo4 (dlhr_margin_0v5_fo4) | at least 103 (200 / 1.95) | at least 126 (200 / 1.58) | at least 85.9 (200 / 2.33) |
+| margin_0v5_fo0 (dlhr_margin_0v5_fo0; stretch at least 5) | at least 1 (printed: 200 / 1.95) | at least 126 (200 / 1.58) | at least 85.9 (200 / 2.33) |
+| margin_0v5_fo4 (dlhr_margin_0v5_fo4) | at least 1 (printed: 200 / 1.95) | at least 126 (200 / 1.58) | at least 85.9 (200 / 2.33) |
 
 The four binding rows hold at every corner. The stretch row dlhr_margin_1v8_fo0_stretch (at least
 5) is printed as missed at ff_n40C_1v95 with 4.82; since dlhr_1's figure there is a lower bound,
 this says only that 200 fC, the bench's top charge, is less than 5 times dlxtp_1's 41.5 fC; a top
-charge of 208 fC or more would be needed to show 5 there. The 0.5 V stretch row is met.
+charge of 208 fC or more would be needed to show 5 there. The 0.5 V stretch row is met in the
+bench. At tt it is not shown once dlxtp_1 has settled.
 
 The supply named _1v8 is each corner's own vdd: 1.80, 1.60 and 1.95 V.
 
@@ -159,12 +164,15 @@ ff_n40C_1v95 (vdd 1.95 V):
 | dlxtp_1 | a_713_21 | 0 | 27.4 | 27.4 | 44.0 | >= 200 | >= 200 | 6.58 |
 | dlxtp_1 | a_713_21 | 1 | 41.5 | 41.5 | 57.5 | 2.33 | 2.33 | 5.19 |
 
-Every dlxtp_1 flip in these tables ended with Q and both loop nodes out of band (the # lines of
-the logs). dlxtp_1's a_713_21 holding 200 fC at 0.5 V (tt and ss; ff with Q stored 0) while it
-flips at 27 to 42 fC at vdd is taken to be a race, read from the runs and not simulated apart: at 0.5 V the pulse is over within a thousandth
-of a gate delay or less, and the strong inverter that drives a_713_21 from a_560_47 restores it
-before the weak, stacked keeper of a_560_47 can follow it, whatever the charge; with four more
-inputs on a_713_21 that inverter is slower, and the keeper wins from 5 to 9 fC (tt, ff).
+Every dlxtp_1 flip in these tables ended with Q and both loop nodes out of band (the # lines of the
+logs). At 0.5 V, dlxtp_1's a_713_21 held 200 fC (tt and ss; ff with Q stored 0), while it flips at
+27 to 42 fC at vdd. The cause is the bench's preparation, in which the strike follows the supply
+ramp before the kit latch's hold state has settled. At tt, struck once that state has settled,
+a_713_21 flips within 200 fC (issue 24, item 1). The bench's 0.5 V denominator at tt (a_560_47,
+1.95 fC) is then not dlxtp_1's greatest flipping charge, so the storage-node margins at 0.5 V are
+only known to be at least 1 there, and the every-node margin fails on gn (pending list,
+request:case:dlhr_qcrit_0v5_settled). No run has struck a settled dlxtp_1 at ss or ff, nor with a
+load on a_713_21 (fo4st).
 
 ## Fan-out study (R4; reported, no row)
 
@@ -173,8 +181,8 @@ inputs on a_713_21 that inverter is slower, and the keeper wins from 5 to 9 fC (
 | margin_1v8_fo0 (Q open) | at least 5.76 | at least 6.30 | at least 4.82 |
 | margin_1v8_fo4 (four inv_1 inputs on Q) | at least 5.94 | at least 5.94 | at least 4.82 |
 | margin_1v8_fo4st (four inv_1 inputs on c / a_713_21) | at least 3.92 (200 / 51.0) | at least 4.68 (200 / 42.7) | at least 3.48 (200 / 57.5) |
-| margin_0v5_fo0 | at least 103 | at least 126 | at least 85.9 |
-| margin_0v5_fo4 | at least 103 | at least 126 | at least 85.9 |
+| margin_0v5_fo0 | at least 1 | at least 126 | at least 85.9 |
+| margin_0v5_fo4 | at least 1 | at least 126 | at least 85.9 |
 | margin_0v5_fo4st | at least 21.3 (200 / 9.39) | at least 112 (200 / 1.78) | at least 30.4 (200 / 6.58) |
 
 Four inputs on Q change dlxtp_1's critical charges by at most 2 fC (a_713_21, tt and ss) and
@@ -194,14 +202,15 @@ dlhr_1's gn and gp, struck with D holding the other value, Q open (table above):
 | least over gn, gp at vdd (fC) | 30.8 (gn, stored 1) | 25.8 (gn, stored 1) | 34.7 (gn, stored 1) |
 | margin_with_clock_1v8_fo0 | **0.888** (30.8 / 34.7) | **0.812** (25.8 / 31.7) | **0.837** (34.7 / 41.5) |
 | least over gn, gp at 0.5 V (fC) | 5.04 (gn, stored 1) | held 200 fC | 4.75 (gn, stored 1) |
-| margin_with_clock_0v5_fo0 | 2.59 (5.04 / 1.95) | at least 126 (200 / 1.58) | 2.04 (4.75 / 2.33) |
+| margin_with_clock_0v5_fo0 | fails (gn; printed: 5.04 / 1.95) | at least 126 (200 / 1.58) | 2.04 (4.75 / 2.33) |
 
 Design finding, not gated by any row: counting the clock nodes, dlhr_1 at vdd flips with less
 charge than the most robust flipping node of dlxtp_1 at every corner (margin 0.81 to 0.89); the
 weak node is gn, the output of the GATE inverter, which opens every write gate when it falls. The
 figures at vdd are the ones that benches/dlhr_hold.sp gave on the extracted layout on 2026-12-19
-(docs/review.md, case 1), to the printed digits. At 0.5 V the clock nodes hold more than dlxtp_1
-needs (2.0 to 2.6 times at tt and ff; 200 fC at ss).
+(docs/review.md, case 1), to the printed digits. At 0.5 V the bench gives the clock nodes 2.0 to
+2.6 times dlxtp_1's figure at tt and ff (200 fC at ss). At tt that fails once dlxtp_1 has settled
+(section "Critical charge per node").
 
 ## Every in-cell node, D at both levels (issue 9, item 1; rows dlhr_margin_all_*)
 
@@ -244,14 +253,16 @@ rows (at least 5).
 |--------------|--------------|--------------|--------------|
 | margin_all_1v8_fo0 (dlhr_margin_all_1v8, at least 1; stretch 5) | **2.10** (72.9 / 34.7) | **2.16** (68.7 / 31.7) | **1.71** (70.7 / 41.5) |
 | least strike at vdd | gn, stored 1, D opposite | gn, stored 1, D opposite | gn, stored 1, D opposite |
-| margin_all_0v5_fo0 (dlhr_margin_all_0v5, at least 1; stretch 5) | **3.28** (6.39 / 1.95) | **at least 126** (200 / 1.58) | **2.37** (5.51 / 2.33) |
+| margin_all_0v5_fo0 (dlhr_margin_all_0v5, at least 1; stretch 5) | **fails** (gn; printed: 6.39 / 1.95) | **at least 126** (200 / 1.58) | **2.37** (5.51 / 2.33) |
 | least strike at 0.5 V | gn, stored 1, D opposite | none flips within 200 fC | gn, stored 0, D opposite |
 
-In brackets: least / greatest, fC. Both binding rows pass at every corner; both stretch rows are
-missed except 0.5 V at ss (pending list). 112 of the 120 strikes a corner (15 nodes, two stored
-values, two D levels, two supplies) held 200 fC, the bench's top charge, at all three corners:
-every strike on x1, x3, x4, c, Q, t, cp1, cp2, cn1 and cn2. The strikes that flip the cell at some
-corner, least charge in fC (">= 200": held the top charge at that corner):
+In brackets: least / greatest, fC. dlhr_margin_all_1v8 passes at every corner. dlhr_margin_all_0v5
+passes in the bench, and fails at tt once dlxtp_1 has settled at 0.5 V (section "Critical charge
+per node"). Both stretch rows are missed except 0.5 V at ss (pending list). 112 of the 120 strikes
+a corner (15 nodes, two stored values, two D levels, two supplies) held 200 fC, the bench's top
+charge, at all three corners: every strike on x1, x3, x4, c, Q, t, cp1, cp2, cn1 and cn2. The
+strikes that flip the cell at some corner, least charge in fC (">= 200": held the top charge at
+that corner):
 
 | node | stored Q | D | supply | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---|---|---|---|---|---|---|
@@ -268,11 +279,12 @@ Against the first pass (run A, section "Clock-node strikes"), gn's least charge 
 25.8 to 35.7 fC to 68.7 to 75.1 fC. With D equal to the stored value, a strike on the shared write
 driver dn (or dp) at 0.5 V pushes it past the rail, where the write gates it feeds open backwards
 and x1 and x3 (x2 and x4) move together: the second review's T5 case, at 18.6 to 110 fC extracted,
-which the binding 0.5 V row clears many times over (dlxtp_1 flips there at 1.6 to 2.3 fC). On the
-schematic of an earlier draft of the second pass (`signoff sim signoff/ixsafe.toml qcrit
---schematic`, 2026-12-20 04:39 to 04:46 UTC; dc in place of t, no wiring capacitance) the same
-strikes flipped at less: gn 28.2 to 40.2 fC at vdd (margin_all_1v8_fo0 1.06 to 1.23) and dp 4.61
-fC at ss, 0.5 V; the wiring of the extracted cell adds capacitance to every struck node.
+which the binding 0.5 V row clears many times over in the bench's runs (dlxtp_1 flips there at
+1.6 to 2.3 fC). On the schematic of an earlier draft of the second pass (`signoff sim
+signoff/ixsafe.toml qcrit --schematic`, 2026-12-20 04:39 to 04:46 UTC; dc in place of t, no wiring
+capacitance) the same strikes flipped at less: gn 28.2 to 40.2 fC at vdd (margin_all_1v8_fo0 1.06
+to 1.23) and dp 4.61 fC at ss, 0.5 V; the wiring of the extracted cell adds capacitance to every
+struck node.
 
 Time of run S2 (one ngspice thread a corner, corners in parallel on 8 cores shared with two block
 flows): 5.82 / 4.49 / 6.17 minutes at tt / ss / ff (430 / 372 / 452 runs, none retried or judged
@@ -296,18 +308,18 @@ spec:dlhr_margin_1v8_fo0: 0.476029 (at least 1) at ss_100C_1v60; 3 values from 0
 |--------|-------------------------|----------------------------------|
 | margin_1v8_fo0 | at least 5.76 / 6.30 / 4.82 | **0.586 / 0.476 / 0.520** |
 | margin_1v8_fo4 | at least 5.94 / 5.94 / 4.82 | **0.604 / 0.449 / 0.520** |
-| margin_0v5_fo0 and _fo4 | at least 103 / 126 / 85.9 | 1.16 / 1.92 / **0.942** |
+| margin_0v5_fo0 and _fo4 | at least 1 / 126 / 85.9 | 1.16 / 1.92 / **0.942** |
 | least dlhr_1 storage node at vdd (fC) | held 200 / 200 / 200 | 20.3 (x4, stored 1) / 15.1 (x1, stored 1) / 21.6 (x4, stored 1) |
 | least at 0.5 V (fC) | held 200 / 200 / 200 | 2.26 (x1, stored 1) / 3.04 (x3, stored 0) / 2.19 (x1, stored 1) |
 
 With the fault, dlhr_1's least critical charge at vdd (15 to 22 fC) lies inside dlxtp_1's own range
-there (7 to 42 fC over its nodes and values, Q open) and below dlxtp_1's greatest flipping node,
-so both vdd rows fail at all three corners: margin_1v8_fo0 drops from at least 4.8 to 0.48 to
-0.59, into the plain latch's own range. The 0.5 V rows fail only at ff_n40C_1v95 (0.94). Struck
-nodes that flip the faulty cell are x1 (stored 1), x4 (either value) and, at 0.5 V, x3 (stored 0);
-several of these end with only x1 and x4 out of band and Q unchanged, which the bench counts as a
-flip. Run B judged 27 runs at tt after the longer window (unsettled_runs = 27): the faulty cell's
-contention at 0.5 V moves for milliseconds.
+there (7 to 42 fC over its nodes and values, Q open) and below dlxtp_1's greatest flipping node, so
+both vdd rows fail at all three corners: margin_1v8_fo0 drops from at least 4.8 to 0.48 to 0.59,
+into the plain latch's own range. In the bench the 0.5 V rows fail only at ff_n40C_1v95 (0.94).
+Struck nodes that flip the faulty cell are x1 (stored 1), x4 (either value) and, at 0.5 V, x3
+(stored 0); several of these end with only x1 and x4 out of band and Q unchanged, which the bench
+counts as a flip. Run B judged 27 runs at tt after the longer window (unsettled_runs = 27): the
+faulty cell's contention at 0.5 V moves for milliseconds.
 
 ## Two parts, the top at vdd and searches from a guess (issue 10)
 
@@ -330,11 +342,12 @@ supplies) showed why both:
   so the denominator does not move with the top;
 - at 0.5 V the top costs what the bench cannot spend: 12.5 of H1's 15.3 minutes were the 0.5 V
   searches (810 runs against 430 with 200 fC), and it moves the denominator. dlxtp_1's a_713_21,
-  which within 200 fC only glitches Q at 0.5 V, flips at 806 fC (stored 1) and 1648 fC (stored 0),
-  and becomes the greatest flipping node: margin_0v5_fo0 fell to 0.528 (dlhr_1's x4 and x1 flip
-  from 871 fC) and margin_all_0v5_fo0 to 0.0038 (gn at 6.3 fC over 1648 fC). With the 200 fC top
-  these rows pass; at 0.5 V they compare dlhr_1 with what flips dlxtp_1 within 200 fC, and say
-  nothing of strikes above it. The pending list holds this as request:case:dlhr_qcrit_0v5_top.
+  which the bench's strikes within 200 fC only glitch Q at 0.5 V, flips at 806 fC (stored 1) and
+  1648 fC (stored 0), and becomes the greatest flipping node: margin_0v5_fo0 fell to 0.528
+  (dlhr_1's x4 and x1 flip from 871 fC) and margin_all_0v5_fo0 to 0.0038 (gn at 6.3 fC over 1648
+  fC). With the 200 fC top these rows pass in the bench; at 0.5 V they compare dlhr_1 with what
+  flips dlxtp_1 within 200 fC, and say nothing of strikes above it. The pending list holds this as
+  request:case:dlhr_qcrit_0v5_top.
 
 **Searches from a guess.** A search at fo4 or fo4st starts from the bracket that the same strike
 found at fo0, and a strike with D equal from the one with D opposite (bench::guess): its ends are
@@ -351,15 +364,15 @@ start from a guess.
 | margin_1v8_fo4 | 54.3 | 42.3 | 57.3 |
 | margin_1v8_fo4st (reported) | 36.6 | 33.2 | 41.6 |
 | least storage strike at vdd | x1, stored 1 | x1, stored 1 | x1, stored 1 |
-| margin_0v5_fo0 and _fo4 | at least 103 | at least 126 | at least 85.9 |
+| margin_0v5_fo0 and _fo4 | at least 1 | at least 126 | at least 85.9 |
 | margin_all_1v8_fo0 (qcrit_vdd; row, at least 1) | 2.14 (gn, 73.0 fC) | 2.19 (gn, 68.5 fC) | 1.66 (gn, 70.0 fC) |
-| margin_all_0v5_fo0 (row, at least 1) | 3.28 (gn, 6.39 fC) | at least 126 | 2.37 (gn, 5.51 fC) |
+| margin_all_0v5_fo0 (row, at least 1) | fails (gn, 6.39 fC) | at least 126 | 2.37 (gn, 5.51 fC) |
 
 In brackets: least dlhr_1 / greatest flipping dlxtp_1, fC. Every margin at vdd is now a figure
 (lower_bound = 0); at 0.5 V no storage node of dlhr_1 flips within 200 fC, and the margins there
-stay lower bounds. The locked stretch row dlhr_margin_1v8_fo0_stretch (at least 5), missed at ff
-as a lower bound of 4.82 before, is met at every corner. The clock node gn still sets both
-every-node margins, as in run S2.
+are for the 200 fC top and are not bounds. The locked stretch row dlhr_margin_1v8_fo0_stretch (at
+least 5), missed at ff as a lower bound of 4.82 before, is met at every corner. The clock node gn
+still sets both every-node margins, as in run S2.
 
 ## Time, issue 10
 
@@ -398,7 +411,9 @@ minutes a corner.
 ## Not run
 
 - At 0.5 V dlhr_1's storage nodes are not struck above 200 fC (since issue 10 they are at vdd, to
-  5000 fC), so margin_0v5 is a lower bound; run H1 (tt only) struck them to 2000 fC.
+  5000 fC), so margin_0v5 is a figure for that top, not a bound; run H1 (tt only) struck them to
+  2000 fC.
+- dlxtp_1 struck at 0.5 V after its hold state has settled (request:case:dlhr_qcrit_0v5_settled).
 - Strikes on dlxtp_1's other nets (since run S2 every in-cell node of dlhr_1 is struck at fo0);
   two-node strikes; other pulse shapes or time constants; strikes while GATE is high or switching.
 - Strikes on other than storage nodes with a load (fo4, fo4st); mismatch samples;
