@@ -148,8 +148,10 @@ proc spice::start {job dir deck} {
     set state(log) [open [file join $dir session.log] w]
     set here [pwd]
     cd $dir
+    # Give readline a wide screen: with no TERM (as in CI) it echoes a command wider than 80
+    # columns scrolled sideways behind a carriage return, which splits the line for a reader.
     try {
-        set state(chan) [open [list | env SPICE_USERINIT_DIR=[pwd] OMP_NUM_THREADS=1 \
+        set state(chan) [open [list | env SPICE_USERINIT_DIR=[pwd] OMP_NUM_THREADS=1 COLUMNS=100000 \
             stdbuf -oL -eL ngspice -p deck.sp 2>@1] r+]
     } finally {
         cd $here

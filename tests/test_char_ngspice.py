@@ -4,7 +4,8 @@ The outputs in tests/cases/char/ (written here, in ngspice 45's format) hold a g
 measure, a NaN, a missing measure, a garbled number, a time-step error and an empty log; each bad
 one must stop with a message that names the job. Then real ngspice sessions on a small RC deck
 (no kit models, so they start at once): a measure read back, an unknown command, a deck that
-ngspice cannot read, and ngspice ending in the middle of a batch.
+ngspice cannot read, ngspice ending in the middle of a batch, and a long command echoed whole with
+no TERM.
 tclsh or ngspice missing makes the tests fail, not skip.
 """
 
@@ -136,6 +137,23 @@ def test_a_deck_that_ngspice_cannot_read_stops_the_start(tmp_path):
 def test_ngspice_ending_in_a_batch_stops_loudly(tmp_path):
     lines = ngspice_session(tmp_path, RC_DECK, [("{tran 1e-12 2e-9} quit", "")])
     assert lines[1].startswith("1|corner/cell/job: ngspice ended in the middle of a batch"), lines
+
+
+def test_a_long_command_is_echoed_whole_without_a_terminal(tmp_path):
+    """With no TERM, as CI runs, a command of 160 characters comes back on one line of the log,
+    with no carriage return (readline's sideways scrolling split such an echo in CI)."""
+    word = "w" * 150
+    lines = tcl(tmp_path, f"""
+        unset -nocomplain ::env(TERM) ::env(COLUMNS)
+        set s [spice::start corner/cell/job [file join [pwd] job] {{{RC_DECK}}}]
+        spice::batch $s {{{{echo {word}}}}}
+        spice::stop $s
+        puts done
+    """)
+    assert lines[0] == "done", lines
+    log = (tmp_path / "job" / "session.log").read_bytes()
+    assert b"\r" not in log
+    assert f"-> echo {word}\n".encode() in log
 
 
 def test_ports_of_a_subcircuit_are_checked_word_by_word(tmp_path):
