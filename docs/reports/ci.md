@@ -27,6 +27,8 @@ their pools by it).
 | C8J | a85515f (issue 12: ixsafe__clkmux2gf_1 on its schematic; the sign-off stage runs `make` and `make schematic` side by side) | 8 (run P3 of docs/reports/clkmux.md used 3 to 5 of them for its first 21 minutes) | 2026-12-20, 16:20 to 16:46 | passed, 25 min 41 s: apt 0.08, install 0.05 / 0.03, tests 1.51 / 1.33, views+block 5.30 / 16.98, sign-off 18.73 / 56.81 (wall / CPU minutes); `signoff run signoff/ixsafe.toml` SIGNOFF OPEN, `signoff run signoff/clkmux_schematic.toml` SIGNOFF PASS (its glitch bench at ss: 16.5 minutes of one thread) |
 | C2J | 8eb1d74 (C8J's code, with one reader of signoff's bench environment and of char/'s input windows, and the docs) | 2 (`taskset -c 0,1`, the other cores idle) | 2026-12-20, 16:48 to 17:21 | passed, 32 min 23 s: apt 0.05, install 0.05 / 0.05, tests 1.35 / 1.35, views+block 7.73 / 15.36, sign-off 23.18 / 43.50 (wall / CPU minutes); signoff/ixsafe.toml SIGNOFF OPEN, signoff/clkmux_schematic.toml SIGNOFF PASS (its glitch bench at ss: 23.1 minutes of one thread, sharing the two cores) |
 | C8K | d32ad79 (C2J's code; docs) | 8 (the machine idle) | 2026-12-20, 17:26 to 17:45 | passed, 18 min 41 s: tests 1.13 / 1.12, views+block 3.60 / 14.41, sign-off 13.87 / 41.96 (wall / CPU minutes); signoff/ixsafe.toml SIGNOFF OPEN, signoff/clkmux_schematic.toml SIGNOFF PASS |
+| C8N | f6d21f9 (issue 24: documents only) | 8 (the machine idle) | 2026-12-21, 05:10 to 05:12 | **failed** in the tests stage, 1 min 25 s: with no TERM, ngspice's readline echoed a command wider than 80 columns behind a carriage return, and tests/test_qcrit_sim.py read the error message of a deck with a missing include only up to it |
+| C8P | a5172a3 (C8N's code, and ngspice started with COLUMNS=100000 by char/session.tcl) | 8 (the machine idle) | 2026-12-21, 05:27 to 05:49 | passed, 21 min 52 s: apt 0.08, install 0.04 / 0.04, tests 1.53 / 1.52, views+block 4.30 / 18.61, sign-off 15.90 / 48.46 (wall / CPU minutes); signoff/ixsafe.toml SIGNOFF OPEN, signoff/clkmux_schematic.toml SIGNOFF PASS |
 
 Wall / CPU minutes per stage:
 
